@@ -1,4 +1,5 @@
 headroom of corr_mult through one aligned echo pulse
+.include ../circuits/corr_mult.spice
 
 .param t0=1.5n delay=1.5n
 

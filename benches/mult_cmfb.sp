@@ -1,4 +1,5 @@
 common-mode loop gain of corr_mult
+.include ../circuits/corr_mult.spice
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0

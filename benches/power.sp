@@ -1,4 +1,5 @@
 correlator power bench: active power over eight pulse periods, then power-down current with the clocks running
+.include ../circuits/corr_mult.spice
 .include ../circuits/corr_intg.spice
 .include ../circuits/corr_top.spice
 .include ../build/stim/power.inc

@@ -1,4 +1,5 @@
 echo port differential input impedance of corr_mult
+.include ../circuits/corr_mult.spice
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0

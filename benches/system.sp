@@ -1,4 +1,5 @@
 correlator system bench: wake, trim search, aligned, inverted and delayed bursts
+.include ../circuits/corr_mult.spice
 .include ../circuits/corr_intg.spice
 .include ../circuits/corr_top.spice
 .include ../build/stim/system.inc

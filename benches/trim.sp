@@ -1,4 +1,5 @@
 correlator trim bench: untrimmed and residual offset, and drift of the trimmed output
+.include ../circuits/corr_mult.spice
 .include ../circuits/corr_intg.spice
 .include ../circuits/corr_top.spice
 .include ../build/stim/trim.inc

@@ -1,4 +1,5 @@
 correlator wake bench: each stage's 1% settling after en rises, with dump held
+.include ../circuits/corr_mult.spice
 .include ../circuits/corr_intg.spice
 .include ../circuits/corr_top.spice
 .include ../build/stim/wake.inc

@@ -8,6 +8,8 @@ KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim", "cparasitic"}
 PORTS = {
     "corr_bias": "vdd vss en ib_mult ib_ota ib_dac vcmi vcmo",
     "corr_mult": "vdd vss ib echo_p echo_n rep_p rep_n vcmi out_p out_n",
+    "corr_mult_core": "vdd vss ib echo_p echo_n rep_p rep_n out_p out_n cms vgl",
+    "corr_mult_cmfb": "vdd vss ib cms vcmi vgl",
     "corr_ota": "vdd vss ib inp inn outp outn vcmo",
     "corr_intg": "vdd vss ib in_p in_n win dump vcmi vcmo out_p out_n",
     "corr_dac": "vdd vss ib t5 t4 t3 t2 t1 t0 half outp outn",

@@ -9,7 +9,7 @@ XMIBP ena enb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 * constant-gm core
 XM1 vn vn vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1 ; 5 ua in weak inversion, long for the output ratio
 XM2 vpd vn rs vss sg13_lv_nmos w=8u l=1u ng=4 m=1 ; k = 4
-XR1 rs vss vss rppd w=1u l=70u b=0 m=1 ; 18 kohm sets 5 ua at typ
+XR1 rs vss vss rsil w=0.5u l=1280u b=0 m=1 ; 18 kohm
 XM3 vp vp vdd vdd sg13_lv_pmos w=4u l=1u ng=2 m=1 ; vsg 0.5 v at typ
 XM4 vn vp vdd vdd sg13_lv_pmos w=4u l=1u ng=2 m=1
 
@@ -37,7 +37,7 @@ XMS vp fire vn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; pulls vp and vn togeth
 
 * bias outputs
 * the short enable switch in each drain keeps the long mirror off the pin in power-down
-XMOM ib_mult_s vn vss vss sg13_lv_nmos w=8u l=1u ng=4 m=1 ; 4 x m1 for 20 ua
+XMOM ib_mult_s vn vss vss sg13_lv_nmos w=9u l=1u ng=4 m=1 ; 4.5 x m1, 23 ua
 XMSM ib_mult ena ib_mult_s vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; 70 mv at 20 ua
 XMOO ib_ota_s vn vss vss sg13_lv_nmos w=8u l=1u ng=4 m=1
 XMSO ib_ota ena ib_ota_s vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1

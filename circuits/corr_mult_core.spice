@@ -37,14 +37,14 @@ XQb1 out_p gp qb qb sg13_lv_pmos w=260u l=0.13u ng=52 m=1
 XQb2 out_n gn qb qb sg13_lv_pmos w=260u l=0.13u ng=52 m=1
 
 * replica coupling
-XCcp rep_p gp cap_cmim w=26u l=26u ; 1 pf, a few times the gate load
-XCcn rep_n gn cap_cmim w=26u l=26u
+XCcp rep_p gp cap_cmim w=41u l=41u ; 2.5 pf, 430 mvpp of the 650 reach the gates, the 50 ohm source sets the rest
+XCcn rep_n gn cap_cmim w=41u l=41u
 XRgp vgq gp vss rppd w=1u l=40u b=0 m=1 ; 10 kohm, corner near 10 mhz
 XRgn vgq gn vss rppd w=1u l=40u b=0 m=1
 
 * loads and common-mode sense
-XMlp out_p vgl vss vss sg13_lv_nmos w=100u l=0.2u ng=20 m=1
-XMln out_n vgl vss vss sg13_lv_nmos w=100u l=0.2u ng=20 m=1
+XMlp out_p vgl vss vss sg13_lv_nmos w=280u l=0.56u ng=56 m=1 ; area for offset, the loads set most of the multiplier offset
+XMln out_n vgl vss vss sg13_lv_nmos w=280u l=0.56u ng=56 m=1
 XRlp out_p cms vss rppd w=4u l=2u b=0 m=1 ; r_l about 135 ohm
 XRln out_n cms vss rppd w=4u l=2u b=0 m=1
 XCs cms vss cap_cmim w=36u l=36u ; 1.9 pf takes the rectified echo charge

@@ -5,13 +5,13 @@ XMCN clkb clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMCP clkb clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 
 * strongarm, pmos input for the 0.5 v common mode
-XMT tail clkb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=1
-XM1 da inp tail vdd sg13_lv_pmos w=16u l=0.5u ng=4 m=1 ; 1.1 mv pair sigma
-XM2 db inn tail vdd sg13_lv_pmos w=16u l=0.5u ng=4 m=1
-XM3 outa outb da vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-XM4 outb outa db vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-XM5 outa outb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XM6 outb outa vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XMT tail clkb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=3 m=1
+XM1 da inp tail vdd sg13_lv_pmos w=48u l=1u ng=12 m=1 ; pair and latch sized for 1.4 mv of offset sigma
+XM2 db inn tail vdd sg13_lv_pmos w=48u l=1u ng=12 m=1
+XM3 outa outb da vdd sg13_lv_pmos w=8u l=0.26u ng=1 m=1
+XM4 outb outa db vdd sg13_lv_pmos w=8u l=0.26u ng=1 m=1
+XM5 outa outb vss vss sg13_lv_nmos w=6u l=0.39u ng=1 m=1
+XM6 outb outa vss vss sg13_lv_nmos w=6u l=0.39u ng=1 m=1
 XMRA da clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMRB db clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMRC outa clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1

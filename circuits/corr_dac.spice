@@ -2,7 +2,7 @@
 
 * reference diode
 * the unit current is ib divided by this device's width in units of 2u, so change w here to rescale the dac
-XMD ib ib vdd vdd sg13_lv_pmos w=26u l=3u ng=13 m=1 ; 13 units, u = 20 ua / 13 = 1.5 ua
+XMD ib ib vdd vdd sg13_lv_pmos w=20u l=3u ng=10 m=1 ; 10 units, u = 20 ua / 10 = 2 ua
 
 * code complements
 XMI5N t5b t5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; static gates only

@@ -1,8 +1,8 @@
 .subckt corr_intg vdd vss ib in_p in_n win dump vcmi vcmo out_p out_n
 
 * control complements
-XMW1N winb win vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XMW1P winb win vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XMW1N winb win vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XMW1P winb win vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 XMW2N wint winb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMW2P wint winb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 XMD1N dumpb dump vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
@@ -11,8 +11,8 @@ XMD2N dumpt dumpb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMD2P dumpt dumpb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 
 * input resistors
-XRIP in_p rp vss rppd w=1u l=30u b=0 m=1 ; 8 kohm, 60 times r_l
-XRIN in_n rn vss rppd w=1u l=30u b=0 m=1
+XRIP in_p rp vss rppd w=1u l=36u b=0 m=1 ; 9.6 kohm, 70 times r_l, gain set for 130 mv at the weakest corner
+XRIN in_n rn vss rppd w=1u l=36u b=0 m=1
 
 * window gate
 XMGP sum_p wint rp vss sg13_lv_nmos w=36u l=0.13u ng=6 m=1 ; 80 ohm at slow_cold, under 1% of r_in
@@ -20,8 +20,15 @@ XMGN sum_n wint rn vss sg13_lv_nmos w=36u l=0.13u ng=6 m=1
 XMHP vcmi winb rp vss sg13_lv_nmos w=36u l=0.13u ng=6 m=1
 XMHN vcmi winb rn vss sg13_lv_nmos w=36u l=0.13u ng=6 m=1
 
+* half-size dummies on the opposite phase
+* they take back the channel charge that the gate switches put on the summing nodes and on vcmi at
+* each window edge, which otherwise lifts the summing-node common mode by about 0.1 v for 20 ns
+XMDP sum_p winb sum_p vss sg13_lv_nmos w=18u l=0.13u ng=3 m=1
+XMDN sum_n winb sum_n vss sg13_lv_nmos w=18u l=0.13u ng=3 m=1
+XMDC vcmi wint vcmi vss sg13_lv_nmos w=36u l=0.13u ng=6 m=1 ; both sides' half
+
 * integrating capacitors
-XCFP sum_p out_n cap_cmim w=22.4u l=22.4u ; 0.75 pf, r_in c_f of 6 ns puts 64 aligned pulses near 0.3 v
+XCFP sum_p out_n cap_cmim w=22.4u l=22.4u ; 0.75 pf, r_in c_f of 7.2 ns
 XCFN sum_n out_p cap_cmim w=22.4u l=22.4u
 
 * dump

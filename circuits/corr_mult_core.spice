@@ -14,11 +14,11 @@ XMsa vgcg nb vss vss sg13_lv_nmos w=10u l=2u ng=2 m=1
 XCa vgcg vdd cap_cmim w=20u l=20u
 
 * quad gate
-XRb vdd nq vss rppd w=1u l=140u b=0 m=1 ; 36 kohm, quad sources 0.45 to 0.7 v below vdd
-XMdb vgq vgq nq nq sg13_lv_pmos w=9.04u l=0.13u ng=1 m=1 ; quad density at 20 uA
+XRb vdd nq vss rppd w=1u l=35u b=0 m=1 ; 9 kohm, quad sources 0.45 to 0.7 v below vdd
+XMdb vgq vgq nq nq sg13_lv_pmos w=36.16u l=0.13u ng=4 m=1 ; quad density at 90 ua
 * vgq sits below the vdsat of this sink at typ and slow_cold (0.14 and 0.08 v), so its current falls
 * there and the quad sources stay up, which leaves headroom for the quad at the cost of the cg pair
-XMsb vgq nb vss vss sg13_lv_nmos w=10u l=2u ng=2 m=1
+XMsb vgq nb vss vss sg13_lv_nmos w=40u l=2u ng=8 m=1 ; 4 x mn0, the quad gates settle through this chain
 XCb vgq vdd cap_cmim w=10u l=10u
 
 * echo input
@@ -39,8 +39,8 @@ XQb2 out_n gn qb qb sg13_lv_pmos w=260u l=0.13u ng=52 m=1
 * replica coupling
 XCcp rep_p gp cap_cmim w=41u l=41u ; 2.5 pf, 430 mvpp of the 650 reach the gates, the 50 ohm source sets the rest
 XCcn rep_n gn cap_cmim w=41u l=41u
-XRgp vgq gp vss rppd w=1u l=40u b=0 m=1 ; 10 kohm, corner near 10 mhz
-XRgn vgq gn vss rppd w=1u l=40u b=0 m=1
+XRgp vgq gp vss rppd w=1u l=10u b=0 m=1 ; 2.6 kohm, 8 ns with the coupling cap
+XRgn vgq gn vss rppd w=1u l=10u b=0 m=1
 
 * loads and common-mode sense
 XMlp out_p vgl vss vss sg13_lv_nmos w=280u l=0.56u ng=56 m=1 ; area for offset, the loads set most of the multiplier offset

@@ -15,12 +15,12 @@ XMB6 pbc pbc vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1 m=1 ; cascode density
 XMT tail ib vdd vdd sg13_lv_pmos w=96u l=1u ng=16 m=1 ; 60 ua
 XRGP inp gp vss rppd w=4u l=0.5u b=0 m=1 ; gate stopper, also the loop break point
 XRGN inn gn vss rppd w=4u l=0.5u b=0 m=1
-XMPA fn gp tail tail sg13_lv_pmos w=60u l=0.5u ng=12 m=1 ; weak inversion keeps 0.2 v on the tail at slow_cold
-XMPB fp gn tail tail sg13_lv_pmos w=60u l=0.5u ng=12 m=1
+XMPA fn gp tail tail sg13_lv_pmos w=120u l=1u ng=24 m=1 ; weak inversion keeps 0.2 v on the tail at slow_cold, area for offset
+XMPB fp gn tail tail sg13_lv_pmos w=120u l=1u ng=24 m=1
 
 * folded cascode
-XMSCP fp y vss vss sg13_lv_nmos w=36u l=1u ng=6 m=1 ; whole sink under common-mode control, area for offset
-XMSCN fn y vss vss sg13_lv_nmos w=36u l=1u ng=6 m=1
+XMSCP fp y vss vss sg13_lv_nmos w=50u l=1.4u ng=10 m=1 ; whole sink under common-mode control, area for offset
+XMSCN fn y vss vss sg13_lv_nmos w=50u l=1.4u ng=10 m=1
 XMNCP outp vbnc fp vss sg13_lv_nmos w=16u l=1u ng=2 m=1
 XMNCN outn vbnc fn vss sg13_lv_nmos w=16u l=1u ng=2 m=1
 XMPCP outp vbpc tp vdd sg13_lv_pmos w=9u l=0.5u ng=2 m=1
@@ -47,6 +47,6 @@ XCRF ref vss cap_cmim w=10u l=10u
 XMET eat ib vdd vdd sg13_lv_pmos w=32u l=1u ng=4 m=1 ; 20 ua
 XMEA x cms eat eat sg13_lv_pmos w=40u l=0.5u ng=8 m=1
 XMEB y ref eat eat sg13_lv_pmos w=40u l=0.5u ng=8 m=1
-XMEX x x vss vss sg13_lv_nmos w=8u l=1u ng=1 m=1
-XMEY y y vss vss sg13_lv_nmos w=8u l=1u ng=1 m=1 ; 1:4.5 into the sinks
+XMEX x x vss vss sg13_lv_nmos w=11u l=1.4u ng=1 m=1
+XMEY y y vss vss sg13_lv_nmos w=11u l=1.4u ng=1 m=1 ; 1:4.5 into the sinks
 .ends

@@ -50,3 +50,12 @@ test: pytest signoff
 
 clean:
 	rm -rf build
+
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+.PHONY: layout layout-png
+layout:
+	$(KLAYOUT) -r layout/corr_mult.py
+
+layout-png: layout
+	$(KLAYOUT) -r layout/corr_mult_png.py

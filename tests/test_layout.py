@@ -1,0 +1,143 @@
+import importlib.util
+import struct
+import sys
+import types
+import zlib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def load(name):
+    # the helpers draw through the cell they are given, so KLayout itself is not needed here
+    sys.modules.setdefault("pya", types.ModuleType("pya"))
+    spec = importlib.util.spec_from_file_location(name, ROOT / "layout" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+layout = load("corr_mult")
+picture = load("corr_mult_png")
+
+
+class Recorder:
+    def __init__(self):
+        self.boxes = []
+        self.pcells = []
+        self.vias = []
+
+    def box(self, layer, x1, y1, x2, y2):
+        box = (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        self.boxes.append((layer, box))
+        return box
+
+    def pcell(self, name, params, x, y, rotation=0, mirror=False):
+        self.pcells.append((name, params, x, y, mirror))
+
+    def via(self, x, y, bottom, top, columns=1, rows=1):
+        self.vias.append((round(x, 3), round(y, 3), bottom, top))
+
+
+def test_coordinates_snap_to_the_5_nm_grid():
+    assert layout.nm(1.8667) == 1865
+    assert layout.nm(0.51) == 510
+    assert layout.nm(0.0024) == 0
+    assert layout.nm(-0.0026) == -5
+
+
+def test_abutted_pieces_must_agree_on_the_shared_stripe():
+    with pytest.raises(ValueError, match="shares a stripe"):
+        layout.mos_row(Recorder(), "pmos", 0, 0, 5, 0.13, [
+            ("XA", 2, "qa", "out_p", "gn", "top"),
+            ("XB", 2, "qb", "out_n", "gp", "top"),
+        ], [])
+
+
+def test_a_gap_lets_pieces_of_other_sources_meet():
+    row = layout.mos_row(Recorder(), "pmos", 0, 0, 5, 0.13, [
+        ("XA", 2, "qa", "out_p", "gn", "top"), 1.0,
+        ("XB", 2, "qb", "out_n", "gp", "top"),
+    ], [])
+    assert [net for _, net in row["stripes"]] == ["qa", "out_p", "qa", "qb", "out_n", "qb"]
+    # each outer stripe sits 0.15 um inside its diffusion, and the diffusions lie 1 um apart
+    assert row["stripes"][3][0] - row["stripes"][2][0] == pytest.approx(0.15 + 1.0 + 0.15)
+
+
+def test_bands_break_between_runs_unless_joined():
+    pieces = [("XA", 2, "tail", "vss", "cms", "top"), ("XB", 2, "tail", "vgl", "vcmi", "top"),
+              ("XA", 2, "tail", "vss", "cms", "top")]
+    cell = Recorder()
+    split = layout.mos_row(cell, "pmos", 0, 0, 5, 0.5, pieces, [("vss", 2, 3)])
+    assert len(split["bands"]["vss"]) == 2
+    assert len({(x, y) for x, y, bottom, top in cell.vias if bottom == "Metal1" and top == "Metal2"}) == 2
+    joined = layout.mos_row(Recorder(), "pmos", 0, 0, 5, 0.5, pieces, [("vss+", 2, 3)])
+    assert len(joined["bands"]["vss"]) == 1
+    assert joined["bands"]["vss"][0][0] == pytest.approx(split["bands"]["vss"][0][0])
+    assert joined["bands"]["vss"][0][2] == pytest.approx(split["bands"]["vss"][1][2])
+
+
+def test_straps_merge_only_for_one_gate_on_one_side():
+    same = layout.mos_row(Recorder(), "pmos", 0, 0, 5, 0.13, [
+        ("XA", 2, "vdd", "echo_p", "ib", "bottom"), ("XB", 2, "vdd", "echo_n", "ib", "bottom"),
+    ], [])
+    assert len(same["gates"]["ib"]) == 1
+    other = layout.mos_row(Recorder(), "pmos", 0, 0, 5, 0.13, [
+        ("XA", 2, "qa", "out_p", "gn", "top"), ("XB", 2, "qa", "out_n", "gp", "top"),
+    ], [])
+    (gn,), (gp,) = other["gates"]["gn"], other["gates"]["gp"]
+    # neighbouring straps of other gates keep the kit's 0.18 um poly space
+    assert gp[0] - gn[2] == pytest.approx(0.18)
+
+
+def test_a_split_device_needs_a_multiple_of_four_fingers(monkeypatch):
+    assert layout.halves("XQa1") == layout.SIZES["XQa1"]["ng"] // 2
+    monkeypatch.setitem(layout.SIZES, "XQa1", dict(w=130, l=0.13, ng=26))
+    with pytest.raises(ValueError, match="multiple of 4"):
+        layout.halves("XQa1")
+
+
+def test_a_long_resistor_folds_into_equal_segments(monkeypatch):
+    monkeypatch.setitem(layout.SIZES, "XRb", dict(w=1, l=140))
+    cell = Recorder()
+    first, last = layout.resistor(cell, "XRb", 0, 10, heads_up=True)
+    (name, params, x, y, mirror), = cell.pcells
+    assert (name, params["NumberOfSegments"], params["l"], mirror) == ("rppd", 4, "35.0u", True)
+    assert first == pytest.approx((0.5, 10.28))
+    assert last == pytest.approx((6.5, 10.28))
+
+
+def test_an_odd_fold_ends_at_the_far_side(monkeypatch):
+    monkeypatch.setitem(layout.SIZES, "XRgp", dict(w=1, l=40))
+    first, last = layout.resistor(Recorder(), "XRgp", 0, 10, heads_up=True)
+    assert first == pytest.approx((0.5, 10.28))
+    assert last == pytest.approx((0.5, 10 - 40 - 0.28))
+
+
+def png(width=1, height=1):
+    def chunk(kind, body):
+        return struct.pack(">I", len(body)) + kind + body + struct.pack(">I", zlib.crc32(kind + body))
+    header = struct.pack(">IIBBBBB", width, height, 8, 0, 0, 0, 0)
+    return (picture.SIGNATURE + chunk(b"IHDR", header) + chunk(b"IDAT", zlib.compress(b"\0\0"))
+            + chunk(b"IEND", b""))
+
+
+def test_the_picture_says_which_generator_made_it():
+    marked = picture.with_text(png(), "Comment", "made by layout/corr_mult_png.py")
+    start = 8 + 12 + 13
+    length, kind = struct.unpack(">I4s", marked[start:start + 8])
+    body = marked[start + 8:start + 8 + length]
+    assert kind == b"tEXt"
+    assert body == b"Comment\0made by layout/corr_mult_png.py"
+    assert struct.unpack(">I", marked[start + 8 + length:start + 12 + length])[0] == zlib.crc32(kind + body)
+    assert marked[:start] == png()[:start]
+    assert marked[start + 12 + length:] == png()[start:]
+
+
+def test_a_garbled_picture_is_refused():
+    with pytest.raises(ValueError, match="not a PNG"):
+        picture.with_text(b"GIF89a" + bytes(40), "Comment", "x")
+    with pytest.raises(ValueError, match="not a PNG"):
+        picture.with_text(png()[:8] + b"\0\0\0\rIDAT" + png()[16:], "Comment", "x")

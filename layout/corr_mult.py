@@ -449,19 +449,20 @@ def core(layout):
             drains += [x, -x]
 
 
-    # load resistors and the common-mode node below the loads
-    cms_y = load_y - 1.5
-    load_ends = {}
+    # load resistors side by side under the loads, their common-mode ends joined on Metal1
+    rl_top = load_y - 1.6
+    ends = {}
     for sign, device, net in ((-1, "XRlp", "out_p"), (1, "XRln", "out_n")):
         width = SIZES[device]["w"]
-        x = -load_span / 2 - 1.5 - width if sign < 0 else load_span / 2 + 1.5
-        (xa, ya), (xb, yb) = resistor(cell, device, x, load_y + 3.0, heads_up=False)
+        (xa, ya), (xb, yb) = resistor(cell, device, -0.5 - width if sign < 0 else 0.5, rl_top, heads_up=False)
         riser(cell, xb, yb - 0.3, out_y[net] + 0.5, [(yb, "Metal1"), (out_y[net], "Metal3")], width=0.8)
-        riser(cell, xa, cms_y - 0.5, ya + 0.3, [(ya, "Metal1"), (cms_y, "Metal3")], width=0.8)
-        load_ends[net] = xa
-    trunk(cell, cms_y, load_ends["out_p"] - 0.4, load_ends["out_n"] + 0.4, width=0.8)
-    cell.label("Metal3", load_ends["out_p"], cms_y, "cms")
-    span = max(abs(x) for x in drains + list(load_ends.values())) + 0.5
+        drains.append(xb)
+        ends[net] = (xa, ya, width)
+    cms_y = ends["out_p"][1]
+    cell.box("Metal1", ends["out_p"][0] - ends["out_p"][2] / 2 + 0.02, cms_y - 0.15,
+             ends["out_n"][0] + ends["out_n"][2] / 2 - 0.02, cms_y + 0.15)
+    cell.label("Metal1", 0, cms_y, "cms")
+    span = max(abs(x) for x in drains) + 0.5
     for net, y in out_y.items():
         trunk(cell, y, -span, span)
         cell.label("Metal3", 0, y, net)
@@ -478,11 +479,11 @@ def core(layout):
             y = (box[1] + box[3]) / 2
             riser(cell, x, y - 0.5, out_y[net] + 0.5, [(y, "Metal2"), (out_y[net], "Metal3")])
 
-    # common-mode capacitor, with its top plate lifted to the common-mode line
+    # common-mode capacitor, with its top plate lifted to the joined resistor ends
     plates = cms_y - 1.8
     sense = capacitor(cell, "XCs", -SIZES["XCs"]["w"] / 2, plates - SIZES["XCs"]["l"])
     cell.box("TopMetal1", -0.82, plates - 1.0, 0.82, cms_y + 0.82)
-    cell.via(0, cms_y, "Metal3", "TopMetal1", columns=2, rows=2)
+    cell.via(0, cms_y, "Metal1", "TopMetal1", columns=2, rows=2)
     vss_band = load_row["bands"]["vss"][0]
     for x in (-sense[2] / 2, sense[2] / 2):
         y = (vss_band[1] + vss_band[3]) / 2

@@ -26,8 +26,6 @@ XMcp echo_p ib vdd vdd sg13_lv_pmos w=120u l=0.13u ng=24 m=1 ; 1.2 ma, 72 times 
 XMcn echo_n ib vdd vdd sg13_lv_pmos w=120u l=0.13u ng=24 m=1 ; 1.2 ma, 72 times mb0 to cover its lower vsd
 XMgp qa vgcg echo_p vdd sg13_lv_pmos w=180u l=0.13u ng=36 m=1 ; gm + gmb 17 ms at 1.15 ma
 XMgn qb vgcg echo_n vdd sg13_lv_pmos w=180u l=0.13u ng=36 m=1 ; gm + gmb 17 ms at 1.15 ma
-XCWp echo_p vss cparasitic c=20f
-XCWn echo_n vss cparasitic c=20f
 
 * quad
 * each pair sits in its own well tied to its sources, which takes the body effect off its vsg

@@ -14,7 +14,10 @@ XMsa vgcg nb vss vss sg13_lv_nmos w=10u l=2u ng=2 m=1
 XCa vgcg vdd cap_cmim w=20u l=20u
 
 * quad gate
-XRb vdd nq vss rppd w=1u l=35u b=0 m=1 ; 9 kohm, quad sources 0.45 to 0.7 v below vdd
+* the chain hangs from a switch that the pulled-up ib line opens in power-down, so its long sink
+* does not hold vdd across it in sleep
+XMsw top ib vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 m=1 ; 7 x mb0 passes the 90 ua chain
+XRb top nq vss rppd w=1u l=32.5u b=0 m=1 ; 8.5 kohm, with the switch puts the quad sources 0.45 to 0.7 v below vdd
 XMdb vgq vgq nq nq sg13_lv_pmos w=36.16u l=0.13u ng=4 m=1 ; quad density at 90 ua
 * vgq sits below the vdsat of this sink at typ and slow_cold (0.14 and 0.08 v), so its current falls
 * there and the quad sources stay up, which leaves headroom for the quad at the cost of the cg pair

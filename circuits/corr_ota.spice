@@ -9,7 +9,8 @@ XRB1 vbnc nbc vss rppd w=0.5u l=48u b=0 m=1 ; 250 mv over the sinks
 XMB4 nbc nbc vss vss sg13_lv_nmos w=5.4u l=1u ng=1 m=1 ; cascode density
 XMB5 vbpc vbn vss vss sg13_lv_nmos w=16u l=1u ng=1 m=1 ; 10 ua
 XRB2 pbc vbpc vss rppd w=0.5u l=38u b=0 m=1 ; 200 mv over the top sources
-XMB6 pbc pbc vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1 m=1 ; cascode density
+XMB6 pbc pbc pbs vdd sg13_lv_pmos w=6u l=0.5u ng=1 m=1 ; cascode density
+XMB7 pbs ib vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1 ; opens in power-down, where ib is pulled up
 
 * input pair
 XMT tail ib vdd vdd sg13_lv_pmos w=96u l=1u ng=16 m=1 ; 60 ua

@@ -67,3 +67,21 @@ Each entry is a failure met while the first cut was built, with its cause and th
 **Comparator decision moved by its own kickback.** At typ with no mismatch the first search burst leaves +1.37 mV at the integrator output, and the comparator resolves it low. The output was saved through the strobe: it moves by about -2 mV within 1 ns of the strobe edge, while the comparator regenerates, and then returns. The comparator alone, with ideal inputs of the same impedance, has no such offset. The search therefore stops at code 32 where code 31 is nearer. A 500 ohm, 1 pF filter at the comparator inputs removed the kick in one trial run but moved the threshold the other way by a similar amount, so it was not kept. Not fixed yet.
 
 **Operating point of the whole macro did not converge in a bench without the search.** A scratch bench that drove the trim pins from fixed sources, with no XSPICE part, stopped with "transient op failed, timestep too small". The committed benches all converge, and ota_loops converges only through ngspice's transient fallback, which signoff notes. Not fixed yet: the nodes that float at the operating point are still to be found.
+
+## Corners and mismatch
+
+**S11 at -9.1 dB at slow_cold with the macro's own bias.** The block benches fed the multiplier an ideal 20 uA, while corr_bias gave 12 uA at slow_cold and 31 uA at fast_hot. At a fixed bias current the common-gate input resistance is nearly the same at every corner (109 to 110 ohm differential at 20 uA), because the short pMOS is close to velocity saturation, so the match follows the current and not gm. The core's current rose 44% from -20 to 85 C (PTAT over an rppd resistor). The core resistor is now rsil, whose +3100 ppm/K cancels the PTAT rise (21.07, 21.02 and 21.40 uA at -20, 27 and 85 C, tt), and the multiplier's share of the core was raised by an eighth. The remaining spread comes from rsil's 14% corners, 10% from the supply and a few percent from the transistors.
+
+**A pMOS constant-gm loop at the common-gate density did not hold the current.** A beta multiplier on 0.13 um pMOS at the pair's current density was tried for the multiplier bias. Near velocity saturation the loop has little gain, and its current ran from 17 to 45 uA over the corners. It was not kept.
+
+**Conversion about a third of a hard-switched quad.** One aligned pulse was traced through the multiplier at typ. Of the echo current, 88% reaches the common-gate drains and 85% of that the quad channels. The quad's own steering, applied to that current, passes 61% where an ideal sign switch would pass 96%, because the quad runs in moderate inversion and needs about 130 mV to steer two thirds of its current. A half-width quad took the gate swing from 350 to 450 mVpp but raised the conversion by only 4%. Bleeding half the DC current from the quad sources lowered it, because the quad-gate bias no longer tracked the quad and the quad starved at slow_cold. The coupling capacitors went from 1 to 2.5 pF (430 mVpp at the gates), which raised the conversion by about 20%. The target of twice the first cut's conversion is not reached.
+
+**Multiplier offset set by the loads.** The 100u/0.2u nMOS loads carry the whole common-gate current, and their threshold mismatch gave 3.5 mV of offset sigma at the multiplier output over 16 samples. Loads of 280u/0.56u bring it to 1.75 mV. Larger loads gave little more (1.62 mV at 16 times the area), since the quad then dominates.
+
+**OTA offset set by its sinks.** Four times the input pair's area took the OTA's offset sigma only from 1.42 to 1.23 mV, because the folded-cascode sinks carry 45 uA each in strong inversion. Sinks of twice the area bring it to 0.93 mV. Sinks of four times the area reached 0.72 mV but put the OTA common-mode loop's phase margin at 35 degrees at fast_hot, so they were not kept.
+
+**Wake-up of 530 ns at slow_cold after the resizing.** The quad-gate bias node was fed through 36 kohm and carried the two coupling capacitors through 10 kohm gate resistors, about 6.5 pF in all, and it slewed down from near vdd after power-down on a 20 uA sink. The chain now runs at four times the current with a quarter of the resistance, and the gate resistors are 2.6 kohm.
+
+**Common-mode amplifier with a 14:1 load diode.** A faster load-gate pole was tried with a 200 uA amplifier and a load diode of 1/14 of a load. The amplifier then needed an unbalanced pair, and the output common mode sat 24 to 65 mV above vcmi. It was returned to the first cut's ratio.
+
+**Power-down current of 1.8 uA at fast_hot after the resizing.** The wider quad-gate bias sink and the OTA's cascode bias sink kept nearly vdd across their long channels in power-down and leaked about 0.5 uA each. Both chains now hang from pMOS switches whose gates are the block's ib line, which corr_bias pulls to vdd in power-down.

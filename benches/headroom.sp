@@ -1,98 +1,176 @@
-headroom of corr_mult through one aligned echo pulse
+supply headroom of corr_mult from its conversion of one aligned echo pulse
 .include ../circuits/corr_mult.spice
+.include ../circuits/corr_intg.spice
 
 .param t0=1.5n delay=1.5n
 
-Vdd vdd 0 {vdd}
-Vdd_del vdd_del 0 {vdd}
-Vss vss 0 0
-Iib ib 0 20u
-Iib_del ib_del 0 20u
+* newton stalls at the default 1 uv on nodes that only leakage holds, and 10 uv is well under
+* reltol on every node a figure reads
+.option vntol=1e-5
 
-* common-mode reference and integrator stand-ins
-Vcmi vcmi_src 0 0.35
-Rcmi vcmi_src vcmi 300
-Vload vload 0 0.35
-XRip out_p vload vss rppd w=1u l=38u b=0 m=1
-XRin out_n vload vss rppd w=1u l=38u b=0 m=1
-XClp out_p vss cparasitic c=50f
-XCln out_n vss cparasitic c=50f
-XRip_del del_p vload vss rppd w=1u l=38u b=0 m=1
-XRin_del del_n vload vss rppd w=1u l=38u b=0 m=1
-XClp_del del_p vss cparasitic c=50f
-XCln_del del_n vss cparasitic c=50f
+* supplies, lowered together in the search
+vdd vdd 0 {vdd}
+vdig vdig 0 {vdd}
+vsense_supply vdd mult_vdd 0
+
+* bias
+xdrive_en en vdig vdig 0 sg13g2_buf_1
+xbias vdd 0 en ib_mult ib_ota ib_dac vcmi vcmo corr_bias
+vsense_mult mult_bias ib_mult 0
+
+* trim code 32 with half set, as the search starts
+xdrive_high code_high vdig vdig 0 sg13g2_buf_1
+xdrive_low code_low 0 vdig 0 sg13g2_buf_1
+
+* replica aligned or 1.5 ns late, as these levels select
+vselect_aligned aligned 0 1
+vselect_delayed delayed 0 0
+
+* dump released, then a 2 ns window that moves with the replica
+vdump_level dump_level 0 pwl(0 1 0.2n 1 0.25n 0)
+vwin_aligned win_aligned 0 pwl(0 0 0.5n 0 0.55n 1 2.5n 1 2.55n 0)
+vwin_delayed win_delayed 0 pwl(0 0 2n 0 2.05n 1 4n 1 4.05n 0)
+bdump dump_src 0 v = v(vdig)*v(dump_level)
+bwin win_src 0 v = v(vdig)*(v(aligned)*v(win_aligned) + v(delayed)*v(win_delayed))
+xdrive_dump dump dump_src vdig 0 sg13g2_buf_1
+xdrive_win win win_src vdig 0 sg13g2_buf_1
+xdrive_strobe strobe 0 vdig 0 sg13g2_buf_1
 
 * echo, 170 mvpp differential into a matched port
-Bep echo_src_p 0 v = 0.085*exp(-(time-t0)^2/(2*0.24n^2))*cos(2*pi*4e9*(time-t0))
-Ben echo_src_n 0 v = -0.085*exp(-(time-t0)^2/(2*0.24n^2))*cos(2*pi*4e9*(time-t0))
-Rep echo_src_p block_p 50
-Ren echo_src_n block_n 50
-Cbp block_p echo_p 100p
-Cbn block_n echo_n 100p
-Rep_del echo_src_p block_del_p 50
-Ren_del echo_src_n block_del_n 50
-Cbp_del block_del_p echo_del_p 100p
-Cbn_del block_del_n echo_del_n 100p
+bep echo_src_p 0 v = 0.085*exp(-(time-t0)^2/(2*0.24n^2))*cos(2*pi*4e9*(time-t0))
+ben echo_src_n 0 v = -0.085*exp(-(time-t0)^2/(2*0.24n^2))*cos(2*pi*4e9*(time-t0))
+rep echo_src_p block_p 50
+ren echo_src_n block_n 50
+cbp block_p echo_p 100p
+cbn block_n echo_n 100p
 
-* replica, 650 mvpp differential, aligned and delayed
-Brp rep_src_p 0 v = 0.1625*exp(-(time-t0)^2/(2*0.24n^2))*cos(2*pi*4e9*(time-t0))
-Brn rep_src_n 0 v = -0.1625*exp(-(time-t0)^2/(2*0.24n^2))*cos(2*pi*4e9*(time-t0))
-Rrp rep_src_p rep_p 50
-Rrn rep_src_n rep_n 50
-Brp_del rep_del_src_p 0 v = 0.1625*exp(-(time-t0-delay)^2/(2*0.24n^2))*cos(2*pi*4e9*(time-t0-delay))
-Brn_del rep_del_src_n 0 v = -0.1625*exp(-(time-t0-delay)^2/(2*0.24n^2))*cos(2*pi*4e9*(time-t0-delay))
-Rrp_del rep_del_src_p rep_del_p 50
-Rrn_del rep_del_src_n rep_del_n 50
+* replica, 650 mvpp differential
+brp rep_src_p 0 v = 0.1625*(v(aligned)*exp(-(time-t0)^2/(2*0.24n^2))*cos(2*pi*4e9*(time-t0))
++ + v(delayed)*exp(-(time-t0-delay)^2/(2*0.24n^2))*cos(2*pi*4e9*(time-t0-delay)))
+brn rep_src_n 0 v = -0.1625*(v(aligned)*exp(-(time-t0)^2/(2*0.24n^2))*cos(2*pi*4e9*(time-t0))
++ + v(delayed)*exp(-(time-t0-delay)^2/(2*0.24n^2))*cos(2*pi*4e9*(time-t0-delay)))
+rrp rep_src_p rep_p 50
+rrn rep_src_n rep_n 50
 
-Xdut vdd vss ib echo_p echo_n rep_p rep_n vcmi out_p out_n corr_mult
-Xdel vdd_del vss ib_del echo_del_p echo_del_n rep_del_p rep_del_n vcmi del_p del_n corr_mult
+* analog chain of corr_top
+xmult mult_vdd 0 mult_bias echo_p echo_n rep_p rep_n vcmi mult_p mult_n corr_mult
+xdac vdd 0 ib_dac code_high code_low code_low code_low code_low code_low code_high mult_p mult_n corr_dac
+xintg vdd 0 ib_ota mult_p mult_n win dump vcmi vcmo out_p out_n corr_intg
+xcomp vdd 0 strobe out_p out_n cmp cmp_b corr_comp
+ccmp cmp 0 5f
 
-* current sources, cg pair, quad and loads of the aligned copy
-.save @n.xdut.xcore.xmcp.nsg13_lv_pmos[vds] @n.xdut.xcore.xmcp.nsg13_lv_pmos[vdss]
-.save @n.xdut.xcore.xmcn.nsg13_lv_pmos[vds] @n.xdut.xcore.xmcn.nsg13_lv_pmos[vdss]
-.save @n.xdut.xcore.xmgp.nsg13_lv_pmos[vds] @n.xdut.xcore.xmgp.nsg13_lv_pmos[vdss]
-.save @n.xdut.xcore.xmgn.nsg13_lv_pmos[vds] @n.xdut.xcore.xmgn.nsg13_lv_pmos[vdss]
-.save @n.xdut.xcore.xqa1.nsg13_lv_pmos[vds] @n.xdut.xcore.xqa1.nsg13_lv_pmos[vdss]
-.save @n.xdut.xcore.xqa2.nsg13_lv_pmos[vds] @n.xdut.xcore.xqa2.nsg13_lv_pmos[vdss]
-.save @n.xdut.xcore.xqb1.nsg13_lv_pmos[vds] @n.xdut.xcore.xqb1.nsg13_lv_pmos[vdss]
-.save @n.xdut.xcore.xqb2.nsg13_lv_pmos[vds] @n.xdut.xcore.xqb2.nsg13_lv_pmos[vdss]
-.save @n.xdut.xcore.xmlp.nsg13_lv_nmos[vds] @n.xdut.xcore.xmlp.nsg13_lv_nmos[vdss]
-.save @n.xdut.xcore.xmln.nsg13_lv_nmos[vds] @n.xdut.xcore.xmln.nsg13_lv_nmos[vdss]
-.save v(out_p) v(out_n) v(del_p) v(del_n) i(vdd)
+* estimated routing of corr_top
+xwire_mult_p mult_p 0 cparasitic c=30f
+xwire_mult_n mult_n 0 cparasitic c=30f
+xwire_out_p out_p 0 cparasitic c=20f
+xwire_out_n out_n 0 cparasitic c=20f
+xwire_vcmi vcmi 0 cparasitic c=40f
+xwire_vcmo vcmo 0 cparasitic c=20f
+xwire_ib_mult ib_mult 0 cparasitic c=20f
+xwire_ib_ota ib_ota 0 cparasitic c=20f
+xwire_ib_dac ib_dac 0 cparasitic c=20f
+xwire_win win 0 cparasitic c=20f
+xwire_dump dump 0 cparasitic c=20f
+xwire_strobe strobe 0 cparasitic c=20f
+
+.save v(mult_p) v(mult_n) v(vdd) v(vcmi) i(vsense_supply) i(vsense_mult)
 
 .control
-tran 2p 4n 0 5p
+let conversion = 0
+let nominal = 0
+let reference = 0
+let largest_drop = 0.2
+let coarse_step = 0.04
 
-* least vds - vdsat over the stacks, through the whole run
-let margin = 1
-foreach device mcp mcn mgp mgn qa1 qa2 qb1 qb2
-  let least = vecmin(abs(@n.xdut.xcore.x{$device}.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.x{$device}.nsg13_lv_pmos[vdss]))
-  if least < margin
-    let margin = least
+op
+let nominal = v(vdd)
+let ib_mult_ua = i(vsense_mult)*1e6
+let vcmi_mv = v(vcmi)*1e3
+let supply_ma = i(vsense_supply)*1e3
+echo "ib_mult_ua = $&ib_mult_ua"
+echo "vcmi_mv = $&vcmi_mv"
+echo "supply_ma = $&supply_ma"
+set tp = $curplot
+setplot const
+destroy $tp
+
+* delayed replica
+* the conversion is taken against the output at the operating point, which holds the offset
+* of the dac's half lsb
+alter vselect_aligned dc = 0
+alter vselect_delayed dc = 1
+tran 2p 4n 0 5p
+let output = v(mult_p) - v(mult_n)
+let signal = output - output[0]
+meas tran delayed_integral integ signal from=2n to=4n
+let conversion = delayed_integral*1e12
+set tp = $curplot
+setplot const
+destroy $tp
+echo "delayed_mvns = $&conversion"
+alter vselect_aligned dc = 1
+alter vselect_delayed dc = 0
+
+* supply search
+* steps of 40 mv down from the corner's supply until the aligned conversion falls 1%, then two
+* halvings and a straight line between the last drop that held and the first that did not
+let drop = 0
+let held = 0
+let held_conversion = 0
+let failed = 0
+let failed_conversion = 0
+let halvings = 0
+let runs = 0
+while runs < 16
+  let supply = nominal - drop
+  alter vdd dc = $&supply
+  alter vdig dc = $&supply
+  tran 2p 4n 0 5p
+  let output = v(mult_p) - v(mult_n)
+  let signal = output - output[0]
+  meas tran aligned_integral integ signal from=0.5n to=2.5n
+  let conversion = aligned_integral*1e12
+  set tp = $curplot
+  setplot const
+  destroy $tp
+  let runs = runs + 1
+  echo "supply search: $&supply V, $&conversion mV ns"
+
+  if runs eq 1
+    let reference = conversion
+    echo "aligned_mvns = $&reference"
+  end
+  if conversion ge 0.99*reference
+    let held = drop
+    let held_conversion = conversion
+  else
+    let failed = drop
+    let failed_conversion = conversion
+  end
+
+  if failed eq 0
+    if drop ge largest_drop - 1e-6
+      break
+    end
+    let drop = drop + coarse_step
+  else
+    if halvings ge 2
+      break
+    end
+    let drop = (held + failed)/2
+    let halvings = halvings + 1
   end
 end
-foreach device mlp mln
-  let least = vecmin(abs(@n.xdut.xcore.x{$device}.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.x{$device}.nsg13_lv_nmos[vdss]))
-  if least < margin
-    let margin = least
-  end
+
+* a conversion that holds over the whole search gives its span, a lower bound
+if failed eq 0
+  let margin = held
+else
+  let share = (held_conversion - 0.99*reference)/(held_conversion - failed_conversion)
+  let margin = held + share*(failed - held)
 end
 let margin_mv = margin*1e3
 echo "margin_mv = $&margin_mv"
-
-* windows centred on the replica pulse
-let aligned = v(out_p) - v(out_n)
-let delayed = v(del_p) - v(del_n)
-meas tran aligned_integral integ aligned from=0.5n to=2.5n
-meas tran delayed_integral integ delayed from=2n to=4n
-let aligned_mvns = aligned_integral*1e12
-let delayed_mvns = delayed_integral*1e12
-echo "aligned_mvns = $&aligned_mvns"
-echo "delayed_mvns = $&delayed_mvns"
-
-meas tran supply_current avg i(vdd) from=0 to=0.5n
-let supply_ma = -supply_current*1e3
-echo "supply_ma = $&supply_ma"
 .endc
 
 .end

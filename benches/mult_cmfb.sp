@@ -1,68 +1,119 @@
-common-mode loop gain of corr_mult
+common-mode loop gain of corr_mult, biased and loaded as in corr_top
 .include ../circuits/corr_mult.spice
+.include ../circuits/corr_intg.spice
 
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Iib ib 0 20u
+* newton stalls at the default 1 uv on nodes that only leakage holds, and 10 uv is well under
+* reltol on every node a figure reads
+.option vntol=1e-5
 
-* common-mode reference and integrator stand-in
-Vcmi vcmi_src 0 0.35
-Rcmi vcmi_src vcmi 300
-Vload vload 0 0.35
-XRip out_p vload vss rppd w=1u l=38u b=0 m=1
-XRin out_n vload vss rppd w=1u l=38u b=0 m=1
-XClp out_p vss cparasitic c=50f
-XCln out_n vss cparasitic c=50f
+* supplies
+vdd vdd 0 {vdd}
+vdig vdig 0 {vdd}
 
-* quiet echo and replica ports
-Rsp echo_p block_p 50
-Rsn echo_n block_n 50
-Cbp block_p 0 100p
-Cbn block_n 0 100p
-Rrp rep_p 0 50
-Rrn rep_n 0 50
+* integrator controls, shared by both copies
+vwin_level win_src 0 0
+vdump_level dump_src 0 0
+xdrive_win win win_src vdig 0 sg13g2_buf_1
+xdrive_dump dump dump_src vdig 0 sg13g2_buf_1
+xdrive_strobe strobe 0 vdig 0 sg13g2_buf_1
 
-* corr_mult as its two halves, so that the loop can be broken between the amplifier output and the load gates
-Xcore vdd vss ib echo_p echo_n rep_p rep_n out_p out_n cms gate corr_mult_core
-Xcmfb vdd vss ib cms vcmi amp corr_mult_cmfb
+* trim code 32 with half set, as the search starts
+xdrive_high code_high vdig vdig 0 sg13g2_buf_1
+xdrive_low code_low 0 vdig 0 sg13g2_buf_1
+xdrive_en en vdig vdig 0 sg13g2_buf_1
+
+* copy with the loop broken between the amplifier output and the load gates
+xbias vdd 0 en ib_mult ib_ota ib_dac vcmi vcmo corr_bias
+vsense_mult mult_bias ib_mult 0
+rsp echo_p block_p 50
+rsn echo_n block_n 50
+cbp block_p 0 100p
+cbn block_n 0 100p
+rrp rep_p 0 50
+rrn rep_n 0 50
+xcore vdd 0 mult_bias echo_p echo_n rep_p rep_n mult_p mult_n cms gate corr_mult_core
+xcmfb vdd 0 mult_bias cms vcmi amp corr_mult_cmfb
+xdac vdd 0 ib_dac code_high code_low code_low code_low code_low code_low code_high mult_p mult_n corr_dac
+xintg vdd 0 ib_ota mult_p mult_n win dump vcmi vcmo out_p out_n corr_intg
+xcomp vdd 0 strobe out_p out_n cmp cmp_b corr_comp
+ccmp cmp 0 5f
+
+* estimated routing of corr_top
+xwire_mult_p mult_p 0 cparasitic c=30f
+xwire_mult_n mult_n 0 cparasitic c=30f
+xwire_out_p out_p 0 cparasitic c=20f
+xwire_out_n out_n 0 cparasitic c=20f
+xwire_vcmi vcmi 0 cparasitic c=40f
+xwire_vcmo vcmo 0 cparasitic c=20f
+xwire_ib_mult ib_mult 0 cparasitic c=20f
+xwire_ib_ota ib_ota 0 cparasitic c=20f
+xwire_ib_dac ib_dac 0 cparasitic c=20f
 
 * intact copy for the closed-loop output common mode
-Rsp2 echo2_p block2_p 50
-Rsn2 echo2_n block2_n 50
-Cbp2 block2_p 0 100p
-Cbn2 block2_n 0 100p
-Rrp2 rep2_p 0 50
-Rrn2 rep2_n 0 50
-XRip2 out2_p vload vss rppd w=1u l=38u b=0 m=1
-XRin2 out2_n vload vss rppd w=1u l=38u b=0 m=1
-XClp2 out2_p vss cparasitic c=50f
-XCln2 out2_n vss cparasitic c=50f
-Xref vdd vss ib2 echo2_p echo2_n rep2_p rep2_n vcmi out2_p out2_n corr_mult
-Iib2 ib2 0 20u
+xbias2 vdd 0 en ib2_mult ib2_ota ib2_dac vcmi2 vcmo2 corr_bias
+rsp2 echo2_p block2_p 50
+rsn2 echo2_n block2_n 50
+cbp2 block2_p 0 100p
+cbn2 block2_n 0 100p
+rrp2 rep2_p 0 50
+rrn2 rep2_n 0 50
+xmult2 vdd 0 ib2_mult echo2_p echo2_n rep2_p rep2_n vcmi2 mult2_p mult2_n corr_mult
+xdac2 vdd 0 ib2_dac code_high code_low code_low code_low code_low code_low code_high mult2_p mult2_n corr_dac
+xintg2 vdd 0 ib2_ota mult2_p mult2_n win dump vcmi2 vcmo2 out2_p out2_n corr_intg
+xcomp2 vdd 0 strobe out2_p out2_n cmp2 cmp2_b corr_comp
+ccmp2 cmp2 0 5f
+xwire2_mult_p mult2_p 0 cparasitic c=30f
+xwire2_mult_n mult2_n 0 cparasitic c=30f
+xwire2_out_p out2_p 0 cparasitic c=20f
+xwire2_out_n out2_n 0 cparasitic c=20f
+xwire2_vcmi vcmi2 0 cparasitic c=40f
+xwire2_vcmo vcmo2 0 cparasitic c=20f
+xwire2_ib_mult ib2_mult 0 cparasitic c=20f
+xwire2_ib_ota ib2_ota 0 cparasitic c=20f
+xwire2_ib_dac ib2_dac 0 cparasitic c=20f
 
 * tian's method, with a series voltage and a shunt current injection that are both zero at dc, so the operating point stays
-Vinj gate amp dc 0 ac 0
-Iinj 0 gate dc 0 ac 0
+vinj gate amp dc 0 ac 0
+iinj 0 gate dc 0 ac 0
 
-.save v(amp) v(gate) i(vinj) v(out2_p) v(out2_n) v(out_p) v(out_n)
+.save v(amp) v(gate) i(vinj) v(mult2_p) v(mult2_n) v(mult_p) v(mult_n) v(vdd) v(vcmi) i(vsense_mult)
 
 .control
+let vdd_now = 0
+let open = 1
+
 op
-let out_cm_mv = (v(out2_p) + v(out2_n))*500
-let open_cm_mv = (v(out_p) + v(out_n))*500
-echo "out_cm_mv = $&out_cm_mv"
-echo "open_cm_mv = $&open_cm_mv"
+let vdd_now = v(vdd)
+let ib_mult_ua = i(vsense_mult)*1e6
+let vcmi_mv = v(vcmi)*1e3
+echo "ib_mult_ua = $&ib_mult_ua"
+echo "vcmi_mv = $&vcmi_mv"
 
-alter vinj acmag = 1
-ac dec 20 1e4 1e10
-alter vinj acmag = 0
-alter iinj acmag = 1
-ac dec 20 1e4 1e10
+* the loop is measured in a window, where r_in ends on the summing nodes, and between windows,
+* where r_in ends on vcmi and the output common mode reaches the loop's own reference
+foreach state window hold
+  let level = open*vdd_now
+  alter vwin_level dc = $&level
+  op
+  let out_cm_mv = (v(mult2_p) + v(mult2_n))*500
+  let open_cm_mv = (v(mult_p) + v(mult_n))*500
+  echo "out_cm_mv = $&out_cm_mv"
+  echo "open_cm_mv = $&open_cm_mv"
 
-let voltage_ratio = -ac1.v(amp)/ac1.v(gate)
-let current_ratio = i(vinj)/(1 - i(vinj))
-let t = (voltage_ratio*current_ratio - 1)/(voltage_ratio + current_ratio + 2)
-wrdata loop.csv t
+  alter vinj acmag = 1
+  ac dec 20 1e4 1e10
+  set voltage_plot = $curplot
+  alter vinj acmag = 0
+  alter iinj acmag = 1
+  ac dec 20 1e4 1e10
+  alter iinj acmag = 0
+
+  let voltage_ratio = -{$voltage_plot}.v(amp)/{$voltage_plot}.v(gate)
+  let current_ratio = i(vinj)/(1 - i(vinj))
+  let t = (voltage_ratio*current_ratio - 1)/(voltage_ratio + current_ratio + 2)
+  wrdata loop_{$state}.csv t
+  let open = 0
+end
 .endc
 
 .end

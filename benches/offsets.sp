@@ -1,77 +1,97 @@
-input offsets of the ota and the comparator
+input offsets of the ota and the comparator, biased and loaded as in corr_top
+.include ../circuits/corr_intg.spice
 
-* supplies and references
+* newton stalls at the default 1 uv on nodes that only leakage holds, and 10 uv is well under
+* reltol on every node a figure reads
+.option vntol=1e-5
+
+* supplies
 vdd vdd 0 {vdd}
 vdig vdig 0 {vdd}
-iib ib 0 20u
-vcmis vcmis 0 0.35
-rcmi vcmis vcmi 2k
-vcmos vcmos 0 0.5
-rcmo vcmos vcmo 2k
+
+* bias
+xdrive_en en vdig vdig 0 sg13g2_buf_1
+xbias vdd 0 en ib_mult ib_ota ib_dac vcmi vcmo corr_bias
+
+* integrator between windows, its inputs at vcmi as the multiplier outputs are
+xdrive_win win 0 vdig 0 sg13g2_buf_1
+xdrive_dump dump 0 vdig 0 sg13g2_buf_1
+xintg vdd 0 ib_ota vcmi vcmi win dump vcmi vcmo out_p out_n corr_intg
 
 * ota in unity-gain differential feedback
-* the controlled sources hold the input common mode at vcmi while the
-* differential input follows minus the differential output, so at the operating
-* point inp - inn is the input that gives zero output, to within 1/gain
-einp ota_inp vcmi ota_outn ota_outp 0.5
-einn ota_inn vcmi ota_outp ota_outn 0.5
-xota vdd 0 ib ota_inp ota_inn ota_outp ota_outn vcmo corr_ota
-clp ota_outp 0 0.75p
-cln ota_outn 0 0.75p
+* the controlled sources hold the summing nodes' common mode at vcmi while their difference
+* follows minus the output difference plus vset, so the output difference is vset less the
+* ota's offset, and with vset at zero the summing nodes' difference is the input that gives
+* zero output, to within 1/gain
+ecm cm_ref 0 vcmi 0 1
+vsetp setp cm_ref dc 0
+vsetn setn cm_ref dc 0
+einp xintg.sum_p setp out_n out_p 0.5
+einn xintg.sum_n setn out_p out_n 0.5
 
-* comparator input, set by the search
-vcp cmp_ps 0 0.5
-rcp cmp_ps cmp_inp 1k
-ccp cmp_inp 0 1p
-vcn cmp_ns 0 0.5
-rcn cmp_ns cmp_inn 1k
-ccn cmp_inn 0 1p
-
-* one strobe a run
+* comparator on the integrator outputs, one strobe a run
 vclk clk_src 0 pwl(0 0 1n 0 1.05n {vdd})
-xb clk clk_src vdig 0 sg13g2_buf_1
+xdrive_strobe strobe clk_src vdig 0 sg13g2_buf_1
+xcomp vdd 0 strobe out_p out_n cmp cmp_b corr_comp
+ccmp cmp 0 5f
 
-xcomp vdd 0 clk cmp_inp cmp_inn q qb corr_comp
-cq q 0 5f
-cqb qb 0 5f
+* estimated routing of corr_top
+xwire_out_p out_p 0 cparasitic c=20f
+xwire_out_n out_n 0 cparasitic c=20f
+xwire_vcmi vcmi 0 cparasitic c=40f
+xwire_vcmo vcmo 0 cparasitic c=20f
+xwire_ib_ota ib_ota 0 cparasitic c=20f
+xwire_strobe strobe 0 cparasitic c=20f
 
-.save v(vdd) v(ota_inp) v(ota_inn) v(q)
+.save v(vdd) v(vcmi) v(vcmo) v(xintg.sum_p) v(xintg.sum_n) v(out_p) v(out_n) v(cmp)
 .control
 let lo = -0.032
 let hi = 0.032
+let lo_input = lo
+let hi_input = hi
 let step = 0
-let vid = 0
-let vcm = 0.5
+let vset = 0
+let half_set = 0
 
 op
-let ota_offset_mv = (v(ota_inp) - v(ota_inn))*1e3
+let vcmi_mv = v(vcmi)*1e3
+let vcmo_mv = v(vcmo)*1e3
+echo "vcmi_mv = $&vcmi_mv"
+echo "vcmo_mv = $&vcmo_mv"
+
+* signed, so that the mismatch run's sigma is that of the offset
+let ota_offset_mv = (v(xintg.sum_p) - v(xintg.sum_n))*1e3
 echo "ota_offset_mv = $&ota_offset_mv"
 set opplot = $curplot
 
-* comparator binary search
-* each step is a fresh run from the reset state, and the decision is read 4 ns
-* after the strobe, which leaves room for the slow ones near the threshold. an
-* offset beyond 32 mv would read as the end of the range.
+* comparator binary search on vset
+* each step is a fresh run from the reset state, and the decision is read 4 ns after the
+* strobe, which leaves room for the slow ones near the threshold. the comparator input is the
+* output difference at the operating point of each run, and an offset beyond about 32 mv would
+* read as the end of the range.
 while step lt 12
-  let vid = (lo + hi)/2
-  let vp = vcm + vid/2
-  let vn = vcm - vid/2
-  alter vcp dc = $&vp
-  alter vcn dc = $&vn
+  let vset = (lo + hi)/2
+  let half_set = vset/2
+  alter vsetp dc = $&half_set
+  let half_set = -vset/2
+  alter vsetn dc = $&half_set
   tran 10p 5n
-  let qend = v(q)[length(v(q)) - 1]
+  let input = v(out_p)[0] - v(out_n)[0]
+  let qend = v(cmp)[length(v(cmp)) - 1]
   let vhalf = v(vdd)[0]/2
   if qend gt vhalf
-    let hi = vid
+    let hi = vset
+    let hi_input = input
   else
-    let lo = vid
+    let lo = vset
+    let lo_input = input
   end
   set tp = $curplot
   setplot $opplot
   destroy $tp
   let step = step + 1
 end
-let comp_offset_mv = (lo + hi)/2*1e3
+let comp_offset_mv = (lo_input + hi_input)/2*1e3
 echo "comp_offset_mv = $&comp_offset_mv"
 .endc
 .end

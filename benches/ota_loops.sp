@@ -1,31 +1,59 @@
-integrator and ota loop gains
+integrator and ota loop gains, biased and loaded as in corr_top
+.include ../circuits/corr_mult.spice
 .include ../circuits/corr_intg.spice
 
-* supplies and references
+* newton stalls at the default 1 uv on nodes that only leakage holds, and 10 uv is well under
+* reltol on every node a figure reads
+.option vntol=1e-5
+
+* supplies
 vdd vdd 0 {vdd}
 vdig vdig 0 {vdd}
-iib ib 0 20u
-vcmis vcmis 0 0.35
-rcmi vcmis vcmi 2k
-vcmos vcmos 0 0.5
-rcmo vcmos vcmo 2k
 
-* multiplier stand-in
-vinp inps 0 0.35
-rinp inps in_p 130
-vinn inns 0 0.35
-rinn inns in_n 130
+* bias
+xdrive_en en vdig vdig 0 sg13g2_buf_1
+xbias vdd 0 en ib_mult ib_ota ib_dac vcmi vcmo corr_bias
+vsense_mult mult_bias ib_mult 0
+
+* trim code 32 with half set, as the search starts
+xdrive_high code_high vdig vdig 0 sg13g2_buf_1
+xdrive_low code_low 0 vdig 0 sg13g2_buf_1
 
 * logic
 vwin wins 0 0
-xbw win wins vdig 0 sg13g2_buf_1
+xdrive_win win wins vdig 0 sg13g2_buf_1
 vdump dumps 0 0
-xbd dump dumps vdig 0 sg13g2_buf_1
-vclk clks 0 0
-xbc clk clks vdig 0 sg13g2_buf_1
+xdrive_dump dump dumps vdig 0 sg13g2_buf_1
+xdrive_strobe strobe 0 vdig 0 sg13g2_buf_1
 
-xintg vdd 0 ib in_p in_n win dump vcmi vcmo out_p out_n corr_intg
-xcomp vdd 0 clk out_p out_n q qb corr_comp
+* quiet echo and replica ports
+rsp echo_p block_p 50
+rsn echo_n block_n 50
+cbp block_p 0 100p
+cbn block_n 0 100p
+rrp rep_p 0 50
+rrn rep_n 0 50
+
+* analog chain of corr_top
+xmult vdd 0 mult_bias echo_p echo_n rep_p rep_n vcmi mult_p mult_n corr_mult
+xdac vdd 0 ib_dac code_high code_low code_low code_low code_low code_low code_high mult_p mult_n corr_dac
+xintg vdd 0 ib_ota mult_p mult_n win dump vcmi vcmo out_p out_n corr_intg
+xcomp vdd 0 strobe out_p out_n cmp cmp_b corr_comp
+ccmp cmp 0 5f
+
+* estimated routing of corr_top
+xwire_mult_p mult_p 0 cparasitic c=30f
+xwire_mult_n mult_n 0 cparasitic c=30f
+xwire_out_p out_p 0 cparasitic c=20f
+xwire_out_n out_n 0 cparasitic c=20f
+xwire_vcmi vcmi 0 cparasitic c=40f
+xwire_vcmo vcmo 0 cparasitic c=20f
+xwire_ib_mult ib_mult 0 cparasitic c=20f
+xwire_ib_ota ib_ota 0 cparasitic c=20f
+xwire_ib_dac ib_dac 0 cparasitic c=20f
+xwire_win win 0 cparasitic c=20f
+xwire_dump dump 0 cparasitic c=20f
+xwire_strobe strobe 0 cparasitic c=20f
 
 * each loop is broken by middlebrook double injection (a series voltage, then a
 * shunt current) across the small gate resistor that splits the ota input net
@@ -41,10 +69,19 @@ iinjc 0 xintg.xota.cm dc 0 ac 0
 .control
 op
 let vdd_now = v(vdd)
+let ib_mult_ua = i(vsense_mult)*1e6
+let vcmi_mv = v(vcmi)*1e3
+echo "ib_mult_ua = $&ib_mult_ua"
+echo "vcmi_mv = $&vcmi_mv"
 set pd = $curplot
 
 * differential, win high
+* the window leaves the integrator without dc feedback, so its output rests where the half-lsb
+* offset of the dac at the multiplier output sends it through the ota's open-loop gain
 alter vwin dc = {$pd}.vdd_now
+op
+let window_out_mv = (v(out_p) - v(out_n))*1e3
+echo "window_out_mv = $&window_out_mv"
 alter vinjp acmag = 1
 alter vinjn acmag = 1
 ac dec 20 1e6 10e9

@@ -2,6 +2,10 @@ echo port differential input impedance of corr_mult, biased and loaded as in cor
 .include ../circuits/corr_mult.spice
 .include ../circuits/corr_intg.spice
 
+* newton stalls at the default 1 uv on nodes that only leakage holds, and 10 uv is well under
+* reltol on every node a figure reads
+.option vntol=1e-5
+
 * supplies
 vdd vdd 0 {vdd}
 vdig vdig 0 {vdd}

@@ -18,13 +18,15 @@ vsense_mult mult_bias ib_mult 0
 
 * three bursts, each a 20 ns dump, one window and a 10 ns strobe
 * the dac sets the integrated input: code 33 with half set gives +2.5 units a side, code 30
-* with half clear -2.5 units, and code 63 with half clear +63.5 units
+* with half clear -2.5 units, and code 63 with half clear +63.5 units, whose window is set from
+* the first burst for about 190 mv
+.param long_window=160n
 vdump dumps 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 90n 0 90.1n {vdd} 110n {vdd} 110.1n 0
 + 180n 0 180.1n {vdd} 200n {vdd} 200.1n 0)
 vwin wins 0 pwl(0 0 25n 0 25.1n {vdd} 65n {vdd} 65.1n 0 115n 0 115.1n {vdd} 155n {vdd} 155.1n 0
-+ 205n 0 205.1n {vdd} 365n {vdd} 365.1n 0)
++ 205n 0 205.1n {vdd} {205n+long_window} {vdd} {205.1n+long_window} 0)
 vstrobe strobes 0 pwl(0 0 75n 0 75.1n {vdd} 85n {vdd} 85.1n 0 165n 0 165.1n {vdd} 175n {vdd} 175.1n 0
-+ 375n 0 375.1n {vdd} 385n {vdd} 385.1n 0)
++ {215n+long_window} 0 {215.1n+long_window} {vdd} {225n+long_window} {vdd} {225.1n+long_window} 0)
 vcode_top a_top 0 pwl(0 {vdd} 92n {vdd} 92.1n 0 182n 0 182.1n {vdd})
 vcode_middle a_middle 0 pwl(0 0 92n 0 92.1n {vdd})
 vcode_bottom a_bottom 0 pwl(0 {vdd} 92n {vdd} 92.1n 0 182n 0 182.1n {vdd})
@@ -71,7 +73,26 @@ xwire_strobe strobe 0 cparasitic c=20f
 
 .save v(strobe) v(cmp) v(out_p) v(out_n) v(vcmi) i(vsense_comp) i(vsense_mult)
 .control
-tran 20p 410n 0 0.5n
+let long_window = 0
+
+* first burst alone, for the slope of the output against the dac current
+tran 20p 74.9n 0 0.5n
+let first = v(out_p)[length(time) - 1] - v(out_n)[length(time) - 1]
+let long_window = 0.2*40n*2.5/(63.5*first)
+if long_window gt 600n
+  let long_window = 600n
+end
+if long_window lt 40n
+  let long_window = 40n
+end
+set tp = $curplot
+setplot const
+destroy $tp
+alterparam long_window = $&long_window
+reset
+
+let t_stop = 330n + long_window
+tran 20p $&t_stop 0 0.5n
 let ib_mult_ua = i(vsense_mult)[0]*1e6
 let vcmi_mv = v(vcmi)[0]*1e3
 echo "ib_mult_ua = $&ib_mult_ua"
@@ -123,7 +144,10 @@ let first_ns = (t_up - edges[0])*1e9
 let second_ns = (t_down - edges[2])*1e9
 let decision_ns = max(first_ns, second_ns)
 
-meas tran i_hold avg i(vsense_comp) from=390n to=410n
+* the strobe's own kick leaves the integrator's output common mode recovering for tens of ns,
+* and its slope through the input pair's gate capacitance would read as supply current
+let t_hold = 310n + long_window
+meas tran i_hold avg i(vsense_comp) from=$&t_hold to=$&t_stop
 let hold_na = abs(i_hold)*1e9
 let wrong = (decided[0] eq 0) + (decided[1] eq 1) + (decided[2] eq 0)
 

@@ -12,7 +12,7 @@ vdig vdig 0 {vdd}
 
 * integrator controls, shared by both copies
 vwin_level win_src 0 0
-vdump_level dump_src 0 0
+vdump_level dump_src 0 {vdd}
 xdrive_win win win_src vdig 0 sg13g2_buf_1
 xdrive_dump dump dump_src vdig 0 sg13g2_buf_1
 xdrive_strobe strobe 0 vdig 0 sg13g2_buf_1
@@ -89,11 +89,14 @@ let vcmi_mv = v(vcmi)*1e3
 echo "ib_mult_ua = $&ib_mult_ua"
 echo "vcmi_mv = $&vcmi_mv"
 
-* the loop is measured in a window, where r_in ends on the summing nodes, and between windows,
-* where r_in ends on vcmi and the output common mode reaches the loop's own reference
-foreach state window hold
+* the loop is measured in a window, where r_in ends on the summing nodes, and in dump, where
+* r_in ends on vcmi and the output common mode reaches the loop's own reference. between
+* windows r_in also ends on vcmi, but the summing nodes float and leave no operating point.
+foreach state window dump
   let level = open*vdd_now
   alter vwin_level dc = $&level
+  let level = (1 - open)*vdd_now
+  alter vdump_level dc = $&level
   op
   let out_cm_mv = (v(mult2_p) + v(mult2_n))*500
   let open_cm_mv = (v(mult_p) + v(mult_n))*500

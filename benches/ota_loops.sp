@@ -20,7 +20,7 @@ xdrive_high code_high vdig vdig 0 sg13g2_buf_1
 xdrive_low code_low 0 vdig 0 sg13g2_buf_1
 
 * logic
-vwin wins 0 0
+vwin wins 0 {vdd}
 xdrive_win win wins vdig 0 sg13g2_buf_1
 vdump dumps 0 0
 xdrive_dump dump dumps vdig 0 sg13g2_buf_1
@@ -78,8 +78,6 @@ set pd = $curplot
 * differential, win high
 * the window leaves the integrator without dc feedback, so its output rests where the half-lsb
 * offset of the dac at the multiplier output sends it through the ota's open-loop gain
-alter vwin dc = {$pd}.vdd_now
-op
 let window_out_mv = (v(out_p) - v(out_n))*1e3
 echo "window_out_mv = $&window_out_mv"
 alter vinjp acmag = 1

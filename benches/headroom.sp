@@ -58,6 +58,9 @@ xdac vdd 0 ib_dac code_high code_low code_low code_low code_low code_low code_hi
 xintg vdd 0 ib_ota mult_p mult_n win dump vcmi vcmo out_p out_n corr_intg
 xcomp vdd 0 strobe out_p out_n cmp cmp_b corr_comp
 ccmp cmp 0 5f
+* the latch holds its state while the strobe is low, and a guess for it helps the operating
+* point, which otherwise often fell back to a transient one
+.nodeset v(cmp)=0 v(cmp_b)={vdd}
 
 * estimated routing of corr_top
 xwire_mult_p mult_p 0 cparasitic c=30f

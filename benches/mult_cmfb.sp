@@ -62,6 +62,9 @@ xdac2 vdd 0 ib2_dac code_high code_low code_low code_low code_low code_low code_
 xintg2 vdd 0 ib2_ota mult2_p mult2_n win dump vcmi2 vcmo2 out2_p out2_n corr_intg
 xcomp2 vdd 0 strobe out2_p out2_n cmp2 cmp2_b corr_comp
 ccmp2 cmp2 0 5f
+* the latch holds its state while the strobe is low, and a guess for it helps the operating
+* point, which otherwise often fell back to a transient one
+.nodeset v(cmp)=0 v(cmp_b)={vdd} v(cmp2)=0 v(cmp2_b)={vdd}
 xwire2_mult_p mult2_p 0 cparasitic c=30f
 xwire2_mult_n mult2_n 0 cparasitic c=30f
 xwire2_out_p out2_p 0 cparasitic c=20f

@@ -13,7 +13,8 @@ SIZES = {
     "XMda": dict(w=3.13, l=0.13, ng=1),
     "XMsa": dict(w=10, l=2, ng=2),
     "XCa": dict(w=20, l=20),
-    "XRb": dict(w=1, l=35),
+    "XMsw": dict(w=12, l=0.13, ng=2),
+    "XRb": dict(w=1, l=32.5),
     "XMdb": dict(w=36.16, l=0.13, ng=4),
     "XMsb": dict(w=40, l=2, ng=8),
     "XCb": dict(w=10, l=10),
@@ -63,6 +64,14 @@ class Cell:
     def __init__(self, layout, name):
         self.layout = layout
         self.cell = layout.create_cell(name)
+        self.claims = []
+
+    def claim(self, plane, name, area):
+        """Reserves an area for one group of devices, refusing one that lands on another."""
+        for other_plane, other, taken in self.claims:
+            if other_plane == plane and overlap(area, taken):
+                raise ValueError(f"{name} lands on {other}")
+        self.claims.append((plane, name, area))
 
     def box(self, layer, x1, y1, x2, y2):
         box = pya.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2)))
@@ -85,6 +94,10 @@ class Cell:
     def label(self, layer, x, y, text):
         number = LAYERS[layer][0]
         self.cell.shapes(self.layout.layer(number, LABEL_PURPOSE)).insert(pya.Text(text, pya.Trans(nm(x), nm(y))))
+
+
+def overlap(first, second):
+    return min(first[2], second[2]) > max(first[0], second[0]) and min(first[3], second[3]) > max(first[1], second[1])
 
 
 def pitch(length):
@@ -181,7 +194,17 @@ def mos_row(cell, kind, x0, y0, width, length, pieces, bands):
                 cell.via(centre, y0 + (bottom + top) / 2, "Metal1", "Metal2", rows=rows)
             found.setdefault(net, []).append(cell.box("Metal2", min(xs) - 0.15, y0 + bottom, max(xs) + 0.15, y0 + top))
     stripes = [stripe for stripe in stripes if stripe[1] is not None]
+    sides = {side for _, side, _, _ in straps}
+    names = sorted({piece[0] for piece in pieces if isinstance(piece, tuple)} - {"dummy"})
+    cell.claim("front", " ".join(names), (x0, y0 - (0.6 if "bottom" in sides else 0), x + 0.3,
+                                          y0 + width + (0.6 if "top" in sides else 0)))
     return dict(stripes=stripes, pieces=owners, gates=gates, bands=found, box=(x0, y0, x + 0.3, y0 + width))
+
+
+def single(device):
+    if SIZES[device]["ng"] != 1:
+        raise ValueError(f"{device} is drawn with one finger")
+    return fingers(device)
 
 
 def halves(device):
@@ -206,12 +229,19 @@ def tie(cell, row, net, tap, side, left, right):
                 cell.box("Metal1", centre - 0.08, top - 0.05, centre + 0.08, tap + 0.1)
 
 
-def resistor(cell, device, x, top, heads_up):
-    """A folded rppd whose body ends at top; returns its two terminal heads, first segment first."""
+def segments(device, room=SEGMENT_UM):
+    return math.ceil(SIZES[device]["l"] / min(room, SEGMENT_UM) - 1e-9)
+
+
+def resistor(cell, device, x, top, heads_up, room=SEGMENT_UM):
+    """A rppd whose body ends at top, folded into segments no longer than room; returns its two
+    terminal heads, first segment first."""
     size = SIZES[device]
-    count = math.ceil(size["l"] / SEGMENT_UM)
-    length = round(size["l"] / count, 3)
+    count = segments(device, room)
+    # segments are whole 10 nm, since a third of 70 um put the PCell's shapes off the 5 nm grid
+    length = round(size["l"] / count, 2)
     bottom = top - length
+    cell.claim("front", device, (x - 0.2, bottom - 0.6, x + count * (size["w"] + 1) - 0.8, top + 0.6))
     params = dict(w=f"{size['w']}u", l=f"{length}u", b=0, NumberOfSegments=int(count),
                   SegmentConnection="Serial", SegmentSpacing=f"{size['w'] + 1}u")
     if heads_up:
@@ -228,15 +258,19 @@ def capacitor(cell, device, x, y):
     """A MIM with its lower left corner at (x, y); returns the MIM box."""
     size = SIZES[device]
     cell.pcell("cmim", dict(w=f"{size['w']}u", l=f"{size['l']}u"), x, y)
-    return (x, y, x + size["w"], y + size["l"])
+    mim = (x, y, x + size["w"], y + size["l"])
+    cell.claim("mim", device, (mim[0] - 0.6, mim[1] - 0.6, mim[2] + 0.6, mim[3] + 0.6))
+    return mim
 
 
 def ntap(cell, x, y, width, height):
     cell.pcell("ntap1", dict(w=f"{width}u", l=f"{height}u"), x, y)
+    cell.claim("front", "ntap", (x, y, x + width, y + height))
 
 
 def ptap(cell, x, y, width, height):
     cell.pcell("ptap1", dict(w=f"{width}u", l=f"{height}u"), x, y)
+    cell.claim("front", "ptap", (x, y, x + width, y + height))
 
 
 def cmfb(layout):
@@ -262,7 +296,7 @@ def cmfb(layout):
     cell.label("Metal1", (vcmi[0] + vcmi[2]) / 2, (vcmi[1] + vcmi[3]) / 2, "vcmi")
 
     # tail source
-    tail_width, tail_length = fingers("XMt")
+    tail_width, tail_length = single("XMt")
     source = mos_row(cell, "pmos", left - 3.5, 0, tail_width, tail_length, [
         ("XMt", 1, "vdd", "tail", "ib", "top"),
     ], [("tail", *tail)])
@@ -282,13 +316,14 @@ def cmfb(layout):
     cell.box("NWell", left - 5.84, -1.94, right + 2.14, top + 0.9)
 
     # load diode and substrate tie
-    diode_width, diode_length = fingers("XMld")
+    diode_width, diode_length = single("XMld")
     x = right + 4
     diode = mos_row(cell, "nmos", x, sink[0], diode_width, diode_length, [
         ("XMld", 1, "vss", "vgl", "vgl", "top"),
-    ], [("vss", 0, diode_width)])
+    ], [("vss", 0, min(diode_width, sink[1] - sink[0]))])
     drain = diode["stripes"][1][0]
-    cell.box("Metal1", drain - 0.13, sink[0] + diode_width - 0.1, drain + 0.08, load[1])
+    cell.box("Metal1", drain - 0.13, min(sink[0] + diode_width - 0.1, load[0]), drain + 0.08,
+             max(load[1], sink[0] + diode_width + 0.6))
     cell.via(drain, (load[0] + load[1]) / 2, "Metal1", "Metal2")
     cell.box("Metal2", pair["bands"]["vgl"][-1][2], load[0], drain + 0.15, load[1])
     ptap(cell, drain + 1, sink[0], 1, 1)
@@ -462,22 +497,6 @@ def core(layout):
     cell.box("Metal1", ends["out_p"][0] - ends["out_p"][2] / 2 + 0.02, cms_y - 0.15,
              ends["out_n"][0] + ends["out_n"][2] / 2 - 0.02, cms_y + 0.15)
     cell.label("Metal1", 0, cms_y, "cms")
-    span = max(abs(x) for x in drains) + 0.5
-    for net, y in out_y.items():
-        trunk(cell, y, -span, span)
-        cell.label("Metal3", 0, y, net)
-    # load drains up to the trunks, each riser as far as its band allows from the quad risers
-    for net, boxes in (("out_p", load_row["bands"]["out_p"]), ("out_n", [load_row["bands"]["out_n"][0]] * 2)):
-        for index, box in enumerate(boxes):
-            left, right = box[0] + 0.5, box[2] - 0.5
-            if net == "out_n":
-                middle = (box[0] + box[2]) / 2
-                left, right = (left, middle - 0.5) if index == 0 else (middle + 0.5, right)
-            x = max((left + (right - left) * k / 40 for k in range(41)), key=lambda x: min(abs(x - t) for t in drains))
-            if min(abs(x - t) for t in drains) < 1.3:
-                raise ValueError(f"no room in the {net} band of the loads for a riser clear of the quad risers")
-            y = (box[1] + box[3]) / 2
-            riser(cell, x, y - 0.5, out_y[net] + 0.5, [(y, "Metal2"), (out_y[net], "Metal3")])
 
     # common-mode capacitor, with its top plate lifted to the joined resistor ends
     plates = cms_y - 1.8
@@ -485,9 +504,11 @@ def core(layout):
     cell.box("TopMetal1", -0.82, plates - 1.0, 0.82, cms_y + 0.82)
     cell.via(0, cms_y, "Metal1", "TopMetal1", columns=2, rows=2)
     vss_band = load_row["bands"]["vss"][0]
+    crossings = list(drains)
     for x in (-sense[2] / 2, sense[2] / 2):
         y = (vss_band[1] + vss_band[3]) / 2
         riser(cell, x, plates + 0.3 - 0.5, y + 0.5, [(y, "Metal2"), (plates + 0.3, "Metal5")])
+        crossings.append(x)
 
     # gate channel: gp in the middle of both quad rows, gn at their ends
     lower_strap = lower + quad_width + 0.4
@@ -515,24 +536,25 @@ def core(layout):
 
     # resistor columns beside the quad, heads up to the bias lines
     bus = vdd_tap + 0.5
-    tracks = {net: bus + 1.4 * k for k, net in enumerate(["vdd", "ib", "vgcg", "nb", "nbx", "na", "vgq"])}
-    tracks["nq"] = tracks["ib"]
+    tracks = {net: bus + 1.4 * k for k, net in enumerate(["vdd", "ib", "vgcg", "nb", "nbx", "na", "vgq", "nq", "top"])}
     column = gap / 2 + well + 0.31 + 2.0
     res_top = bus - 1.8
+    # the columns fold to end level with the quad's lower tap, because the loads below may be wider
+    # than the quad
+    room = res_top - (lower - 1.4) - 0.6
     heads = []
     x = -column - 1
     for device, nets in (("XRgp", ("vgq", "gp")), ("XRx", ("nbx", "nb")), ("XRa", ("vdd", "na"))):
-        count = math.ceil(SIZES[device]["l"] / SEGMENT_UM)
-        x -= (count - 1) * (SIZES[device]["w"] + 1)
-        first, last = resistor(cell, device, x, res_top, heads_up=True)
+        x -= (segments(device, room) - 1) * (SIZES[device]["w"] + 1)
+        first, last = resistor(cell, device, x, res_top, heads_up=True, room=room)
         heads.append((device, nets, first, last))
         x -= SIZES[device]["w"] + 1
+    resistor_left = x
     x = column
-    for device, nets in (("XRgn", ("vgq", "gn")), ("XRb", ("vdd", "nq"))):
-        count = math.ceil(SIZES[device]["l"] / SEGMENT_UM)
-        first, last = resistor(cell, device, x, res_top, heads_up=True)
+    for device, nets in (("XRgn", ("vgq", "gn")), ("XRb", ("top", "nq"))):
+        first, last = resistor(cell, device, x, res_top, heads_up=True, room=room)
         heads.append((device, nets, first, last))
-        x += count * (SIZES[device]["w"] + 1)
+        x += segments(device, room) * (SIZES[device]["w"] + 1)
     reach = {}
 
     def attach(net, x, y, lower_layer, width=0.6):
@@ -547,61 +569,94 @@ def core(layout):
                 attach(net, hx, hy, "Metal1")
 
     # gp and gn out to their resistors and coupling capacitors
-    for net, sign in (("gp", -1), ("gn", 1)):
-        head = [last for device, nets, first, last in heads if nets[1] == net][0]
+    for net, device, sign in (("gp", "XCcp", -1), ("gn", "XCcn", 1)):
+        head = [last for _, nets, first, last in heads if nets[1] == net][0]
         x = head[0]
         y = gp_y if net == "gp" else gn_y
         trunk(cell, y, min(x, 0 if net == "gp" else gn_x[0]) - 0.4, max(x, 0 if net == "gp" else gn_x[0]) + 0.4,
               width=0.6)
-        size = SIZES["XCcp" if net == "gp" else "XCcn"]
-        left = -(sense[2] + 2.4) - size["w"] if sign < 0 else sense[2] + 2.4
-        mim = capacitor(cell, "XCcp" if net == "gp" else "XCcn", left, plates - size["l"])
-        riser(cell, x, plates + 0.3 - 0.5, y + 0.3, [(y, "Metal3"), (head[1], "Metal1"), (plates + 0.3, "Metal5")])
+        width = SIZES[device]["w"]
+        inner = sense[2] + 2.4
+        left = min(-inner - width, x - width / 2) if sign < 0 else max(inner, x - width / 2)
+        if not left + 1 < x < left + width - 1:
+            raise ValueError(f"{device} does not reach under the {net} riser")
+        mim = capacitor(cell, device, left, plates - SIZES[device]["l"])
+        riser(cell, x, plates + 0.3 - 0.5, max(y, head[1]) + 0.3,
+              [(y, "Metal3"), (head[1], "Metal1"), (plates + 0.3, "Metal5")])
+        crossings.append(x)
         cell.label("TopMetal1", (mim[0] + mim[2]) / 2, (mim[1] + mim[3]) / 2, "rep_p" if net == "gp" else "rep_n")
 
+    # load drains up to the trunks, each riser nearest the middle that clears the risers crossing the loads
+    for net, boxes in (("out_p", load_row["bands"]["out_p"]), ("out_n", [load_row["bands"]["out_n"][0]] * 2)):
+        for index, box in enumerate(boxes):
+            left, right = box[0] + 0.5, box[2] - 0.5
+            if net == "out_n":
+                middle = (box[0] + box[2]) / 2
+                left, right = (left, middle - 0.5) if index == 0 else (middle + 0.5, right)
+            clear = [x for x in (left + (right - left) * k / 100 for k in range(101))
+                     if min(abs(x - t) for t in crossings) >= 1.3]
+            if not clear:
+                raise ValueError(f"no room in the {net} band of the loads for a riser clear of the others")
+            x = min(clear, key=abs)
+            y = (box[1] + box[3]) / 2
+            riser(cell, x, y - 0.5, out_y[net] + 0.5, [(y, "Metal2"), (out_y[net], "Metal3")])
+            crossings.append(x)
+            drains.append(x)
+    span = max(abs(x) for x in drains) + 0.5
+    for net, y in out_y.items():
+        trunk(cell, y, -span, span)
+        cell.label("Metal3", 0, y, net)
+
     # bias devices above the bias lines, gates down, left to right from the common-gate bias riser
-    top = bus + 1.4 * 6 + 1.6
+    top = bus + 1.4 * (len(tracks) - 1) + 1.6
     gate_riser = -cg_span / 2 - 3.0
     tap_left = gate_riser + 2.0
     x = tap_left + 1.4
     pieces = {}
-    for device, source, drain, gate in (("XMda", "na", "vgcg", "vgcg"), ("XMb1", "vdd", "nbx", "ib"), ("XMb0", "vdd", "ib", "ib")):
+    for device, source, drain, gate, lifted in (("XMda", "na", "vgcg", "vgcg", "na"), ("XMb1", "vdd", "nbx", "ib", "nbx"),
+                                                ("XMb0", "vdd", "ib", "ib", None), ("XMsw", "vdd", "top", "ib", "top")):
         width, length = fingers(device)
-        pieces[device] = mos_row(cell, "pmos", x, top, width, length, [(device, 1, source, drain, gate, "bottom")], [])
-        x += 3
-    tap_right = x - 3 + 1.2
-    mirror_tap = top + fingers("XMda")[0] + 0.45
+        bands = [(lifted, width / 2 - 0.3, width / 2 + 0.3)] if lifted else []
+        pieces[device] = mos_row(cell, "pmos", x, top, width, length,
+                                 [(device, SIZES[device]["ng"], source, drain, gate, "bottom")], bands)
+        if lifted:
+            attach(lifted, [centre for centre, net in pieces[device]["stripes"] if net == lifted][0], top + width / 2, "Metal2")
+        if gate == drain:
+            # diode: drain stripes down into the strap, strap out to its riser
+            stripes = pieces[device]["stripes"]
+            for centre, net in stripes:
+                if net == drain:
+                    cell.box("Metal1", centre - 0.16, top - 0.5, centre + 0.08, top + 0.2)
+            strap = pieces[device]["gates"][gate][0]
+            cell.box("Metal1", strap[0], strap[1], stripes[-1][0] + 1.3, strap[3])
+            attach(gate, stripes[-1][0] + 0.7, top - 0.4, "Metal1")
+        x = pieces[device]["box"][2] + 2.2
+    tap_right = x - 1.8
+    mirror_tap = top + max(fingers(device)[0] for device in pieces) + 0.45
     ntap(cell, tap_left, mirror_tap, round(tap_right - tap_left, 3), 1)
-    for device in ("XMb1", "XMb0"):
+    for device in ("XMb1", "XMb0", "XMsw"):
         tie(cell, pieces[device], "vdd", mirror_tap, "above", tap_left, tap_right)
     cell.box("NWell", tap_left - 0.24, top - 0.4, tap_right + 0.24, mirror_tap + 1.24)
     attach("vdd", tap_left + 0.5, mirror_tap + 0.5, "Metal1")
-    for device, gate in (("XMda", "vgcg"), ("XMb0", "ib"), ("XMb1", None)):
-        source, drain = [centre for centre, net in pieces[device]["stripes"]]
-        strap = pieces[device]["gates"]["vgcg" if device == "XMda" else "ib"][0]
-        if gate:
-            # diode: drain stripe down into the strap, strap out to its riser
-            cell.box("Metal1", drain - 0.16, top - 0.5, drain + 0.08, top + 0.2)
-            cell.box("Metal1", strap[0], strap[1], drain + 1.3, strap[3])
-            attach(gate, drain + 0.7, top - 0.4, "Metal1")
-    cell.box("Metal1", pieces["XMb1"]["gates"]["ib"][0][0], top - 0.6, pieces["XMb0"]["gates"]["ib"][0][2], top - 0.2)
-    attach("na", pieces["XMda"]["stripes"][0][0], top + 1.5, "Metal1 stripe")
-    attach("nbx", pieces["XMb1"]["stripes"][1][0], top + 0.8, "Metal1 stripe")
+    cell.box("Metal1", pieces["XMb1"]["gates"]["ib"][0][0], top - 0.6, pieces["XMsw"]["gates"]["ib"][0][2], top - 0.2)
 
     # chain sinks, sharing sources, under one gate strap
     width, length = fingers("XMn0")
-    sink_span = 6 * pitch(length) + 0.3
+    chain = (("XMn0", "nb"), ("XMsa", "vgcg"), ("XMsb", "vgq"))
+    for device, _ in chain:
+        if fingers(device) != (width, length):
+            raise ValueError(f"{device} needs the fingers of XMn0 to share its row")
     sink_left = tap_right + 2.5
-    sinks = mos_row(cell, "nmos", sink_left, top, width, length, [
-        ("XMn0", 2, "vss", "nb", "nb", "bottom"),
-        ("XMsa", 2, "vss", "vgcg", "nb", "bottom"),
-        ("XMsb", 2, "vss", "vgq", "nb", "bottom"),
-    ], [])
-    nb = [centre for centre, net in sinks["stripes"] if net == "nb"][0]
-    cell.box("Metal1", nb - 0.08, top - 0.3, nb + 0.08, top + 0.05)
-    attach("nb", nb, top - 0.4, "Metal1")
+    sinks = mos_row(cell, "nmos", sink_left, top, width, length,
+                    [(device, SIZES[device]["ng"], "vss", drain, "nb", "bottom") for device, drain in chain],
+                    [("vgcg", width / 2 - 0.3, width / 2 + 0.3), ("vgq", width / 2 - 0.3, width / 2 + 0.3)])
+    sink_span = sinks["box"][2] - sink_left
+    nb = [centre for centre, net in sinks["stripes"] if net == "nb"]
+    for centre in nb:
+        cell.box("Metal1", centre - 0.08, top - 0.3, centre + 0.08, top + 0.05)
+    attach("nb", nb[0], top - 0.4, "Metal1")
     for net in ("vgcg", "vgq"):
-        attach(net, [centre for centre, stripe in sinks["stripes"] if stripe == net][0], top + width / 2, "Metal1 stripe")
+        attach(net, [centre for centre, stripe in sinks["stripes"] if stripe == net][0], top + width / 2, "Metal2")
     ground = top + width + 0.4
     ptap(cell, sink_left - 0.5, ground, round(sink_span + 1, 3), 1)
     tie(cell, sinks, "vss", ground, "above", sink_left - 0.5, sink_left + sink_span + 0.5)
@@ -609,15 +664,18 @@ def core(layout):
     # quad-gate diode in its own well, tied to its source
     width, length = fingers("XMdb")
     x = sink_left + sink_span + 5.0
-    diode = mos_row(cell, "pmos", x, top, width, length, [("XMdb", 1, "nq", "vgq", "vgq", "bottom")], [])
-    source, drain = [centre for centre, net in diode["stripes"]]
-    cell.box("Metal1", drain - 0.16, top - 0.5, drain + 0.08, top + 0.2)
+    diode = mos_row(cell, "pmos", x, top, width, length, [("XMdb", SIZES["XMdb"]["ng"], "nq", "vgq", "vgq", "bottom")],
+                    [("nq", width / 2 - 0.3, width / 2 + 0.3)])
+    stripes = diode["stripes"]
+    for centre, net in stripes:
+        if net == "vgq":
+            cell.box("Metal1", centre - 0.16, top - 0.5, centre + 0.08, top + 0.2)
     strap = diode["gates"]["vgq"][0]
-    cell.box("Metal1", strap[0], strap[1], drain + 1.3, strap[3])
-    attach("vgq", drain + 0.7, top - 0.4, "Metal1")
+    cell.box("Metal1", strap[0], strap[1], stripes[-1][0] + 1.3, strap[3])
+    attach("vgq", stripes[-1][0] + 0.7, top - 0.4, "Metal1")
     ntap(cell, x - 2.0, top, 1, round(width, 3))
-    cell.box("Metal1", x - 1.5, top + width / 2 - 0.3, source + 0.08, top + width / 2 + 0.3)
-    cell.box("NWell", x - 2.3, top - 0.4, x + 1.2, top + width + 0.4)
+    cell.box("Metal1", x - 1.5, top + width / 2 - 0.3, stripes[0][0] + 0.08, top + width / 2 + 0.3)
+    cell.box("NWell", x - 2.3, top - 0.4, diode["box"][2] + 0.4, top + width + 0.4)
     attach("nq", x - 1.5, top + 1.0, "Metal1")
 
     # current-source gates and common-gate gates to their bias lines
@@ -636,7 +694,12 @@ def core(layout):
         left = -column - 0.4 - size["w"] if sign < 0 else column
         mim = capacitor(cell, device, left, bus + 0.35)
         inner = mim[2] if sign < 0 else mim[0]
-        via_x = inner + 1.6 * -sign
+        # the via stack steps inward until it clears every riser that crosses the bias lines
+        taken = [x for xs in reach.values() for x in xs]
+        places = [inner - sign * (1.6 + 0.5 * k) for k in range(40)]
+        via_x = next((x for x in places if min(abs(x - other) for other in taken) >= 1.4), None)
+        if via_x is None:
+            raise ValueError(f"no room beside {device} for the via to the {net} line")
         cell.box("TopMetal1", min(inner + 1.0 * sign, via_x), tracks[net] - 0.82, max(inner + 1.0 * sign, via_x), tracks[net] + 0.82)
         cell.via(via_x, tracks[net], "Metal3", "TopMetal1", columns=2, rows=2)
         reach[net].append(via_x)
@@ -646,7 +709,7 @@ def core(layout):
         reach["vdd"].append(x)
 
     # substrate line from the chain sinks round the left side to the loads
-    edge = -column - 0.4 - SIZES["XCa"]["w"] - 2.0
+    edge = min(-column - 0.4 - SIZES["XCa"]["w"], resistor_left, -load_span / 2) - 2.0
     # the line passes above the mirror tap strip, whose vdd via reaches Metal3
     rail = max(ground + 1.7, mirror_tap + 1.6)
     for k in range(1, int(sink_span / 3) + 1):

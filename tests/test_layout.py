@@ -28,6 +28,7 @@ class Recorder:
         self.boxes = []
         self.pcells = []
         self.vias = []
+        self.claims = []
 
     def box(self, layer, x1, y1, x2, y2):
         box = (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
@@ -39,6 +40,9 @@ class Recorder:
 
     def via(self, x, y, bottom, top, columns=1, rows=1):
         self.vias.append((round(x, 3), round(y, 3), bottom, top))
+
+    def claim(self, plane, name, area):
+        self.claims.append((plane, name, area))
 
 
 def test_coordinates_snap_to_the_5_nm_grid():
@@ -114,6 +118,43 @@ def test_an_odd_fold_ends_at_the_far_side(monkeypatch):
     first, last = layout.resistor(Recorder(), "XRgp", 0, 10, heads_up=True)
     assert first == pytest.approx((0.5, 10.28))
     assert last == pytest.approx((0.5, 10 - 40 - 0.28))
+
+
+def test_a_resistor_folds_to_the_room_on_the_10_nm_grid(monkeypatch):
+    monkeypatch.setitem(layout.SIZES, "XRx", dict(w=1, l=70))
+    cell = Recorder()
+    first, last = layout.resistor(cell, "XRx", 0, 10, heads_up=True, room=30)
+    (name, params, x, y, mirror), = cell.pcells
+    assert (params["NumberOfSegments"], params["l"]) == (3, "23.33u")
+    # an odd fold ends at the bottom of its third segment
+    assert last == pytest.approx((4.5, 10 - 23.33 - 0.28))
+    (plane, device, area), = cell.claims
+    assert area[1] < 10 - 23.33 - 0.28 and area[2] > 4.5
+
+
+class Layout:
+    def create_cell(self, name):
+        return name
+
+
+def test_a_device_that_lands_on_another_is_refused():
+    cell = layout.Cell(Layout(), "corr_mult_core")
+    cell.claim("front", "XMlp", (-50, -11, 50, -6))
+    cell.claim("front", "ptap", (-50, -5, 50, -4))
+    cell.claim("mim", "XCa", (-40, 0, -20, 20))
+    cell.claim("front", "XRa", (-40, -3.5, -38, 25))
+    with pytest.raises(ValueError, match="XRx lands on XMlp"):
+        cell.claim("front", "XRx", (-36, -7, -34, 25))
+
+
+def test_a_row_claims_its_gate_straps():
+    cell = Recorder()
+    layout.mos_row(cell, "pmos", 0, 0, 5, 0.13, [
+        ("XA", 2, "qa", "out_p", "gn", "top"), ("XB", 2, "qa", "out_n", "gp", "top"),
+    ], [])
+    (plane, names, area), = cell.claims
+    assert (plane, names) == ("front", "XA XB")
+    assert area[1] == pytest.approx(0) and area[3] == pytest.approx(5.6)
 
 
 def png(width=1, height=1):

@@ -53,9 +53,12 @@ clean:
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: layout layout-png
+.PHONY: layout layout-png extract
 layout:
 	$(KLAYOUT) -r layout/corr_mult.py
 
 layout-png: layout
 	$(KLAYOUT) -r layout/corr_mult_png.py
+
+extract: layout | venv
+	$(PYTHON) layout/corr_mult_extract.py corr_mult_core corr_mult_cmfb

@@ -182,3 +182,74 @@ def test_a_garbled_picture_is_refused():
         picture.with_text(b"GIF89a" + bytes(40), "Comment", "x")
     with pytest.raises(ValueError, match="not a PNG"):
         picture.with_text(png()[:8] + b"\0\0\0\rIDAT" + png()[16:], "Comment", "x")
+
+
+extraction = load("corr_mult_extract")
+
+MERGED = """* NGSPICE file created from cell_flat.ext - technology: ihp-sg13g2
+X0 out a_n10_20# tail$1.well vdd sg13_lv_pmos ad=1.7p pd=10.68u as=0.95p ps=5.38u w=5u l=0.13u
++ M=2
+X1 vdd vdd vdd vdd sg13_lv_pmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.13u M=2
+X2 out a_n10_20# vss rppd l=24u w=1u
+X3 out vss cap_cmim l=10u w=10u M=2
+C0 out vss 0.5f
+C1 a_n40_20# out 1.5f $ **FLOATING
+"""
+FINGERS = """X0 out a_n10_20# tail$1.well vdd sg13_lv_pmos ad=1.7p pd=10.68u as=0.95p ps=5.38u w=5u l=0.13u
+X1 tail$1.well a_n10_20# out vdd sg13_lv_pmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.13u
+X2 vdd vdd vdd vdd sg13_lv_pmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.13u
+X3 vdd vdd vdd vdd sg13_lv_pmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.13u
+"""
+
+
+def test_a_merged_group_takes_the_mean_junctions_of_its_fingers():
+    netlist = extraction.convert(MERGED, FINGERS, "cell", ["vdd", "vss", "out"]).splitlines()
+    assert netlist[0] == ".subckt cell vdd vss out"
+    assert netlist[-1] == ".ends cell"
+    # a finger with its drain on the source side still counts on the drain's net
+    assert netlist[1] == ("X0 out a_n10_20 tail_1_well vdd sg13_lv_pmos w=5u l=0.13u m=2 ad=1.325e-12 as=9.5e-13 "
+                          "pd=8.03e-06 ps=5.38e-06 pre_layout=0")
+    assert netlist[2:4] == ["X2 out a_n10_20 vss rppd w=1u l=24u", "X3 out vss cap_cmim w=10u l=10u m=2"]
+    assert netlist[4:6] == ["C0 out vss 5e-16", "C1 a_n40_20 out 1.5e-15"]
+    assert netlist[6] == "Rfloating0 a_n40_20 vss 1e15"
+    assert len(netlist) == 8
+
+
+def test_numbers_take_their_suffix():
+    assert extraction.value("0.09279f") == pytest.approx(9.279e-17)
+    assert extraction.value("5.38u") == pytest.approx(5.38e-6)
+    assert extraction.value("1e15") == pytest.approx(1e15)
+    with pytest.raises(ValueError, match="not a number"):
+        extraction.value("5.38um")
+
+
+@pytest.mark.parametrize("merged, fingers, message", [
+    (MERGED, FINGERS.splitlines()[0], "does not hold the 2 fingers of X0"),
+    (MERGED.replace("rppd", "rhigh"), FINGERS, "the kit list does not hold"),
+    (MERGED + "L1 out vss 1n\n", FINGERS, "unparsed line"),
+    (MERGED.replace("w=1u", "w"), FINGERS, "unparsed parameter"),
+    ("+ M=2\n" + MERGED, FINGERS, "continuation line opens"),
+    (MERGED + "C2 a$1 a_1# 1f\n", FINGERS, "share a name"),
+])
+def test_a_garbled_netlist_is_refused(merged, fingers, message):
+    with pytest.raises(ValueError, match=message):
+        extraction.convert(merged, fingers, "cell", ["vdd", "vss", "out"])
+
+
+def test_a_port_missing_from_the_layout_is_refused():
+    with pytest.raises(ValueError, match="ports not found in the layout: ib"):
+        extraction.convert(MERGED, FINGERS, "cell", ["vdd", "vss", "ib", "out"])
+
+
+def test_the_port_order_comes_from_the_schematic(tmp_path):
+    schematic = tmp_path / "cell.spice"
+    schematic.write_text("* cell\n.subckt other a b\n.ends\n.subckt cell vdd vss out\n.ends cell\n")
+    assert extraction.ports(schematic, "cell") == ["vdd", "vss", "out"]
+    with pytest.raises(ValueError, match="no .subckt nokit_cell"):
+        extraction.ports(schematic, "nokit_cell")
+
+
+def test_a_missing_layout_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(FileNotFoundError):
+        extraction.extract("cell", tmp_path / "cell.gds", tmp_path / "cell.spice", tmp_path / "out.spice", tmp_path)

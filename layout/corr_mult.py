@@ -556,17 +556,29 @@ def core(layout):
         heads.append((device, nets, first, last))
         x += segments(device, room) * (SIZES[device]["w"] + 1)
     reach = {}
+    spans = []
 
-    def attach(net, x, y, lower_layer, width=0.6):
-        """A riser from (x, y) up or down to the bias line of net."""
+    def attach(net, places, width=0.6):
+        """A riser from the first of places, (x, y, layer), that clears the others, up or down to
+        the bias line of net."""
         track = tracks[net]
-        riser(cell, x, min(y, track) - 0.3, max(y, track) + 0.3, [(y, lower_layer), (track, "Metal3")], width=width)
-        reach.setdefault(net, []).append(x)
+        for x, y, lower_layer in places:
+            bottom, top = min(y, track) - 0.3, max(y, track) + 0.3
+            # risers from above and below share the band of bias lines, so each one, with its 0.9 um
+            # via stacks, must keep 0.25 um from those of other nets
+            shapes = [(x - width / 2 - 0.125, bottom, x + width / 2 + 0.125, top)]
+            shapes += [(x - 0.575, end - 0.575, x + 0.575, end + 0.575) for end in (y, track)]
+            if not any(other != net and overlap(shape, area) for other, taken in spans for shape in shapes for area in taken):
+                spans.append((net, shapes))
+                riser(cell, x, bottom, top, [(y, lower_layer), (track, "Metal3")], width=width)
+                reach.setdefault(net, []).append(x)
+                return
+        raise ValueError(f"every riser of {net} would run into the riser of another net")
 
     for device, nets, first, last in heads:
         for net, (hx, hy) in zip(nets, (first, last)):
             if net in tracks:
-                attach(net, hx, hy, "Metal1")
+                attach(net, [(hx, hy, "Metal1")])
 
     # gp and gn out to their resistors and coupling capacitors
     for net, device, sign in (("gp", "XCcp", -1), ("gn", "XCcn", 1)):
@@ -620,7 +632,7 @@ def core(layout):
         pieces[device] = mos_row(cell, "pmos", x, top, width, length,
                                  [(device, SIZES[device]["ng"], source, drain, gate, "bottom")], bands)
         if lifted:
-            attach(lifted, [centre for centre, net in pieces[device]["stripes"] if net == lifted][0], top + width / 2, "Metal2")
+            attach(lifted, [(centre, top + width / 2, "Metal2") for centre, net in pieces[device]["stripes"] if net == lifted])
         if gate == drain:
             # diode: drain stripes down into the strap, strap out to its riser
             stripes = pieces[device]["stripes"]
@@ -629,7 +641,7 @@ def core(layout):
                     cell.box("Metal1", centre - 0.16, top - 0.5, centre + 0.08, top + 0.2)
             strap = pieces[device]["gates"][gate][0]
             cell.box("Metal1", strap[0], strap[1], stripes[-1][0] + 1.3, strap[3])
-            attach(gate, stripes[-1][0] + 0.7, top - 0.4, "Metal1")
+            attach(gate, [(stripes[-1][0] + 0.7, top - 0.4, "Metal1")])
         x = pieces[device]["box"][2] + 2.2
     tap_right = x - 1.8
     mirror_tap = top + max(fingers(device)[0] for device in pieces) + 0.45
@@ -637,7 +649,7 @@ def core(layout):
     for device in ("XMb1", "XMb0", "XMsw"):
         tie(cell, pieces[device], "vdd", mirror_tap, "above", tap_left, tap_right)
     cell.box("NWell", tap_left - 0.24, top - 0.4, tap_right + 0.24, mirror_tap + 1.24)
-    attach("vdd", tap_left + 0.5, mirror_tap + 0.5, "Metal1")
+    attach("vdd", [(tap_left + 0.5, mirror_tap + 0.5, "Metal1")])
     cell.box("Metal1", pieces["XMb1"]["gates"]["ib"][0][0], top - 0.6, pieces["XMsw"]["gates"]["ib"][0][2], top - 0.2)
 
     # chain sinks, sharing sources, under one gate strap
@@ -654,9 +666,9 @@ def core(layout):
     nb = [centre for centre, net in sinks["stripes"] if net == "nb"]
     for centre in nb:
         cell.box("Metal1", centre - 0.08, top - 0.3, centre + 0.08, top + 0.05)
-    attach("nb", nb[0], top - 0.4, "Metal1")
+    attach("nb", [(centre, top - 0.4, "Metal1") for centre in nb])
     for net in ("vgcg", "vgq"):
-        attach(net, [centre for centre, stripe in sinks["stripes"] if stripe == net][0], top + width / 2, "Metal2")
+        attach(net, [(centre, top + width / 2, "Metal2") for centre, stripe in sinks["stripes"] if stripe == net])
     ground = top + width + 0.4
     ptap(cell, sink_left - 0.5, ground, round(sink_span + 1, 3), 1)
     tie(cell, sinks, "vss", ground, "above", sink_left - 0.5, sink_left + sink_span + 0.5)
@@ -672,30 +684,36 @@ def core(layout):
             cell.box("Metal1", centre - 0.16, top - 0.5, centre + 0.08, top + 0.2)
     strap = diode["gates"]["vgq"][0]
     cell.box("Metal1", strap[0], strap[1], stripes[-1][0] + 1.3, strap[3])
-    attach("vgq", stripes[-1][0] + 0.7, top - 0.4, "Metal1")
+    attach("vgq", [(stripes[-1][0] + 0.7, top - 0.4, "Metal1")])
     ntap(cell, x - 2.0, top, 1, round(width, 3))
     cell.box("Metal1", x - 1.5, top + width / 2 - 0.3, stripes[0][0] + 0.08, top + width / 2 + 0.3)
     cell.box("NWell", x - 2.3, top - 0.4, diode["box"][2] + 0.4, top + width + 0.4)
-    attach("nq", x - 1.5, top + 1.0, "Metal1")
+    attach("nq", [(x - 1.5, top + 1.0, "Metal1")] + [(centre, top + width / 2, "Metal2") for centre, net in stripes if net == "nq"])
 
     # current-source gates and common-gate gates to their bias lines
-    attach("ib", sides[0] / 2, cs_y - 0.4, "Metal1")
+    attach("ib", [(sides[0] / 2, cs_y - 0.4, "Metal1")])
     cell.box("Metal1", gate_riser - 0.5, cg_y - 0.6, vgcg[0][0] + 0.1, cg_y - 0.2)
-    attach("vgcg", gate_riser, cg_y - 0.4, "Metal1")
+    attach("vgcg", [(gate_riser, cg_y - 0.4, "Metal1")])
 
     # vdd from the current-source tap strip
     for x in range(int(-cg_span / 2) + 2, int(cg_span / 2) - 1, 4):
         cell.via(x, tracks["vdd"], "Metal1", "Metal3", columns=2, rows=2)
     reach["vdd"] += [-cg_span / 2, cg_span / 2]
 
-    # bypass capacitors above the resistor columns
+    # bypass capacitors above the resistor columns, each moved outward until its drop to vdd
+    # clears the risers below, with its via to the bias line stepped inward the same way
+    bypass = {}
     for device, net, sign in (("XCa", "vgcg", -1), ("XCb", "vgq", 1)):
         size = SIZES[device]
-        left = -column - 0.4 - size["w"] if sign < 0 else column
-        mim = capacitor(cell, device, left, bus + 0.35)
-        inner = mim[2] if sign < 0 else mim[0]
-        # the via stack steps inward until it clears every riser that crosses the bias lines
         taken = [x for xs in reach.values() for x in xs]
+        inner = -column - 0.4 if sign < 0 else column
+        shift = next((0.5 * k for k in range(100)
+                      if min(abs(inner + sign * (size["w"] + 0.3 + 0.5 * k) - x) for x in taken) >= 1.4), None)
+        if shift is None:
+            raise ValueError(f"no room beside {device} for the drop to vdd")
+        mim = capacitor(cell, device, inner - size["w"] - shift if sign < 0 else inner + shift, bus + 0.35)
+        bypass[device] = mim
+        inner = mim[2] if sign < 0 else mim[0]
         places = [inner - sign * (1.6 + 0.5 * k) for k in range(40)]
         via_x = next((x for x in places if min(abs(x - other) for other in taken) >= 1.4), None)
         if via_x is None:
@@ -703,13 +721,13 @@ def core(layout):
         cell.box("TopMetal1", min(inner + 1.0 * sign, via_x), tracks[net] - 0.82, max(inner + 1.0 * sign, via_x), tracks[net] + 0.82)
         cell.via(via_x, tracks[net], "Metal3", "TopMetal1", columns=2, rows=2)
         reach[net].append(via_x)
-        # the bottom plate drops to vdd from its outer margin, clear of the resistor risers below
+        # the bottom plate drops to vdd from its outer margin
         x = (mim[0] if sign < 0 else mim[2]) + 0.3 * sign
         cell.via(x, bus, "Metal3", "Metal5", columns=2, rows=2)
         reach["vdd"].append(x)
 
     # substrate line from the chain sinks round the left side to the loads
-    edge = min(-column - 0.4 - SIZES["XCa"]["w"], resistor_left, -load_span / 2) - 2.0
+    edge = min(bypass["XCa"][0], resistor_left, -load_span / 2) - 2.0
     # the line passes above the mirror tap strip, whose vdd via reaches Metal3
     rail = max(ground + 1.7, mirror_tap + 1.6)
     for k in range(1, int(sink_span / 3) + 1):

@@ -204,8 +204,8 @@ def main():
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--gds", default="build/gds/{cell}.gds")
     parser.add_argument("--schematic", default="circuits/{cell}.spice")
-    parser.add_argument("--output", default="build/extracted/{cell}.spice")
-    parser.add_argument("--work", default="build/extracted/magic")
+    parser.add_argument("--output", default="build/extracted/merged/{cell}.spice")
+    parser.add_argument("--work", default="build/extracted/merged/magic")
     arguments = parser.parse_args()
     for cell in arguments.cells:
         extract(cell, arguments.gds.format(cell=cell), arguments.schematic.format(cell=cell),

@@ -25,8 +25,9 @@ Findings of the first review
      - blocks s11_echo
      - Common-gate pair at about 1.2 mA a side (57 to 60 ohm a side) and a current source cut to
        120 um. S11 is -12.9, -12.4 and -13.0 dB at typ, slow_cold and fast_hot. The pin
-       capacitance is 260, 271 and 254 fF with 20 fF of estimated wiring, still over the 250 fF
-       target. Open until the extracted core is simulated.
+       capacitance was 260, 271 and 254 fF with 20 fF of estimated wiring. Closed on the drawn
+       core: extracted, biased by corr_bias, S11 is -14.36, -11.65 and -14.75 dB and each
+       echo pin carries 240 to 241 fF.
      - ``s11`` bench, which prints ``echo_cap_ff`` beside the figure.
    * - R2
      - At 1.08 V the multiplier stack summed exactly to vdd, and the rectified echo lifted the
@@ -34,18 +35,21 @@ Findings of the first review
      - no margin
      - Echo pins set lower, a 260 um quad with its wells on its sources, a 1.9 pF cap_cmim on
        the common-mode sense node. Least Vds - Vdsat through an aligned pulse is 22.4, 25.1
-       and 22.3 mV at typ, slow_cold and fast_hot. Mismatch can take it to about 11 mV at
-       slow_cold, which the row does not yet sample.
+       and 22.3 mV at typ, slow_cold and fast_hot in the first cut. The figure is now the
+       supply drop at which the conversion falls by 1%, which holds on the extracted core. It
+       reads 71 mV at typ and 10.6 mV at slow_cold, and 6.5 to 19 mV over 16 samples at
+       slow_cold. Open, and listed in signoff/pending.
      - ``headroom`` bench, row ``headroom_margin`` (at least 20 mV) of signoff/correlator.toml.
    * - R3
      - A pMOS OTA pair at vcmi 0.40 V left its tail 0.15 V at slow_cold, and the rectified
        common mode raises the summing nodes during aligned bursts.
      - no margin
      - vcmi 0.35 V, input pair 60u/0.5u in weak inversion with its body on its source. The tail
-       keeps 0.25 V at slow_cold with the inputs at vcmi. The aligned-burst run that saves the
-       summing-node common mode is not built yet. Note that vcmi follows vdd, 0.311 V at
-       slow_cold, which helps this stack and costs the multiplier loads.
-     - ``ota_loops`` operating point now; the aligned-burst run comes with the corner work.
+       keeps 0.25 V at slow_cold with the inputs at vcmi, and vcmi follows vdd (0.311 V at
+       slow_cold). The window bench, with the replica on, reads the summing-node common mode
+       83 mV from vcmi at the window edges at typ. The aligned burst at slow_cold with the
+       tail saved was not run. Open.
+     - ``ota_loops`` operating point and ``window``.
    * - R4
      - A sign-only search truncates, so an offset just above a code edge left almost one LSB.
      - blocks residual_offset
@@ -59,16 +63,15 @@ Findings of the first review
      - Units of about 0.5 um^2 gave a mid-scale step error of about 1.1 LSB.
      - blocks residual_offset
      - Bit k is one device of 2^k unit width at L = 3 um, the half cell is the unit at twice
-       the length. Worst step error over 16 samples is 0.131, 0.140 and 0.121 LSB.
+       the length. Worst step error over 16 samples is 0.118 at typ and 0.126 LSB at
+       slow_cold with the unit raised to 2 uA. Closed.
      - ``dac_steps`` bench with 16 samples, row ``dac_midscale_step`` (at most 0.25 LSB).
    * - R6
      - The untrimmed budget left out the OTA input offset, which the integrator multiplies.
      - erodes margin
-     - OTA input offset sigma is 1.42 mV over 16 samples (1.62 mV pooled over 32), at the plan's
-       1.4 mV. The comparator is 2.27 mV (2.45 mV pooled) against 1.5 mV, from its latch
-       devices and the length mismatch of its pair. The untrimmed output offset over 16 samples
-       runs from 3.5 to 190 mV, about twice the plan's budget, and two samples end over 10 mV
-       after trim. Open.
+     - OTA input offset sigma is 0.93 mV over 16 samples with a 120u/1u pair and sinks of twice
+       the area, and the comparator's is 1.39 mV. The untrimmed output offset is 55 mV rms,
+       every sample within the DAC's range, against the plan's 25 mV. Open, with C2 and C3.
      - ``offsets`` bench with ``--samples 16``; the trim bench prints ``untrimmed_mv``.
    * - R7
      - Nothing gated win with en, and long nMOS devices with their drains at vdd leaked.
@@ -96,7 +99,10 @@ Findings of the first review
      - A DAC current from the constant-gm core drifts 19 to 30% over temperature while the
        offset it cancels does not.
      - erodes margin
-     - Not fixed in this cut: the DAC unit is a plain mirror of the constant-gm current.
+     - The bias core's resistor is rsil, whose temperature coefficient cancels the core's
+       PTAT rise, so the DAC unit is flat over temperature (21.07, 21.02 and 21.40 uA of
+       core output at -20, 27 and 85 C, tt). The first three trim samples drift 1.3, 1.6
+       and 9.9 mV, against 4.3 to 25 mV before.
      - ``trim`` bench prints ``drift_mv`` and the DAC step at 27, -20 and 85 C.
    * - R11
      - A burst costs 45 s of CPU only below about 285 devices, and the whole run was about
@@ -123,9 +129,12 @@ Cases of the second review
      - No configuration simulates the extracted core, so S11 can pass on a schematic while the
        drawn pins carry more capacitance.
      - blocks s11_echo
-     - Not built yet. The drawn core, its configuration of kind analog and the S11 run on the
-       extracted netlist are listed in signoff/pending.
-     - Pending key ``mult_layout``.
+     - The core and its common-mode amplifier are drawn (layout/corr_mult.py) and extracted
+       with capacitance only. signoff/corr_mult.toml passes DRC and LVS and holds S11 on the
+       extracted cells, biased by corr_bias and loaded as in corr_top: -14.36, -11.65 and
+       -14.75 dB at typ, slow_cold and fast_hot, with 240 to 241 fF on each echo pin.
+       signoff/correlator.toml simulates the same extraction in every bench.
+     - ``signoff run signoff/corr_mult.toml`` (row ``s11_echo``, two layout faults).
    * - S2
      - The half-LSB cell had no stated polarity, and one that adds to the code makes the
        search end up to 1.45 LSB off.
@@ -133,3 +142,125 @@ Cases of the second review
      - The polarity is stated in the interface and built so: half moves the output half an LSB
        against a rising code. The search bench requires the nearest code.
      - tests/sar/tb_corr_trim_sar.sv and ``dac_steps`` (``half_step_lsb``).
+
+Cases of the corner and mismatch runs
+-------------------------------------
+
+Each case was found in a run of the first cut. Figures are from the schematic unless the row
+says extracted. Short benches ran through ``signoff sim`` at the named corner. Figures named
+"burst run" come from one aligned burst at code 32, run as a scratch deck outside the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - C1
+     - S11 held only with an ideal 20 uA bias. With corr_bias's 12 uA it read -9.1 dB at
+       slow_cold.
+     - blocks s11_echo
+     - The common-gate input resistance at a fixed current is the same at every corner, so the
+       current must hold. The bias core's resistor is rsil, which cancels its PTAT rise. The
+       multiplier's bias runs 16.5, 23.9 and 33.0 uA at slow_cold, typ and fast_hot, a spread
+       of 2.0 against 2.6. The 10% target for the input conductance is not met. Every block
+       bench is now biased through corr_bias and loaded as in corr_top.
+     - ``s11`` in both configurations, extracted: -14.36, -11.65 and -14.75 dB.
+   * - C2
+     - Untrimmed offset 85 mV rms at the output, conversion a third of a hard-switched quad.
+     - blocks residual_offset
+     - Coupling capacitors 1 to 2.5 pF (+20% conversion), loads of eight times the area (the
+       multiplier's own offset sigma from 3.5 to 1.75 mV), OTA pair and sinks enlarged (1.42
+       to 0.93 mV), integrator gain lowered from 21.3 to 17.8. The untrimmed offset is 55 mV
+       rms over 16 samples, all within the DAC's range of about 145 mV. Twice the conversion
+       and 30 mV rms are not reached. The trace of the loss is in doc/failures.md.
+     - ``headroom`` (``aligned_mvns``), ``offsets`` with 16 samples, 16 quiet bursts at
+       code 32.
+   * - C3
+     - Comparator offset 2.3 mV sigma, and its strobe kicks the integrator output.
+     - blocks residual_offset
+     - Pair 48u/1u and a latch of six times the area: 1.39 mV sigma at typ and 0.65 mV at
+       slow_cold over 16 samples. The kick is not fixed: the comp bench reads 20 mV on the
+       integrator output for a 2.4 mV input at typ. In three traced trim samples the
+       comparator's threshold in place sat 5 to 14 mV high, and the search ended two to three
+       codes off. Attempt 2 of residual_offset is not met.
+     - ``offsets``, ``comp`` (``kickback_small_mv``), ``trim``.
+   * - C4
+     - The trimmed output drifted 4.3 to 25 mV over temperature.
+     - erodes margin
+     - As R10: the DAC unit no longer follows the PTAT core current.
+     - ``trim`` (``drift_mv``).
+   * - C5
+     - Wake-up 290 ns at slow_cold, against 300.
+     - no margin
+     - The quad-gate bias chain runs at four times the current through a quarter of the
+       resistance, with 2.6 kohm gate resistors. vcmi comes from a 5 kohm ladder. The macro is
+       ready in 169 ns at slow_cold.
+     - ``wake``.
+   * - C6
+     - Aligned output 116.7 mV at slow_cold, headroom 22 mV, with no mismatch run.
+     - no margin
+     - The aligned output of the burst run is 210, 196 and 149 mV at typ, slow_cold and
+       fast_hot. The headroom figure is now the supply drop at which the conversion falls by
+       1%, computed from nets so that it holds on the extracted core. It reads 71 mV at typ
+       but 10.6 mV at slow_cold, and 6.5 to 19 mV over 16 samples there. Not met, and listed.
+     - ``headroom``, rows ``headroom_margin`` and ``headroom_mismatch``.
+   * - C7
+     - OTA DC gain 42 to 44 dB, 13% compression over a burst.
+     - erodes model agreement
+     - Not raised. The burst run shows the step of one window falling from 3.64 to 3.00 mV
+       over 60 windows at typ (18%). The aligned output keeps its margin, and the model must
+       carry the finite gain as a parameter.
+     - ``ota_loops`` (``ota_gain_db``), the burst run.
+   * - C8
+     - Every window edge kicks the summing nodes by about 120 mV and vcmi by 40 mV.
+     - erodes margin
+     - Half-size dummy switches on the opposite phase, and a stiffer vcmi (5 kohm ladder,
+       4 pF). The window bench reads 83 mV on the summing nodes, 12 mV on vcmi and 72 mV on
+       the output common mode at typ, against targets of 30 and 5 mV. Not met.
+     - ``window``.
+   * - C9
+     - The operating point converged only through the transient fallback.
+     - erodes margin
+     - No bench log of this work shows the transient fallback. Several still need gmin
+       stepping, which completes.
+     - Every bench's run.log.
+   * - C10
+     - CI cost about 190 bursts of CPU and would not fit two cores.
+     - blocks landing
+     - See the README for the measured run and its cost in bursts.
+     - ``time bash .ci/run``.
+
+Findings of the review of the corner, layout and model work
+-----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - T1
+     - The locked limits gained the drawn multiplier's file, and the lock check fails until the
+       project holds an equal copy.
+     - blocks every row
+     - The lock was copied as the first commit of this work.
+     - The lock check of every ``signoff run``.
+   * - T2
+     - The headroom bench read named devices, which vanish in the flat extracted netlist.
+     - blocks headroom rows
+     - The figure is now the supply drop at which the conversion falls by 1%, from nets only,
+       and the bench runs on the extracted multiplier.
+     - ``headroom`` with the layout keys set.
+   * - T3
+     - A CPU cap in minutes holds on one machine and not another.
+     - blocks landing
+     - CPU is counted in bursts of the system bench at typ on the measuring machine (78 s
+       here). The README gives the whole run's cost.
+     - ``time bash .ci/run`` against one burst.

@@ -2,11 +2,16 @@ PYTHON_VENV := .venv
 PYTHON := $(PYTHON_VENV)/bin/python
 export PATH := $(CURDIR)/$(PYTHON_VENV)/bin:$(PATH)
 SEARCH_BURSTS := quiet quiet quiet quiet quiet quiet
+# en rises at 20 ns and dump is held until 300 ns after it, the specification's wake-up time
+WAKE := --enable-ns 20 --wake-ns 280
+
+CROSSING_BENCHES := s11 headroom mult_cmfb ota_loops dump comp offsets dac_steps startup wake power
+CROSSINGS := signoff sim crossings/crossings.toml $(CROSSING_BENCHES) -j 2 --out build/crossings
 
 STIMULI := build/stim/system.inc build/stim/trim.inc build/stim/power.inc build/stim/wake.inc
 BUILT := build/rtl/corr_trim_sar.vvp build/rtl/sar_vector.so $(STIMULI)
 
-.PHONY: all system test pytest signoff venv clean
+.PHONY: all system test pytest signoff crossings venv clean
 all: system
 
 venv: $(PYTHON_VENV)/done
@@ -25,11 +30,11 @@ build/rtl/sar_vector.so: benches/sar_vector.sv rtl/corr_trim_sar.sv
 	cd build/verilator && ngspice vlnggen $(addprefix $(CURDIR)/,$^) > vlnggen.log 2>&1
 	mv build/verilator/.so $@
 
-build/stim/system.inc: measure/pulses.py | venv
-	$(PYTHON) -m measure.pulses $@ $(SEARCH_BURSTS) aligned inverted delayed
+build/stim/system.inc: measure/pulses.py Makefile | venv
+	$(PYTHON) -m measure.pulses $@ $(SEARCH_BURSTS) aligned inverted delayed $(WAKE)
 
-build/stim/trim.inc: measure/pulses.py | venv
-	$(PYTHON) -m measure.pulses $@ $(SEARCH_BURSTS) quiet
+build/stim/trim.inc: measure/pulses.py Makefile | venv
+	$(PYTHON) -m measure.pulses $@ $(SEARCH_BURSTS) quiet $(WAKE)
 
 build/stim/power.inc: measure/pulses.py | venv
 	$(PYTHON) -m measure.pulses $@ aligned aligned --disable-ns 760
@@ -47,6 +52,12 @@ signoff: $(BUILT)
 	signoff run signoff/correlator.toml
 
 test: pytest signoff
+
+# a run that fails leaves no figure, and the record lists it, so the exit status of signoff is not used here
+crossings: $(BUILT)
+	mkdir -p build
+	-$(CROSSINGS) > build/crossings.log 2>&1
+	$(PYTHON) -m crossings.record crossings/crossings.toml build/crossings doc/crossings.md --command "make crossings ($(CROSSINGS))"
 
 clean:
 	rm -rf build

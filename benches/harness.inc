@@ -1,13 +1,25 @@
+* macro
+* it comes ahead of every driver, because mismatch is drawn in netlist order and sample n must
+* be the same die whatever drives it
+xtop vdd 0 en echo_p echo_n rep_p rep_n win dump strobe t5 t4 t3 t2 t1 t0 half cmp out_p out_n corr_top
+ccmp_load cmp 0 5f
+rdone done 0 100k
+* the comparator latch holds its state while clk is low, so the operating point would
+* otherwise leave it balanced and drawing current until the first strobe
+.nodeset v(cmp)=0
+
 * supplies
 vdd vdd 0 {vdd}
 vdig vdig 0 {vdd}
 
 * pulse sources
-* each pulse is rebuilt from its gate and the centre of the nearest pulse, so the simulator
-* steps through it by truncation error instead of stopping at every point of a dense table
+* each pulse is computed from the time since the nearest point of the pulse grid, so the only
+* breakpoints that the pulses give the simulator are the corners of their gates, four a burst
 .param two_sigma_squared={2*pulse_sigma_ns**2} omega={6.283185307179586*carrier_ghz}
-becho echo_src 0 v=echo_amplitude*v(echo_gate)*exp(-(time*1e9-v(echo_centre))**2/two_sigma_squared)*cos(omega*(time*1e9-v(echo_centre)))
-brep rep_src 0 v=replica_amplitude*v(rep_gate)*exp(-(time*1e9-v(rep_centre))**2/two_sigma_squared)*cos(omega*(time*1e9-v(rep_centre)))
+.func pulse_offset(x) {x - pulse_period_ns*floor(x/pulse_period_ns + 0.5)}
+.func pulse_shape(x) {exp(-x**2/two_sigma_squared)*cos(omega*x)}
+becho echo_src 0 v=echo_amplitude*v(echo_gate)*pulse_shape(pulse_offset(time*1e9 - pulse_first_ns))
+brep rep_src 0 v=replica_amplitude*v(rep_gate)*pulse_shape(pulse_offset(time*1e9 - pulse_first_ns - v(rep_shift)))
 
 * echo port, an lna modelled as 50 ohm a side behind dc blocks
 eecho_n echo_src_n 0 echo_src 0 -1
@@ -26,20 +38,3 @@ xdrive_en en en_src vdig 0 sg13g2_buf_1
 xdrive_win win win_src vdig 0 sg13g2_buf_1
 xdrive_dump dump dump_src vdig 0 sg13g2_buf_1
 xdrive_strobe strobe strobe_src vdig 0 sg13g2_buf_1
-
-* trim code drivers
-xdrive_t5 t5 a_t5 vdig 0 sg13g2_buf_1
-xdrive_t4 t4 a_t4 vdig 0 sg13g2_buf_1
-xdrive_t3 t3 a_t3 vdig 0 sg13g2_buf_1
-xdrive_t2 t2 a_t2 vdig 0 sg13g2_buf_1
-xdrive_t1 t1 a_t1 vdig 0 sg13g2_buf_1
-xdrive_t0 t0 a_t0 vdig 0 sg13g2_buf_1
-xdrive_half half a_half vdig 0 sg13g2_buf_1
-rdone done 0 100k
-
-* macro
-xtop vdd 0 en echo_p echo_n rep_p rep_n win dump strobe t5 t4 t3 t2 t1 t0 half cmp out_p out_n corr_top
-ccmp_load cmp 0 5f
-* the comparator latch holds its state while clk is low, so the operating point would
-* otherwise leave it balanced and drawing current until the first strobe
-.nodeset v(cmp)=0

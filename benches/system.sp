@@ -7,15 +7,15 @@ correlator system bench: wake, trim search, aligned, inverted and delayed bursts
 .include search.inc
 
 .save v(out_p) v(out_n) v(cmp) v(strobe) v(clk_src) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(half) v(done)
-* trapezoidal steps, and xspice bridges left at the default trtol, take a burst in about 80 s
-* of cpu; against trtol 1 they read the aligned output about 5% low
+* trapezoidal steps, and xspice bridges left at the default trtol, take a burst in about 50 s
+* of cpu; against gear steps at reltol 1e-4 and trtol 1 they read the aligned output 5 to 10% low
 .option reltol=1e-3 xtrtol=7 method=trap
-.tran 100p {t_end} 0 2n
+.tran 100p {t_end} 0 5n
 
 .control
 run
 let out_diff = v(out_p) - v(out_n)
-rusage time
+rusage time accept totiter rejected
 
 * burst n ends at the n-th rising strobe, and the search takes its decision at the clock edge n + 1
 meas tran out_aligned find out_diff when v(strobe)=0.6 rise=7

@@ -29,67 +29,85 @@ bhold_t1 a_t1 0 v=v(hold) > 0.5 ? v(held1)*vdd : v(s_t1)
 bhold_t0 a_t0 0 v=v(hold) > 0.5 ? v(held0)*vdd : v(s_t0)
 bhold_half a_half 0 v=v(hold) > 0.5 ? 0 : v(s_half)
 
+* trim pin drivers
+* the code only moves between bursts, so each pin is driven through the output resistance and
+* capacitance of a small buffer instead of a standard cell simulated as four transistors
+rdrive_t5 a_t5 t5 2k
+rdrive_t4 a_t4 t4 2k
+rdrive_t3 a_t3 t3 2k
+rdrive_t2 a_t2 t2 2k
+rdrive_t1 a_t1 t1 2k
+rdrive_t0 a_t0 t0 2k
+rdrive_half a_half half 2k
+cdrive_t5 t5 0 5f
+cdrive_t4 t4 0 5f
+cdrive_t3 t3 0 5f
+cdrive_t2 t2 0 5f
+cdrive_t1 t1 0 5f
+cdrive_t0 t0 0 5f
+cdrive_half half 0 5f
+
 .save v(out_p) v(out_n) v(strobe) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(half) v(done)
-* trapezoidal steps, and xspice bridges left at the default trtol, take a burst in about 80 s
-* of cpu; against trtol 1 they read the aligned output about 5% low
+* trapezoidal steps, and xspice bridges left at the default trtol, read the offset of a burst
+* within about 1% of gear steps at reltol 1e-4 and trtol 1, at a sixth of their cpu
 .option reltol=1e-3 xtrtol=7 method=trap
-.tran 100p {t_end} 0 2n
+.tran 100p {t_end} 0 5n
 
 .control
 * six search bursts, then the residual burst with half off
 run
+rusage time accept totiter rejected
 let out_diff = v(out_p) - v(out_n)
 meas tran out_first find out_diff when v(strobe)=0.6 rise=1
+meas tran out_fifth find out_diff when v(strobe)=0.6 rise=5
+meas tran out_sixth find out_diff when v(strobe)=0.6 rise=6
 meas tran out_trimmed find out_diff when v(strobe)=0.6 rise=7
+meas tran first_strobe when v(strobe)=0.6 rise=1
 let code = 0
 foreach bit t5 t4 t3 t2 t1 t0
   let code = 2*code + (v($bit)[length(v($bit))-1] gt 0.6)
 end
-let neighbour = code + 1 - 2*(code gt 62)
+
+* bursts 5 and 6 try codes one step apart, up when the search kept bit 1 and down when it cleared it
+let direction = 2*(v(t1)[length(v(t1))-1] gt 0.6) - 1
+let step_mv_value = (out_sixth - out_fifth)*direction*1e3
+let untrimmed_mv_value = abs(out_first)*1e3
+let residual_mv_value = abs(out_trimmed)*1e3
+let held_end = first_strobe + 5n
 
 * vectors stay with the plot of their run, so the held runs read these variables
-set trimmed_code = "$&code"
-set neighbour_code = "$&neighbour"
-set direction = "($&neighbour - $&code)"
-set untrimmed = "($&out_first)"
 set trimmed = "($&out_trimmed)"
-
-* one burst at the neighbour code (run 0), then the trimmed code at -20 and 85 c (runs 1 and 2)
-alter vhold dc=1
-foreach run 0 1 2
-  let held = $trimmed_code
-  if $run = 0
-    let held = $neighbour_code
-  end
-  if $run = 1
-    option temp=-20
-  end
-  if $run = 2
-    option temp=85
-  end
-  foreach bit 5 4 3 2 1 0
-    let weight = 2^$bit
-    let level = floor(held/weight)
-    let held = held - level*weight
-    alter vheld$bit dc=$&level
-  end
-  tran 100p 2.12u 0 2n
-  let out_diff = v(out_p) - v(out_n)
-  meas tran out_held find out_diff when v(strobe)=0.6 rise=1
-  set out_$run = "($&out_held)"
-end
-
-let untrimmed_mv_value = abs($untrimmed)*1e3
-let residual_mv_value = abs($trimmed)*1e3
-let drift_cold = abs($out_1 - $trimmed)
-let drift_hot = abs($out_2 - $trimmed)
-let drift_mv_value = (drift_cold + drift_hot + abs(drift_cold - drift_hot))/2*1e3
-let step_mv_value = ($out_0 - $trimmed)*$direction*1e3
-let code_value = $trimmed_code
+set held_end = "$&held_end"
 echo "untrimmed_mv = $&untrimmed_mv_value"
 echo "residual_mv = $&residual_mv_value"
-echo "drift_mv = $&drift_mv_value"
-echo "trim_code = $&code_value"
+echo "trim_code = $&code"
 echo "step_mv = $&step_mv_value"
+
+* the trimmed code at -20 and 85 c, each run a wake and one burst
+alter vhold dc=1
+let held = code
+foreach bit 5 4 3 2 1 0
+  let weight = 2^$bit
+  let level = floor(held/weight)
+  let held = held - level*weight
+  alter vheld$bit dc=$&level
+end
+foreach temperature -20 85
+  option temp=$temperature
+  tran 100p $held_end 0 5n
+  rusage time accept totiter rejected
+  let out_diff = v(out_p) - v(out_n)
+  meas tran out_held find out_diff when v(strobe)=0.6 rise=1
+  if $temperature < 0
+    set cold = "($&out_held)"
+  else
+    set hot = "($&out_held)"
+  end
+end
+
+let drift_cold = abs($cold - $trimmed)
+let drift_hot = abs($hot - $trimmed)
+let drift_mv_value = (drift_cold + drift_hot + abs(drift_cold - drift_hot))/2*1e3
+echo "drift_mv = $&drift_mv_value"
 .endc
 .end

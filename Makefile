@@ -57,7 +57,8 @@ test: pytest signoff
 crossings: $(BUILT)
 	mkdir -p build
 	-$(CROSSINGS) > build/crossings.log 2>&1
-	$(PYTHON) -m crossings.record crossings/crossings.toml build/crossings doc/crossings.md --command "make crossings ($(CROSSINGS))"
+	$(PYTHON) -m crossings.record crossings/crossings.toml build/crossings doc/crossings.md --command "make crossings ($(CROSSINGS))" \
+		--revision "$$(git describe --always --dirty)"
 
 clean:
 	rm -rf build

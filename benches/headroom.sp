@@ -2,15 +2,22 @@ supply headroom of corr_mult from its conversion of one aligned echo pulse
 .include ../circuits/corr_mult.spice
 .include ../circuits/corr_intg.spice
 
-.param t0=1.5n delay=1.5n
+.param t0=110n delay=1.5n
 
 * newton stalls at the default 1 uv on nodes that only leakage holds, and 10 uv is well under
-* reltol on every node a figure reads
-.option vntol=1e-5
+* reltol on every node a figure reads. trtol 1 lets the truncation error set steps of a few ps
+* through the pulses and 1 ns through the settling, within 0.1% of 5 ps steps throughout.
+.option vntol=1e-5 trtol=1
 
 * supplies, lowered together in the search
-vdd vdd 0 {vdd}
-vdig vdig 0 {vdd}
+* every run starts from the operating point at the corner's supply and ramps down by the drop
+* over 20 ns, then settles for 75 ns before the pulse. some mismatch samples found no
+* operating point at a lowered supply, even through source stepping and a transient one.
+vnominal nominal 0 {vdd}
+vdrop drop 0 0
+vramp ramp 0 pwl(0 0 5n 0 25n 1)
+bvdd vdd 0 v = v(nominal) - v(drop)*v(ramp)
+bvdig vdig 0 v = v(nominal) - v(drop)*v(ramp)
 vsense_supply vdd mult_vdd 0
 
 * bias
@@ -27,28 +34,33 @@ vselect_aligned aligned 0 1
 vselect_delayed delayed 0 0
 
 * dump released, then a 2 ns window that moves with the replica
-vdump_level dump_level 0 pwl(0 1 0.2n 1 0.25n 0)
-vwin_aligned win_aligned 0 pwl(0 0 0.5n 0 0.55n 1 2.5n 1 2.55n 0)
-vwin_delayed win_delayed 0 pwl(0 0 2n 0 2.05n 1 4n 1 4.05n 0)
+vdump_level dump_level 0 pwl(0 1 100n 1 100.05n 0)
+vwin_aligned win_aligned 0 pwl(0 0 109n 0 109.05n 1 111n 1 111.05n 0)
+vwin_delayed win_delayed 0 pwl(0 0 110.5n 0 110.55n 1 112.5n 1 112.55n 0)
 bdump dump_src 0 v = v(vdig)*v(dump_level)
 bwin win_src 0 v = v(vdig)*(v(aligned)*v(win_aligned) + v(delayed)*v(win_delayed))
 xdrive_dump dump dump_src vdig 0 sg13g2_buf_1
 xdrive_win win win_src vdig 0 sg13g2_buf_1
 xdrive_strobe strobe 0 vdig 0 sg13g2_buf_1
 
+* pulses
+* the gate is zero until 1.5 ns before the aligned pulse, and its corner makes the simulator
+* step afresh into the pulses
+vgate gate 0 pwl(0 0 108.5n 0 108.51n 1)
+.param two_sigma_squared={2*0.24n*0.24n} omega={6.283185307179586*4e9}
+
 * echo, 170 mvpp differential into a matched port
-bep echo_src_p 0 v = 0.085*exp(-(time-t0)^2/(2*0.24n^2))*cos(2*pi*4e9*(time-t0))
-ben echo_src_n 0 v = -0.085*exp(-(time-t0)^2/(2*0.24n^2))*cos(2*pi*4e9*(time-t0))
+bep echo_src_p 0 v = 0.085*v(gate)*exp(-(time-t0)^2/two_sigma_squared)*cos(omega*(time-t0))
+eecho_n echo_src_n 0 echo_src_p 0 -1
 rep echo_src_p block_p 50
 ren echo_src_n block_n 50
 cbp block_p echo_p 100p
 cbn block_n echo_n 100p
 
 * replica, 650 mvpp differential
-brp rep_src_p 0 v = 0.1625*(v(aligned)*exp(-(time-t0)^2/(2*0.24n^2))*cos(2*pi*4e9*(time-t0))
-+ + v(delayed)*exp(-(time-t0-delay)^2/(2*0.24n^2))*cos(2*pi*4e9*(time-t0-delay)))
-brn rep_src_n 0 v = -0.1625*(v(aligned)*exp(-(time-t0)^2/(2*0.24n^2))*cos(2*pi*4e9*(time-t0))
-+ + v(delayed)*exp(-(time-t0-delay)^2/(2*0.24n^2))*cos(2*pi*4e9*(time-t0-delay)))
+brp rep_src_p 0 v = 0.1625*v(gate)*(v(aligned)*exp(-(time-t0)^2/two_sigma_squared)*cos(omega*(time-t0))
++ + v(delayed)*exp(-(time-t0-delay)^2/two_sigma_squared)*cos(omega*(time-t0-delay)))
+erep_n rep_src_n 0 rep_src_p 0 -1
 rrp rep_src_p rep_p 50
 rrn rep_src_n rep_n 50
 
@@ -82,6 +94,7 @@ xwire_strobe strobe 0 cparasitic c=20f
 let conversion = 0
 let nominal = 0
 let reference = 0
+let valid = 1
 let largest_drop = 0.2
 let coarse_step = 0.04
 
@@ -98,15 +111,21 @@ setplot const
 destroy $tp
 
 * delayed replica
-* the conversion is taken against the output at the operating point, which holds the offset
-* of the dac's half lsb
+* the conversion is taken against the output 1 ns before the pulses, which holds the offset of
+* the dac's half lsb
 alter vselect_aligned dc = 0
 alter vselect_delayed dc = 1
-tran 2p 4n 0 5p
-let output = v(mult_p) - v(mult_n)
-let signal = output - output[0]
-meas tran delayed_integral integ signal from=2n to=4n
-let conversion = delayed_integral*1e12
+tran 1n 113n
+let conversion = 0
+if time[length(time) - 1] gt 112.9n
+  let output = v(mult_p) - v(mult_n)
+  meas tran base find output at=108n
+  let signal = output - base
+  meas tran delayed_integral integ signal from=110.5n to=112.5n
+  let conversion = delayed_integral*1e12
+else
+  let valid = 0
+end
 set tp = $curplot
 setplot const
 destroy $tp
@@ -125,18 +144,23 @@ let failed_conversion = 0
 let halvings = 0
 let runs = 0
 while runs < 16
-  let supply = nominal - drop
-  alter vdd dc = $&supply
-  alter vdig dc = $&supply
-  tran 2p 4n 0 5p
-  let output = v(mult_p) - v(mult_n)
-  let signal = output - output[0]
-  meas tran aligned_integral integ signal from=0.5n to=2.5n
-  let conversion = aligned_integral*1e12
+  alter vdrop dc = $&drop
+  tran 1n 113n
+  let conversion = 0
+  if time[length(time) - 1] gt 112.9n
+    let output = v(mult_p) - v(mult_n)
+    meas tran base find output at=108n
+    let signal = output - base
+    meas tran aligned_integral integ signal from=109n to=111n
+    let conversion = aligned_integral*1e12
+  else
+    let valid = 0
+  end
   set tp = $curplot
   setplot const
   destroy $tp
   let runs = runs + 1
+  let supply = nominal - drop
   echo "supply search: $&supply V, $&conversion mV ns"
 
   if runs eq 1
@@ -165,7 +189,8 @@ while runs < 16
   end
 end
 
-* a conversion that holds over the whole search gives its span, a lower bound
+* a conversion that holds over the whole search gives its span, a lower bound. a run that
+* stopped short leaves the margin unprinted.
 if failed eq 0
   let margin = held
 else
@@ -173,7 +198,9 @@ else
   let margin = held + share*(failed - held)
 end
 let margin_mv = margin*1e3
-echo "margin_mv = $&margin_mv"
+if valid eq 1
+  echo "margin_mv = $&margin_mv"
+end
 .endc
 
 .end

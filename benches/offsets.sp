@@ -12,11 +12,12 @@ vdig vdig 0 {vdd}
 * bias
 xdrive_en en vdig vdig 0 sg13g2_buf_1
 xbias vdd 0 en ib_mult ib_ota ib_dac vcmi vcmo corr_bias
+vsense_ota ota_bias ib_ota 0
 
 * integrator between windows, its inputs at vcmi as the multiplier outputs are
 xdrive_win win 0 vdig 0 sg13g2_buf_1
 xdrive_dump dump 0 vdig 0 sg13g2_buf_1
-xintg vdd 0 ib_ota vcmi vcmi win dump vcmi vcmo out_p out_n corr_intg
+xintg vdd 0 ota_bias vcmi vcmi win dump vcmi vcmo out_p out_n corr_intg
 
 * ota in unity-gain differential feedback
 * the controlled sources hold the summing nodes' common mode at vcmi while their difference
@@ -46,7 +47,7 @@ xwire_vcmo vcmo 0 cparasitic c=20f
 xwire_ib_ota ib_ota 0 cparasitic c=20f
 xwire_strobe strobe 0 cparasitic c=20f
 
-.save v(vdd) v(vcmi) v(vcmo) v(xintg.sum_p) v(xintg.sum_n) v(out_p) v(out_n) v(cmp)
+.save i(vsense_ota) v(vdd) v(vcmi) v(vcmo) v(xintg.sum_p) v(xintg.sum_n) v(out_p) v(out_n) v(cmp)
 .control
 let lo = -0.032
 let hi = 0.032
@@ -57,8 +58,10 @@ let vset = 0
 let half_set = 0
 
 op
+let ib_ota_ua = i(vsense_ota)*1e6
 let vcmi_mv = v(vcmi)*1e3
 let vcmo_mv = v(vcmo)*1e3
+echo "ib_ota_ua = $&ib_ota_ua"
 echo "vcmi_mv = $&vcmi_mv"
 echo "vcmo_mv = $&vcmo_mv"
 

@@ -16,13 +16,15 @@ xbias vdd 0 en ib_mult ib_ota ib_dac vcmi vcmo corr_bias
 vsense_mult mult_bias ib_mult 0
 
 * trim code through standard-cell drivers
-vt5 a_t5 0 0
-vt4 a_t4 0 0
-vt3 a_t3 0 0
-vt2 a_t2 0 0
-vt1 a_t1 0 0
-vt0 a_t0 0 0
-vhalf a_half 0 0
+* one code every 20 ns, counting down from 63 with the half cell set in the first interval and
+* clear after, so a single operating point serves the whole sweep
+vt5 a_t5 0 pulse({vdd} 0 660n 0.1n 0.1n 639.9n 1280n)
+vt4 a_t4 0 pulse({vdd} 0 340n 0.1n 0.1n 319.9n 640n)
+vt3 a_t3 0 pulse({vdd} 0 180n 0.1n 0.1n 159.9n 320n)
+vt2 a_t2 0 pulse({vdd} 0 100n 0.1n 0.1n 79.9n 160n)
+vt1 a_t1 0 pulse({vdd} 0 60n 0.1n 0.1n 39.9n 80n)
+vt0 a_t0 0 pulse({vdd} 0 40n 0.1n 0.1n 19.9n 40n)
+vhalf a_half 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 xdrive_t5 t5 a_t5 vdig 0 sg13g2_buf_1
 xdrive_t4 t4 a_t4 vdig 0 sg13g2_buf_1
 xdrive_t3 t3 a_t3 vdig 0 sg13g2_buf_1
@@ -70,46 +72,23 @@ xwire_ib_dac ib_dac 0 cparasitic c=20f
 .save i(vsense_p) i(vsense_n) i(vsense_mult) v(vcmi) v(vdd)
 
 .control
-let logic = 0
-let current = vector(64)
-let half_current = 0
-
-op
-let logic = v(vdd)
-let ib_mult_ua = i(vsense_mult)*1e6
-let vcmi_mv = v(vcmi)*1e3
+tran 1n 1300n
+let ib_mult_ua = i(vsense_mult)[0]*1e6
+let vcmi_mv = v(vcmi)[0]*1e3
 echo "ib_mult_ua = $&ib_mult_ua"
 echo "vcmi_mv = $&vcmi_mv"
-set tp = $curplot
-setplot const
-destroy $tp
 
-* code sweep with the half cell off
-let code = 0
-while code < 64
-  let rest = code
-  let weight = 32
-  foreach bit t5 t4 t3 t2 t1 t0
-    let level = floor(rest / weight) * logic
-    alter v$bit dc = $&level
-    let rest = rest - floor(rest / weight) * weight
-    let weight = weight / 2
-  end
-  op
-  let current[code] = i(vsense_p) - i(vsense_n)
-  set tp = $curplot
-  setplot const
-  destroy $tp
-  let code = code + 1
+* output current difference 1 ns before the end of each interval
+let output = i(vsense_p) - i(vsense_n)
+let current = vector(64)
+let interval = 1
+while interval < 65
+  let t_read = interval*20n + 19n
+  meas tran reading find output at=$&t_read
+  let current[64 - interval] = reading
+  let interval = interval + 1
 end
-
-* half cell on at the last code
-alter vhalf dc = $&logic
-op
-let half_current = i(vsense_p) - i(vsense_n)
-set tp = $curplot
-setplot const
-destroy $tp
+meas tran half_reading find output at=19n
 
 let steps = current[1,63] - current[0,62]
 let mean_step = mean(steps)
@@ -117,7 +96,7 @@ let step_error = abs(steps - mean_step) / mean_step
 let worst = vecmax(step_error)
 let midscale = step_error[31]
 let lsb = mean_step * 1e6
-let half_step = (half_current - current[63]) / mean_step
+let half_step = (half_reading - current[63]) / mean_step
 echo "worst_step_error_lsb = $&worst"
 echo "midscale_step_error_lsb = $&midscale"
 echo "lsb_ua = $&lsb"

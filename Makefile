@@ -42,19 +42,21 @@ build/stim/power.inc: measure/pulses.py | venv
 build/stim/wake.inc: measure/pulses.py | venv
 	$(PYTHON) -m measure.pulses $@ quiet --wake-ns 1000
 
-system: $(BUILT)
+system: $(BUILT) extract
 	signoff sim signoff/correlator.toml system --corner typ
 
 pytest: $(BUILT)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(BUILT)
-	signoff run signoff/correlator.toml
+# both configurations run even when the first one fails, and either failing fails the target
+signoff: $(BUILT) extract
+	status=0; signoff run signoff/correlator.toml || status=$$?; \
+	signoff run signoff/corr_mult.toml || status=$$?; exit $$status
 
 test: pytest signoff
 
 # a run that fails leaves no figure, and the record lists it, so the exit status of signoff is not used here
-crossings: $(BUILT)
+crossings: $(BUILT) extract
 	mkdir -p build
 	-$(CROSSINGS) > build/crossings.log 2>&1
 	$(PYTHON) -m crossings.record crossings/crossings.toml build/crossings doc/crossings.md --command "make crossings ($(CROSSINGS))" \

@@ -83,7 +83,9 @@ The search (rtl/corr_trim_sar.sv) takes one rising clk edge per burst, after the
 | path | contents |
 |---|---|
 | circuits/corr_bias.spice | constant-gm core with start-up and power-down, bias mirrors, vcmi and vcmo ladder |
-| circuits/corr_mult.spice | common-gate pair, pMOS quad, replica coupling and bias, loads, R_L, common-mode loop |
+| circuits/corr_mult_core.spice | common-gate pair, pMOS quad, replica coupling and gate bias, loads, R_L (drawn) |
+| circuits/corr_mult_cmfb.spice | the multiplier's common-mode amplifier (drawn) |
+| circuits/corr_mult.spice | the multiplier, the two drawn cells joined |
 | circuits/corr_ota.spice | folded-cascode OTA with pMOS input and its own common-mode loop |
 | circuits/corr_intg.spice | R_in, current-steering window gate, C_f, dump switches, the OTA |
 | circuits/corr_dac.spice | 6-bit binary current-steering DAC and the half-LSB cell |
@@ -92,6 +94,11 @@ The search (rtl/corr_trim_sar.sv) takes one rising clk edge per burst, after the
 | rtl/corr_trim_sar.sv | the trim search |
 | benches/ | ngspice decks, one a bench; harness.inc holds the macro with its drivers and ports |
 | measure/ | stimulus generator, S11 with a Touchstone file, phase margin from loop gain |
+| layout/corr_mult.py | KLayout script that draws the two multiplier cells from the kit's PCells |
+| layout/corr_mult_extract.py | Magic extraction of the drawn cells with parallel fingers merged, for the benches |
+| crossings/ | configuration and record generator for the runs at the crossings of the ranges |
+| doc/crossings.md | generated record of those runs (`make crossings`) |
+| doc/corr_mult_layout.png | the drawn multiplier core (`make layout-png`) |
 | doc/design_review.rst | findings of the plan's review and the run that covers each |
 | doc/failures.md | design failures met on the way, with cause and fix |
 
@@ -104,7 +111,9 @@ On a fresh machine with the PDK under `$PDK_ROOT`, ngspice, Icarus Verilog and `
 | command | what it does |
 |---|---|
 | `make` | builds the search and the stimulus, and runs the system bench at typ, printing its figures |
-| `make test` | runs the pytest tests (measurement code, search bench, netlist checks) and then `signoff run signoff/correlator.toml` |
+| `make test` | runs the pytest tests (measurement code, search bench, netlist checks, layout helpers), draws and extracts the multiplier, and then runs `signoff run` on signoff/correlator.toml and signoff/corr_mult.toml |
+| `make layout`, `make extract` | draw the multiplier into build/gds and extract it into build/extracted/merged |
+| `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.md, outside CI |
 
 `.ci/run` installs what it uses and runs `make test`. One bench runs at one corner with `signoff sim signoff/correlator.toml BENCH --corner typ`.
 

@@ -85,3 +85,21 @@ Each entry is a failure met while the first cut was built, with its cause and th
 **Common-mode amplifier with a 14:1 load diode.** A faster load-gate pole was tried with a 200 uA amplifier and a load diode of 1/14 of a load. The amplifier then needed an unbalanced pair, and the output common mode sat 24 to 65 mV above vcmi. It was returned to the first cut's ratio.
 
 **Power-down current of 1.8 uA at fast_hot after the resizing.** The wider quad-gate bias sink and the OTA's cascode bias sink kept nearly vdd across their long channels in power-down and leaked about 0.5 uA each. Both chains now hang from pMOS switches whose gates are the block's ib line, which corr_bias pulls to vdd in power-down.
+
+## Layout
+
+**Capacitor plates shorted through a via stack.** A via stack listed from Metal5 down to Metal4 made the kit's PCell draw a TopMetal1 pad, which joined each MIM's plates (cms to vss, and each replica net to its quad gate). The script now orders the layers before it calls the PCell.
+
+**vdd shorted to nq.** The via of XCb's vdd plate landed on the XRb riser. It now sits on the plate's outer margin.
+
+**Floating outer stripes in the sink row.** LVS split XMn0 and XMsb because the tap strip was shorter than the row. The strip is now wider than the row.
+
+**Shorts after resizing (out_p to out_n, vdd to vss).** Load and quad risers met, and a tap's via touched the substrate line, when the size table was changed. Risers now take the largest clearance available, and the script stops when two devices or two risers of different nets would touch.
+
+**Magic ran for more than ten minutes on the resized core.** The 280 um loads made their row four times wider, so it ran under the resistor columns, and rppd bodies landed on the loads. The columns are now folded into the room beside the quad.
+
+**Resistor shapes off the 5 nm grid.** A 70 um resistor split into three segments gave 23.333 um each. Segments are rounded to 10 nm.
+
+**Extracted echo capacitance 43 fF high.** The first merged netlist left out pre_layout=0 on the transistors, so the kit added its own estimate of the junctions on top of the extracted ones. The flag is now set, as signoff sets it.
+
+**The extracted core had 473 transistors.** Magic writes one device a finger, and the macro benches would have run about three times slower. layout/corr_mult_extract.py extracts the same GDS with parallel fingers merged (18 transistors), keeps every capacitor (722.4 fF, as in Magic's own netlist) and gives the same S11.

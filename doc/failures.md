@@ -103,3 +103,11 @@ Each entry is a failure met while the first cut was built, with its cause and th
 **Extracted echo capacitance 43 fF high.** The first merged netlist left out pre_layout=0 on the transistors, so the kit added its own estimate of the junctions on top of the extracted ones. The flag is now set, as signoff sets it.
 
 **The extracted core had 473 transistors.** Magic writes one device a finger, and the macro benches would have run about three times slower. layout/corr_mult_extract.py extracts the same GDS with parallel fingers merged (18 transistors), keeps every capacitor (722.4 fF, as in Magic's own netlist) and gives the same S11.
+
+## Benches and CI
+
+**Pulse gates stopped the simulator at every pulse.** The pulse sources were rebuilt from a gate and a centre track, which gave six breakpoints a pulse. Each pulse is now computed from its distance to the nearest point of a 25 ns grid, and the echo and replica are gated once a burst. The written sources match the ideal pulse train within 1e-5 of the amplitude.
+
+**Removing the trim pins' standard cells changed every mismatch die.** The kit draws mismatch in netlist order, so taking seven cells out of the harness moved the multiplier offset of sample 1 by 3 mV. The macro now comes first in benches/harness.inc, so a sample keeps its die whatever drives it. The trim samples of this work are therefore not the same dies as the first cut's.
+
+**Looser simulator settings moved the offsets.** xtrtol from 3 to 12 moved the untrimmed offset of one burst by -10 to +25%, reltol 2e-3 by -12%, chgtol 1e-13 by -16%, and window edges from a behavioural source by +15 to +31%. None was kept.

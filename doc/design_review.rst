@@ -101,8 +101,9 @@ Findings of the first review
      - erodes margin
      - The bias core's resistor is rsil, whose temperature coefficient cancels the core's
        PTAT rise, so the DAC unit is flat over temperature (21.07, 21.02 and 21.40 uA of
-       core output at -20, 27 and 85 C, tt). The first three trim samples drift 1.3, 1.6
-       and 9.9 mV, against 4.3 to 25 mV before.
+       core output at -20, 27 and 85 C, tt). The drift did not fall: 2.4 to 29.7 mV over the 16
+       trim samples, against 4.3 to 25 mV before, because the offset it cancels follows the
+       multiplier's gm at a now flat current. Open.
      - ``trim`` bench prints ``drift_mv`` and the DAC step at 27, -20 and 85 C.
    * - R11
      - A burst costs 45 s of CPU only below about 285 devices, and the whole run was about
@@ -191,7 +192,8 @@ says extracted. Short benches ran through ``signoff sim`` at the named corner. F
    * - C4
      - The trimmed output drifted 4.3 to 25 mV over temperature.
      - erodes margin
-     - As R10: the DAC unit no longer follows the PTAT core current.
+     - As R10: the DAC unit no longer follows the PTAT core current, but the offset it cancels
+       still moves with temperature, so the drift is 2.4 to 29.7 mV. Not met.
      - ``trim`` (``drift_mv``).
    * - C5
      - Wake-up 290 ns at slow_cold, against 300.

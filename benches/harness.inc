@@ -13,13 +13,11 @@ vdd vdd 0 {vdd}
 vdig vdig 0 {vdd}
 
 * pulse sources
-* each pulse is computed from the time since the nearest point of the pulse grid, so the only
-* breakpoints that the pulses give the simulator are the corners of their gates, four a burst
+* each pulse is rebuilt from its gate and the centre of the nearest pulse, so the simulator
+* steps through it by truncation error instead of stopping at every point of a dense table
 .param two_sigma_squared={2*pulse_sigma_ns**2} omega={6.283185307179586*carrier_ghz}
-.func pulse_offset(x) {x - pulse_period_ns*floor(x/pulse_period_ns + 0.5)}
-.func pulse_shape(x) {exp(-x**2/two_sigma_squared)*cos(omega*x)}
-becho echo_src 0 v=echo_amplitude*v(echo_gate)*pulse_shape(pulse_offset(time*1e9 - pulse_first_ns))
-brep rep_src 0 v=replica_amplitude*v(rep_gate)*pulse_shape(pulse_offset(time*1e9 - pulse_first_ns - v(rep_shift)))
+becho echo_src 0 v=echo_amplitude*v(echo_gate)*exp(-(time*1e9-v(echo_centre))**2/two_sigma_squared)*cos(omega*(time*1e9-v(echo_centre)))
+brep rep_src 0 v=replica_amplitude*v(rep_gate)*exp(-(time*1e9-v(rep_centre))**2/two_sigma_squared)*cos(omega*(time*1e9-v(rep_centre)))
 
 * echo port, an lna modelled as 50 ohm a side behind dc blocks
 eecho_n echo_src_n 0 echo_src 0 -1

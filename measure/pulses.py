@@ -79,45 +79,32 @@ def schedule(kinds, first_start):
     return [Burst(kind, first_start + n * BURST_S) for n, kind in enumerate(kinds)]
 
 
-def burst_gate(bursts, sign, times, end):
-    """Pulse sign a burst, switched half a period outside its first and last pulse.
+def gate(centres, end):
+    """Pulse amplitude sign, held within SPAN_S of each centre and zero elsewhere.
 
-    Every pulse has died away there, so the gate changes the waveform nowhere, and its corners,
-    four a burst, are the only breakpoints that the pulses give the simulator.
+    Its corners are the only breakpoints that the pulses give the simulator, so the steps
+    inside a pulse are set by the truncation error and not by a dense table.
     """
     points = [(0.0, 0.0)]
-    for burst in bursts:
-        level = sign(burst)
-        if level == 0:
+    for centre, sign in centres:
+        if sign == 0:
             continue
-        first, last = times(burst)[0], times(burst)[-1]
-        points += [(first - PERIOD_S / 2 - EDGE_S, 0.0), (first - PERIOD_S / 2, level),
-                   (last + PERIOD_S / 2, level), (last + PERIOD_S / 2 + EDGE_S, 0.0)]
+        points += [(centre - SPAN_S, 0.0), (centre - SPAN_S + EDGE_S, sign), (centre + SPAN_S - EDGE_S, sign), (centre + SPAN_S, 0.0)]
     points.append((end, 0.0))
     if any(b[0] < a[0] for a, b in zip(points, points[1:])):
-        raise ValueError("bursts overlap or are out of order")
+        raise ValueError("pulses overlap or are out of order")
     return points
 
 
-def replica_shift(bursts, end):
-    """The replica delay in ns, stepped between bursts while the replica gate is off."""
-    points, shift = [(0.0, 0.0)], 0.0
-    for burst in bursts:
-        new = (burst.replica_times[0] - burst.pulse_times[0]) * 1e9
-        if new != shift:
-            points += [(burst.start, shift), (burst.start + EDGE_S, new)]
-            shift = new
-    points.append((end, shift))
+def centre_track(centres, end):
+    """The centre of the nearest pulse in ns, stepping halfway between pulses where the gate is zero."""
+    times = [centre for centre, _ in centres]
+    points = [(0.0, times[0] * 1e9)]
+    for before, after in zip(times, times[1:]):
+        middle = (before + after) / 2
+        points += [(middle, before * 1e9), (middle + EDGE_S, after * 1e9)]
+    points.append((end, times[-1] * 1e9))
     return points
-
-
-def check_grid(bursts, phase):
-    """Every echo pulse must sit on the grid that the bench's sources count from."""
-    for burst in bursts:
-        for time in burst.pulse_times:
-            periods = (time - phase) / PERIOD_S
-            if abs(periods - round(periods)) > 1e-6:
-                raise ValueError(f"pulse at {time:g} s is off the {PERIOD_S:g} s grid")
 
 
 def logic(edges, end, initial=0):
@@ -161,13 +148,15 @@ def plan(kinds, enable_at=100e-9, wake_s=400e-9, disable_at=None):
 
 
 def sources(plan_):
-    """PWL sources: pulse gates and replica delay, and the logic waveforms at the driver inputs."""
+    """PWL sources: echo and replica open-circuit voltage a side, and the logic waveforms at the driver inputs."""
     bursts = plan_.bursts
-    check_grid(bursts, bursts[0].pulse_times[0])
+    echoes = [(t, b.echo_sign) for b in bursts for t in b.pulse_times]
+    replicas = [(t, 1.0) for b in bursts for t in b.replica_times]
     lines = [
-        pwl("vecho_gate", "echo_gate", burst_gate(bursts, lambda b: b.echo_sign, lambda b: b.pulse_times, plan_.end), level=None),
-        pwl("vrep_gate", "rep_gate", burst_gate(bursts, lambda b: 1.0, lambda b: b.replica_times, plan_.end), level=None),
-        pwl("vrep_shift", "rep_shift", replica_shift(bursts, plan_.end), level=None),
+        pwl("vecho_gate", "echo_gate", gate(echoes, plan_.end), level=None),
+        pwl("vecho_centre", "echo_centre", centre_track(echoes, plan_.end), level=None),
+        pwl("vrep_gate", "rep_gate", gate(replicas, plan_.end), level=None),
+        pwl("vrep_centre", "rep_centre", centre_track(replicas, plan_.end), level=None),
     ]
     windows, dumps, strobes, clocks = [], [], [], []
     for burst in bursts:
@@ -195,8 +184,7 @@ def timing_params(plan_):
     echo, replica = side_amplitudes()
     lines = [f".param t_end={plan_.end:.6e}",
              f".param echo_amplitude={echo:.6g} replica_amplitude={replica:.6g}",
-             f".param pulse_sigma_ns={SIGMA_S * 1e9:g} carrier_ghz={CARRIER_HZ * 1e-9:g}",
-             f".param pulse_first_ns={plan_.bursts[0].pulse_times[0] * 1e9:.6f} pulse_period_ns={PERIOD_S * 1e9:g}"]
+             f".param pulse_sigma_ns={SIGMA_S * 1e9:g} carrier_ghz={CARRIER_HZ * 1e-9:g}"]
     if plan_.disable_at is not None:
         lines.append(f".param t_disable={plan_.disable_at:.6e}")
     return lines

@@ -106,7 +106,7 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 ## Benches and CI
 
-**Pulse gates stopped the simulator at every pulse.** The pulse sources were rebuilt from a gate and a centre track, which gave six breakpoints a pulse. Each pulse is now computed from its distance to the nearest point of a 25 ns grid, and the echo and replica are gated once a burst. The written sources match the ideal pulse train within 1e-5 of the amplitude.
+**Pulses with four breakpoints a burst were stepped over.** To save CPU, each pulse was computed from its distance to the nearest point of a 25 ns grid and gated once a burst, so the simulator had no breakpoint at the pulses. The waveform was right and typ read as before, but with the search's XSPICE bridges in the deck the system bench read 57 mV of aligned output at slow_cold, against 187 mV from the same stimulus without the bridges, and 44 mV with a 2 ns step limit. The pulses are back to a gate and a centre track for every pulse, which the first cut had checked at every corner.
 
 **Removing the trim pins' standard cells changed every mismatch die.** The kit draws mismatch in netlist order, so taking seven cells out of the harness moved the multiplier offset of sample 1 by 3 mV. The macro now comes first in benches/harness.inc, so a sample keeps its die whatever drives it. The trim samples of this work are therefore not the same dies as the first cut's.
 

@@ -23,42 +23,50 @@ rep_p/n  --->| CG pair, quad,|       +---------------+             |   sar     |
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads. They were read from one run of `.ci/run` (`signoff run signoff/correlator.toml`) on a clean clone, at typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). The last column names the bench of that run.
+The multiplier (corr_mult_core and corr_mult_cmfb) is drawn, and every bench simulates its extracted netlist, capacitance only, with parallel fingers merged. The other blocks are schematics with estimated wire loads. Unless a row says otherwise, figures were read from one clean-clone run of `.ci/run` on commit 01b12ac, at typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). That run ended SIGNOFF PASS for signoff/corr_mult.toml, and SIGNOFF FAIL for signoff/correlator.toml on the system bench's slow_cold figure, which came from pulse sources that were dropped afterwards (doc/failures.md). The system rows below are from `signoff sim signoff/correlator.toml system` at each corner on commit 2e49ac9, after that fix; there the analysis took 763, 791 and 760 s at typ, slow_cold and fast_hot with five runs sharing the machine.
 
 | figure | limit | typ | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
 | wrong decisions (wake, 6 search bursts, aligned, inverted) | 0 | 0 | 0 | 0 | system |
-| aligned integrated output, trimmed at that corner (mV) | at least 100 | 187.8 | 116.7 | 157.9 | system |
-| inverted-echo output (mV) | | -180.9 | -102.8 | -152.8 | system |
-| output with the replica 1.5 ns late (mV) | | 3.27 | 6.76 | 2.68 | system |
-| aligned over delayed | at least 8 | 57.4 | 17.3 | 59.0 | system |
-| differential S11, 3.1 to 5 GHz (dB) | at most -8 | -12.87 | -12.44 | -13.03 | s11 |
-| capacitance on each echo pin (fF) | | 260 | 271 | 254 | s11 |
-| wake-up to ready (ns) | at most 300 | 174 | 290 | 122 | wake |
-| active power (mW) | at most 10, stretch 5 | 3.42 | | 6.56 | power |
-| power-down current (uA) | at most 2 at fast_hot | 0.09 | | 1.43 | power |
-| integrating loop phase margin (deg) | at least 45 | 87.4 | 83.3 | 93.0 | ota_loops |
-| OTA common-mode loop phase margin, worst of integrate and dump (deg) | at least 45 | 66.7 | 73.8 | 58.8 | ota_loops |
-| multiplier common-mode loop phase margin (deg) | at least 45 | 69.3 | 66.1 | 73.1 | mult_cmfb |
-| bias current error after ramps, toggles and the zero state (%) | at most 1 | 3e-7 | 5e-7 | 3e-8 | startup |
-| output left after a 20 ns dump from full scale (mV) | at most 1 | 0.053 | 0.053 | 0.036 | dump |
-| least Vds - Vdsat of the multiplier through an aligned pulse (mV) | at least 20 | 22.4 | 25.1 | 22.3 | headroom |
+| aligned integrated output, trimmed at that corner (mV) | at least 100 | 198.7 | 190.2 | 123.8 | system |
+| inverted-echo output (mV) | | -178.7 | -182.8 | -124.0 | system |
+| output with the replica 1.5 ns late (mV) | | 9.97 | 3.99 | 0.28 | system |
+| aligned over delayed | at least 8 | 19.9 | 47.7 | 436 | system |
+| differential S11, 3.1 to 5 GHz, extracted (dB) | at most -8 | -14.36 | -11.65 | -14.75 | s11 |
+| capacitance on each echo pin, extracted (fF) | | 240.8 | 241.5 | 239.6 | s11 |
+| multiplier bias from corr_bias (uA) | | 23.9 | 16.5 | 33.0 | s11 |
+| wake-up to ready (ns) | at most 300 | 90 | 178 | 93 | wake |
+| active power (mW) | at most 10, stretch 5 | 4.39 | | 7.25 | power |
+| power-down current (uA) | at most 2 at fast_hot | 0.04 | | 1.02 | power |
+| integrating loop phase margin (deg) | at least 45 | 92.5 | 92.7 | 93.3 | ota_loops |
+| OTA common-mode loop phase margin, worst of integrate and dump (deg) | at least 45 | 54.8 | 61.9 | 46.8 | ota_loops |
+| OTA DC gain (dB) | | 42.9 | 43.6 | 42.2 | ota_loops |
+| multiplier common-mode loop phase margin (deg) | at least 45 | 79.5 | 79.8 | 79.3 | mult_cmfb |
+| bias current error after ramps, toggles and the zero state (%) | at most 1 | 2e-7 | 4e-7 | 5e-8 | startup |
+| output left after a 20 ns dump from full scale (mV) | at most 1 | 0.049 | 0.058 | 0.039 | dump |
+| conversion of one aligned pulse (mV ns) | | 31.8 | 33.6 | 21.6 | headroom |
+| supply drop at which the conversion falls by 1% (mV) | at least 20 | 57.1 | 10.1 | 200 (bound) | headroom |
 
-Mismatch runs are at typ with 16 fixed-seed samples.
+Mismatch runs use 16 fixed-seed samples.
 
-| figure | limit | worst of 16 | range | bench |
-|---|---|---|---|---|
-| residual output offset after trim (mV) | at most 10 | 55.0 | 0.33 to 55.0, two samples over 10 | trim |
-| untrimmed output offset (mV) | printed | 190 | 3.5 to 190 | trim |
-| drift of the trimmed output, -20 and 85 C (mV) | printed | 25.2 | 4.3 to 25.2 | trim |
-| DAC step at the trimmed code (mV) | | | 3.39 to 4.88 | trim |
-| DAC worst step error over 64 codes (LSB) | at most 0.25 | 0.131 | 0.025 to 0.131 | dac_steps |
+| figure | limit | corner | worst of 16 | range | bench |
+|---|---|---|---|---|---|
+| residual output offset after trim (mV) | at most 10 | typ | 13.35 | 2.38 to 13.35, eight samples over 10 | trim |
+| untrimmed output offset (mV) | printed | typ | 97.5 | 5.2 to 97.5, 51 mV rms | trim |
+| drift of the trimmed output, -20 and 85 C (mV) | printed | typ | 29.7 | 2.4 to 29.7 | trim |
+| DAC step found by the search (mV) | | typ | | 4.07 to 6.05 | trim |
+| supply drop at which the conversion falls by 1% (mV) | at least 40 (own aim) | slow_cold | 7.3 | 7.3 to 19.5 | headroom |
+| comparator input offset, signed (mV) | sigma at most 1.5 | slow_cold | sigma 1.02 | -2.64 to 1.08 | offsets |
+| OTA input offset, signed (mV) | sigma at most 1.4 | slow_cold | sigma 0.91 | -1.53 to 1.64 | offsets |
+| DAC worst step error over 64 codes (LSB) | at most 0.25 | typ and slow_cold | 0.151 | 0.031 to 0.151 | dac_steps |
 
-The residual offset is not met. Sample 10 has 190 mV of untrimmed offset, beyond the DAC's range of about 130 mV either way, and ends at code 0. Sample 16 ends at 11.3 mV. The reasons and what is planned are in doc/failures.md.
+The trim figures come from the run of commit 01b12ac, whose pulse sources were dropped after it. The residual offset is not met (attempt 2 of 3). Every sample's untrimmed offset is inside the DAC's range, but the search ends two or three codes from the nearest one in half the samples, because the comparator's threshold in place sits 5 to 14 mV from zero: its strobe kicks the integrator outputs by 10 to 33 mV (comp bench). The headroom figure at slow_cold is not met either. Both are listed in signoff/pending, with the parts of the specification not built yet, and doc/failures.md gives the causes.
 
-The system bench's log gives its analysis time: 705, 719 and 758 s at typ, slow_cold and fast_hot for the wake and nine bursts, about 80 s a burst against a budget of 40 s. The whole `.ci/run` took 40 to 41 minutes on 8 cores in two runs, most of it in the trim bench's 16 samples of ten bursts each, about 15 minutes of CPU a sample.
+Figures measured outside signoff's rows: the window bench reads 83 mV of summing-node common-mode kick, 12 mV on vcmi and 72 mV on the output common mode at typ; the comparator decides in 1.9 ns at typ and 4.7 ns at slow_cold.
 
-The S11 figure is the schematic's: the specification sets it on the extracted core, which is not drawn yet. Rows that are not met, and parts that are not built, are listed in signoff/pending with their reasons and best figures.
+## CPU
+
+CPU is counted in bursts: one burst is a ninth of the analysis time of commit 30ceca5's system bench at typ, 702.6 s on this machine, so 78.1 s. The clean-clone run of `.ci/run` on commit 01b12ac took 43 minutes on 8 cores, with 209.1 minutes of user and 1.2 minutes of system CPU, about 161 bursts, against about 190 before and the aim of 120. Its trim bench cost about 7.2 bursts a sample and its system bench about 7 bursts a corner. The pulse sources were returned to a gate and centre track after that run, which costs back part of the saving (the system bench took 600 to 800 s a corner before, 460 s with the dropped sources at typ). On two cores of this machine the run would take about 105 minutes, and on a machine half as fast it would pass CI's limit of 120, so the CPU target is not met.
 
 ## Interface
 

@@ -37,7 +37,7 @@ Findings of the first review
        the common-mode sense node. Least Vds - Vdsat through an aligned pulse is 22.4, 25.1
        and 22.3 mV at typ, slow_cold and fast_hot in the first cut. The figure is now the
        supply drop at which the conversion falls by 1%, which holds on the extracted core. It
-       reads 71 mV at typ and 10.6 mV at slow_cold, and 6.5 to 19 mV over 16 samples at
+       reads 57 mV at typ and 10.1 mV at slow_cold, and 7.3 to 19.5 mV over 16 samples at
        slow_cold. Open, and listed in signoff/pending.
      - ``headroom`` bench, row ``headroom_margin`` (at least 20 mV) of signoff/correlator.toml.
    * - R3
@@ -175,8 +175,8 @@ says extracted. Short benches ran through ``signoff sim`` at the named corner. F
      - blocks residual_offset
      - Coupling capacitors 1 to 2.5 pF (+20% conversion), loads of eight times the area (the
        multiplier's own offset sigma from 3.5 to 1.75 mV), OTA pair and sinks enlarged (1.42
-       to 0.93 mV), integrator gain lowered from 21.3 to 17.8. The untrimmed offset is 55 mV
-       rms over 16 samples, all within the DAC's range of about 145 mV. Twice the conversion
+       to 0.93 mV), integrator gain lowered from 21.3 to 17.8. The untrimmed offset is 51 mV
+       rms over the 16 trim samples, all within the DAC's range of about 145 mV. Twice the conversion
        and 30 mV rms are not reached. The trace of the loss is in doc/failures.md.
      - ``headroom`` (``aligned_mvns``), ``offsets`` with 16 samples, 16 quiet bursts at
        code 32.
@@ -187,7 +187,8 @@ says extracted. Short benches ran through ``signoff sim`` at the named corner. F
        slow_cold over 16 samples. The kick is not fixed: the comp bench reads 20 mV on the
        integrator output for a 2.4 mV input at typ. In three traced trim samples the
        comparator's threshold in place sat 5 to 14 mV high, and the search ended two to three
-       codes off. Attempt 2 of residual_offset is not met.
+       codes off. Attempt 2 of residual_offset is not met: 2.38 to 13.35 mV over 16 samples,
+       eight over 10 mV.
      - ``offsets``, ``comp`` (``kickback_small_mv``), ``trim``.
    * - C4
      - The trimmed output drifted 4.3 to 25 mV over temperature.
@@ -205,10 +206,10 @@ says extracted. Short benches ran through ``signoff sim`` at the named corner. F
    * - C6
      - Aligned output 116.7 mV at slow_cold, headroom 22 mV, with no mismatch run.
      - no margin
-     - The aligned output of the burst run is 210, 196 and 149 mV at typ, slow_cold and
-       fast_hot. The headroom figure is now the supply drop at which the conversion falls by
-       1%, computed from nets so that it holds on the extracted core. It reads 71 mV at typ
-       but 10.6 mV at slow_cold, and 6.5 to 19 mV over 16 samples there. Not met, and listed.
+     - The system bench's aligned output is 198.7, 190.2 and 123.8 mV at typ, slow_cold and
+       fast_hot, on the extracted multiplier. The headroom figure is now the supply drop at which the conversion falls by
+       1%, computed from nets so that it holds on the extracted core. It reads 57 mV at typ
+       but 10.1 mV at slow_cold, and 7.3 to 19.5 mV over 16 samples there. Not met, and listed.
      - ``headroom``, rows ``headroom_margin`` and ``headroom_mismatch``.
    * - C7
      - OTA DC gain 42 to 44 dB, 13% compression over a burst.

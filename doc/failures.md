@@ -111,3 +111,9 @@ Each entry is a failure met while the first cut was built, with its cause and th
 **Removing the trim pins' standard cells changed every mismatch die.** The kit draws mismatch in netlist order, so taking seven cells out of the harness moved the multiplier offset of sample 1 by 3 mV. The macro now comes first in benches/harness.inc, so a sample keeps its die whatever drives it. The trim samples of this work are therefore not the same dies as the first cut's.
 
 **Looser simulator settings moved the offsets.** xtrtol from 3 to 12 moved the untrimmed offset of one burst by -10 to +25%, reltol 2e-3 by -12%, chgtol 1e-13 by -16%, and window edges from a behavioural source by +15 to +31%. None was kept.
+
+## Trim and headroom, second attempt
+
+**Residual offset over 10 mV in eight of 16 samples (second attempt).** After the corner work every sample's untrimmed offset lies inside the DAC's range (5 to 98 mV, 51 mV rms), but the residual runs from 2.4 to 13.4 mV. Three samples were traced burst by burst. Before each strobe the integrator output was held, and the comparator then decided against inputs of +4.8, +6.7 and -3.0 mV. Its threshold in place sits 5 to 14 mV from zero, while its static offset sigma is 1.0 to 1.4 mV. The strobe kicks the integrator outputs by 10 to 33 mV, and the output common mode by about 100 mV, within 3 ns, so the input that the latch resolves is not the one that was integrated. The first cut's comparator, put back in the same three samples, did no better. Not fixed. The next attempt must isolate the comparator from the integrator outputs (a preamplifier or input switches) and measure its threshold in place.
+
+**Headroom at slow_cold, measured from nets.** With the supply drop at which the conversion falls by 1% as the figure, the stack keeps 57 mV at typ but only 10.1 mV at slow_cold, and 7.3 to 19.5 mV over 16 samples there. Part of it is ordinary supply sensitivity of the bias (the multiplier current falls about 10% over 120 mV), and at slow_cold the conversion falls 1.5% in the first 10 mV. A lower vcmi (0.30 V) was tried and gave no margin at slow_cold while it cost typ, so it was not kept. Not fixed.

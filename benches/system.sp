@@ -7,8 +7,8 @@ correlator system bench: wake, trim search, aligned, inverted and delayed bursts
 .include search.inc
 
 .save v(out_p) v(out_n) v(cmp) v(strobe) v(clk_src) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(half) v(done)
-* trapezoidal steps, and xspice bridges left at the default trtol, take a burst in about 50 s
-* of cpu; against gear steps at reltol 1e-4 and trtol 1 they read the aligned output 5 to 10% low
+* trapezoidal steps, and xspice bridges left at the default trtol, take a burst in 70 to 90 s
+* of cpu; against gear steps at reltol 1e-4 and trtol 1 they read one aligned burst about 12% low
 .option reltol=1e-3 xtrtol=7 method=trap
 .tran 100p {t_end} 0 5n
 

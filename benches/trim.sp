@@ -48,8 +48,8 @@ cdrive_t0 t0 0 5f
 cdrive_half half 0 5f
 
 .save v(out_p) v(out_n) v(strobe) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(half) v(done)
-* trapezoidal steps, and xspice bridges left at the default trtol, read the offset of a burst
-* within about 1% of gear steps at reltol 1e-4 and trtol 1, at a sixth of their cpu
+* trapezoidal steps, and xspice bridges left at the default trtol, read the offset of one quiet
+* burst about 8% low against gear steps at reltol 1e-4 and trtol 1, at a sixth of their cpu
 .option reltol=1e-3 xtrtol=7 method=trap
 .tran 100p {t_end} 0 5n
 

@@ -127,7 +127,7 @@ On a fresh machine with the PDK under `$PDK_ROOT`, ngspice, Icarus Verilog and `
 
 The benches drive the macro as the radar does. Pulses are 4 GHz cosines under a Gaussian envelope of sigma 0.24 ns from 50 ohm a side, 170 mVpp differential at a matched echo port and 650 mVpp on the replica, repeated every 25 ns. A burst is a 20 ns dump, 64 windows and a strobe. Timing inputs come through sg13g2 standard cells on their own supply, and the search runs in Icarus inside the transient through d_cosim. The trim bench runs a verilated build of the same search, because Icarus cannot be restarted for the bench's temperature runs, and drives the static trim pins through 2 kohm and 5 fF instead of standard cells. Each block bench biases its block through corr_bias and loads it with its next stage, as corr_top connects them.
 
-The system and trim benches use trapezoidal steps with reltol 1e-3, xtrtol 7 and a 5 ns step limit. Against gear steps at reltol 1e-4 and trtol 1, one quiet burst reads its offset 1% low and one aligned burst reads its output about 10% low (231.5 against 257.9 mV at typ), in exchange for about a sixth of the CPU. Each pulse is rebuilt by a behavioural source from a gate and a centre track, which gives the simulator six breakpoints a pulse. A grid-based source with four breakpoints a burst was tried and dropped (doc/failures.md).
+The system and trim benches use trapezoidal steps with reltol 1e-3, xtrtol 7 and a 5 ns step limit. Against gear steps at reltol 1e-4 and trtol 1, one quiet burst reads its offset about 8% low (60.2 against 65.6 mV, sample 1 at typ) and one aligned burst reads its output about 12% low (227.3 against 257.9 mV at typ), with the pulse sources that the benches use, measured on the circuits before this work's resizing, in exchange for about a sixth of the CPU. Each pulse is rebuilt by a behavioural source from a gate and a centre track, which gives the simulator six breakpoints a pulse. A grid-based source with four breakpoints a burst was tried and dropped (doc/failures.md).
 
 ## Noise
 

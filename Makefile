@@ -67,6 +67,11 @@ clean:
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
+# the routed logic and its figures, as the flow bench runs it
+.PHONY: flow
+flow:
+	flow/run.sh build/flow
+
 .PHONY: layout layout-png extract
 layout:
 	$(KLAYOUT) -r layout/corr_mult.py

@@ -7,8 +7,6 @@ export PLATFORM = ihp-sg13g2
 
 export VERILOG_FILES = $(PROJECT_DIR)/rtl/corr_trim.sv $(PROJECT_DIR)/rtl/corr_trim_sar.sv
 export SDC_FILE = $(FLOW_DIR)/corr_trim.sdc
-export CORR_TRIM_DERATE = $(FLOW_DIR)/derate.tcl
-export LAYER_PARASITICS_FILE = $(FLOW_DIR)/stage.tcl
 
 # keeps yosys' coarse pass from running abc ahead of the flow's own mapping
 export SYNTH_ARGS = -noabc

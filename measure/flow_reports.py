@@ -11,6 +11,8 @@ ROUTE_DETAIL = re.compile(r"\t(srcs: |bbox = )")
 ROUTE_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 ANTENNA_COUNT = re.compile(r"\[INFO ANT-0002\] Found (\d+) net violations\.")
 SLACK = re.compile(r"^\s*(-?\d+\.\d+)\s+slack \((MET|VIOLATED)\)\s*$")
+DERATE = re.compile(r"^set_timing_derate\s+(.*?)\s+(\d+(?:\.\d+)?)\s*$")
+LEAST_DERATE = {"early": 0.95, "late": 1.05}
 
 
 class ReportError(Exception):
@@ -73,6 +75,29 @@ def drc_violations(path):
     return len(items.findall("item"))
 
 
+def check_derates(path):
+    """The flow's last SDC must derate cell and net delays by at least 5%, early and late."""
+    factors = {}
+    for line in read(path).splitlines():
+        match = DERATE.match(line)
+        if not match:
+            continue
+        flags = match.group(1).split()
+        # a derate on the clock or data side alone, or on one edge, covers only part of each path
+        if not set(flags) <= {"-early", "-late", "-cell_delay", "-net_delay"}:
+            continue
+        edges = [flag[1:] for flag in flags if flag in ("-early", "-late")] or ["early", "late"]
+        kinds = [flag[1:] for flag in flags if flag in ("-cell_delay", "-net_delay")] or ["cell_delay", "net_delay"]
+        for edge in edges:
+            for kind in kinds:
+                factors[edge, kind] = float(match.group(2))
+    for edge, least in LEAST_DERATE.items():
+        for kind in ("cell_delay", "net_delay"):
+            factor = factors.get((edge, kind))
+            if factor is None or (factor > least if edge == "early" else factor < least):
+                raise ReportError(f"{path} does not derate {edge} {kind.replace('_', ' ')}s by 5%: {factor}")
+
+
 def corner_slacks(path):
     """Worst slack of each (corner, max or min) in OpenSTA path reports."""
     text = read(path)
@@ -105,6 +130,7 @@ def figures(work):
     work = Path(work)
     reports = work / "reports" / STAGE
     route_log = work / "logs" / STAGE / "5_2_route.log"
+    check_derates(work / "results" / STAGE / "6_final.sdc")
     slacks = corner_slacks(reports / "6_corner_slack.rpt")
     counts = {
         "route": route_violations(reports / "5_route_drc.rpt", route_log),

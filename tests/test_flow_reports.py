@@ -19,11 +19,13 @@ def write_paths(path, blocks):
     return path
 
 
-def work_dir(tmp_path, route_report, route_log, antennas, drc, slacks):
+def work_dir(tmp_path, route_report, route_log, antennas, drc, slacks, sdc=FIXTURES / "final_derates.sdc"):
     reports = tmp_path / "reports" / flow_reports.STAGE
     logs = tmp_path / "logs" / flow_reports.STAGE
-    reports.mkdir(parents=True)
-    logs.mkdir(parents=True)
+    results = tmp_path / "results" / flow_reports.STAGE
+    for folder in (reports, logs, results):
+        folder.mkdir(parents=True)
+    shutil.copy(sdc, results / "6_final.sdc")
     shutil.copy(route_report, reports / "5_route_drc.rpt")
     shutil.copy(route_log, logs / "5_2_route.log")
     shutil.copy(antennas, reports / "drt_antennas.log")
@@ -145,6 +147,28 @@ def test_truncated_drc_report_fails(tmp_path):
         flow_reports.drc_violations(truncated)
 
 
+# derates
+
+def test_derates_as_the_flow_writes_them():
+    flow_reports.check_derates(FIXTURES / "final_derates.sdc")
+    flow_reports.check_derates(CASES / "derate_split.sdc")
+
+
+@pytest.mark.parametrize("old, new, missing", [
+    ("-late -net_delay 1.0500", "-late -net_delay 1.0200", "late net delays"),
+    ("-early -cell_delay 0.9500", "-early -cell_delay 0.9800", "early cell delays"),
+    ("-early -net_delay 0.9500", "-early -clock -net_delay 0.9500", "early net delays"),
+    ("set_timing_derate -late -cell_delay 1.0500\n", "", "late cell delays"),
+])
+def test_weak_or_partial_derate_fails(tmp_path, old, new, missing):
+    text = (CASES / "derate_split.sdc").read_text()
+    assert old in text
+    sdc = tmp_path / "weak.sdc"
+    sdc.write_text(text.replace(old, new, 1))
+    with pytest.raises(ReportError, match=missing):
+        flow_reports.check_derates(sdc)
+
+
 # the bench's figures
 
 def test_figures_of_a_run(tmp_path, capsys):
@@ -169,7 +193,7 @@ def test_worst_corner_differs_by_check(tmp_path):
 
 
 @pytest.mark.parametrize("report", ["reports/5_route_drc.rpt", "reports/drt_antennas.log", "reports/6_drc.lyrdb",
-                                    "reports/6_corner_slack.rpt", "logs/5_2_route.log"])
+                                    "reports/6_corner_slack.rpt", "logs/5_2_route.log", "results/6_final.sdc"])
 def test_missing_report_fails(tmp_path, report):
     work = work_dir(tmp_path, FIXTURES / "route_drc.rpt", FIXTURES / "route.log",
                     FIXTURES / "drt_antennas.log", FIXTURES / "drc_density.lyrdb",

@@ -8,7 +8,7 @@ export PLATFORM = ihp-sg13g2
 export VERILOG_FILES = $(PROJECT_DIR)/rtl/corr_trim.sv $(PROJECT_DIR)/rtl/corr_trim_sar.sv
 export SDC_FILE = $(FLOW_DIR)/corr_trim.sdc
 
-# keeps yosys' coarse pass from running abc ahead of the flow's own mapping
+# skips the generic abc in yosys' synth pass; the flow's own abc run maps to the kit's cells
 export SYNTH_ARGS = -noabc
 
 # both corners are loaded and repaired, not the typical one alone
@@ -33,7 +33,7 @@ export TNS_END_PERCENT = 100
 export MAKE_TRACKS = $(FLOW_DIR)/tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
-# no decaps in the fill, which is placed after detailed routing and was not clean with them
+# fill without decap cells, a known trap on this kit when they are placed after detailed routing
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # slack of each corner for the flow bench

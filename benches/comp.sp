@@ -51,7 +51,7 @@ rrn rep_n 0 50
 xmult vdd 0 mult_bias echo_p echo_n rep_p rep_n vcmi mult_p mult_n corr_mult
 xdac vdd 0 ib_dac code_top code_middle code_middle code_middle code_middle code_bottom half mult_p mult_n corr_dac
 xintg vdd 0 ib_ota mult_p mult_n win dump vcmi vcmo out_p out_n corr_intg
-xcomp comp_vdd 0 strobe out_p out_n cmp cmp_b corr_comp
+xcomp comp_vdd 0 ib_dac strobe out_p out_n cmp cmp_b corr_comp
 ccmp cmp 0 5f
 * the latch holds its state while the strobe is low, and a nodeset still left it balanced at
 * the operating point, so it is held low there and the first decision is a rising one

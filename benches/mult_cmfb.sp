@@ -35,7 +35,7 @@ xcore vdd 0 mult_bias echo_p echo_n rep_p rep_n mult_p mult_n cms gate corr_mult
 xcmfb vdd 0 mult_bias cms vcmi amp corr_mult_cmfb
 xdac vdd 0 ib_dac code_high code_low code_low code_low code_low code_low code_high mult_p mult_n corr_dac
 xintg vdd 0 ib_ota mult_p mult_n win dump vcmi vcmo out_p out_n corr_intg
-xcomp vdd 0 strobe out_p out_n cmp cmp_b corr_comp
+xcomp vdd 0 ib_dac strobe out_p out_n cmp cmp_b corr_comp
 ccmp cmp 0 5f
 
 * estimated routing of corr_top
@@ -60,7 +60,7 @@ rrn2 rep2_n 0 50
 xmult2 vdd 0 ib2_mult echo2_p echo2_n rep2_p rep2_n vcmi2 mult2_p mult2_n corr_mult
 xdac2 vdd 0 ib2_dac code_high code_low code_low code_low code_low code_low code_high mult2_p mult2_n corr_dac
 xintg2 vdd 0 ib2_ota mult2_p mult2_n win dump vcmi2 vcmo2 out2_p out2_n corr_intg
-xcomp2 vdd 0 strobe out2_p out2_n cmp2 cmp2_b corr_comp
+xcomp2 vdd 0 ib2_dac strobe out2_p out2_n cmp2 cmp2_b corr_comp
 ccmp2 cmp2 0 5f
 * the latch holds its state while the strobe is low, and a guess for it helps the operating
 * point, which otherwise often fell back to a transient one

@@ -33,7 +33,7 @@ einn xintg.sum_n setn out_p out_n 0.5
 * comparator on the integrator outputs, one strobe a run
 vclk clk_src 0 pwl(0 0 1n 0 1.05n {vdd})
 xdrive_strobe strobe clk_src vdig 0 sg13g2_buf_1
-xcomp vdd 0 strobe out_p out_n cmp cmp_b corr_comp
+xcomp vdd 0 ib_dac strobe out_p out_n cmp cmp_b corr_comp
 ccmp cmp 0 5f
 * the latch holds its state while the strobe is low, and a guess for it helps the operating
 * point, which otherwise often fell back to a transient one

@@ -43,7 +43,7 @@ rrn rep_n 0 50
 xmult vdd 0 mult_bias echo_p echo_n rep_p rep_n vcmi mult_p mult_n corr_mult
 xdac vdd 0 ib_dac code_high code_low code_low code_low code_low code_low code_high mult_p mult_n corr_dac
 xintg vdd 0 ib_ota mult_p mult_n win dump vcmi vcmo out_p out_n corr_intg
-xcomp vdd 0 strobe out_p out_n cmp cmp_b corr_comp
+xcomp vdd 0 ib_dac strobe out_p out_n cmp cmp_b corr_comp
 ccmp cmp 0 5f
 * the latch holds its state while the strobe is low, and a guess for it helps the operating
 * point, which otherwise often fell back to a transient one

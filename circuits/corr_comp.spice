@@ -1,13 +1,22 @@
-.subckt corr_comp vdd vss clk inp inn q qb
+.subckt corr_comp vdd vss ib clk inp inn q qb
+
+* preamplifier
+* a static stage between the integrator and the latch, so that the latch's strobe kick stays off the
+* integrator outputs and the latch offset is divided by its gain
+XMPT ptail ib vdd vdd sg13_lv_pmos w=20u l=3u ng=10 m=1 ; ten dac units, 20 ua at typ
+XMP1 pa inp ptail vdd sg13_lv_pmos w=48u l=1u ng=12 m=1 ; weak inversion, sets the offset
+XMP2 pb inn ptail vdd sg13_lv_pmos w=48u l=1u ng=12 m=1
+XRPA pa vss vss rppd w=1u l=112u b=0 m=1 ; 30 kohm, gain near 8 and output at 0.3 v
+XRPB pb vss vss rppd w=1u l=112u b=0 m=1
 
 * clock
 XMCN clkb clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMCP clkb clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 
-* strongarm, pmos input for the 0.5 v common mode
+* strongarm on the inverted preamplifier outputs
 XMT tail clkb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=3 m=1
-XM1 da inp tail vdd sg13_lv_pmos w=48u l=1u ng=12 m=1 ; pair and latch sized for 1.4 mv of offset sigma
-XM2 db inn tail vdd sg13_lv_pmos w=48u l=1u ng=12 m=1
+XM1 da pb tail vdd sg13_lv_pmos w=12u l=0.5u ng=3 m=1
+XM2 db pa tail vdd sg13_lv_pmos w=12u l=0.5u ng=3 m=1
 XM3 outa outb da vdd sg13_lv_pmos w=8u l=0.26u ng=1 m=1
 XM4 outb outa db vdd sg13_lv_pmos w=8u l=0.26u ng=1 m=1
 XM5 outa outb vss vss sg13_lv_nmos w=6u l=0.39u ng=1 m=1
@@ -16,7 +25,6 @@ XMRA da clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMRB db clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMRC outa clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMRD outb clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-
 * equal inverter loads on outa and outb, so the latch state adds no offset
 XMIA1 ra outa vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XMIA2 ra outa vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1

@@ -12,7 +12,7 @@ xbias vdd vss en ib_mult ib_ota ib_dac vcmi vcmo corr_bias
 xmult vdd vss ib_mult echo_p echo_n rep_p rep_n vcmi mult_p mult_n corr_mult
 xdac vdd vss ib_dac t5 t4 t3 t2 t1 t0 half mult_p mult_n corr_dac
 xintg vdd vss ib_ota mult_p mult_n win_g dump_g vcmi vcmo out_p out_n corr_intg
-xcomp vdd vss strobe_g out_p out_n cmp cmp_b corr_comp
+xcomp vdd vss ib_dac strobe_g out_p out_n cmp cmp_b corr_comp
 
 * estimated routing between blocks
 xwire_mult_p mult_p vss cparasitic c=30f ; 150 um across the dac to the integrator

@@ -9,7 +9,7 @@ CROSSING_BENCHES := s11 headroom mult_cmfb ota_loops dump comp offsets dac_steps
 CROSSINGS := signoff sim crossings/crossings.toml $(CROSSING_BENCHES) -j 2 --out build/crossings
 
 STIMULI := build/stim/system.inc build/stim/trim.inc build/stim/power.inc build/stim/wake.inc
-BUILT := build/rtl/corr_trim_sar.vvp build/rtl/sar_vector.so $(STIMULI)
+BUILT := build/rtl/corr_trim.vvp build/rtl/sar_vector.so $(STIMULI)
 
 .PHONY: all system test pytest signoff crossings venv clean
 all: system
@@ -20,12 +20,12 @@ $(PYTHON_VENV)/done: requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
-build/rtl/corr_trim_sar.vvp: rtl/corr_trim_sar.sv
+build/rtl/corr_trim.vvp: rtl/corr_trim.sv rtl/corr_trim_sar.sv
 	mkdir -p $(@D)
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -s corr_trim -o $@ $^
 
 # vlnggen names its library after a .v source, and these are .sv, so the name is fixed here
-build/rtl/sar_vector.so: benches/sar_vector.sv rtl/corr_trim_sar.sv
+build/rtl/sar_vector.so: benches/sar_vector.sv rtl/corr_trim.sv rtl/corr_trim_sar.sv
 	rm -rf build/verilator && mkdir -p build/verilator $(@D)
 	cd build/verilator && ngspice vlnggen $(addprefix $(CURDIR)/,$^) > vlnggen.log 2>&1
 	mv build/verilator/.so $@

@@ -5,11 +5,16 @@ correlator trim bench: untrimmed and residual offset, and drift of the trimmed o
 .include ../build/stim/trim.inc
 .include harness.inc
 
-* search, verilated, because icarus cannot be restarted for the temperature runs
-abridge_in [clk_src rstn_src start_src cmp] [d_clk d_rstn d_start d_cmp] sar_in
+* trim logic, verilated, because icarus cannot be restarted for the temperature runs
+* fuses unblown and the fuse override off
+vfuse_src fuse_src 0 0
+vuse_fuse_src use_fuse_src 0 0
+abridge_in [clk_src rstn_src start_src cmp fuse_src fuse_src fuse_src fuse_src fuse_src fuse_src use_fuse_src]
++ [d_clk d_rstn d_start d_cmp d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_use_fuse] sar_in
 .model sar_in adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=10p fall_delay=10p)
-asar [d_clk d_rstn d_start d_cmp] [d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_half d_done] sar
-.model sar d_cosim simulation="$ROOT/build/rtl/sar_vector.so"
+asar [d_clk d_rstn d_start d_cmp d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_use_fuse]
++ [d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_half d_done d_o5 d_o4 d_o3 d_o2 d_o1 d_o0] trim
+.model trim d_cosim simulation="$ROOT/build/rtl/sar_vector.so"
 abridge_out [d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_half d_done] [s_t5 s_t4 s_t3 s_t2 s_t1 s_t0 s_half done] sar_out
 .model sar_out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 

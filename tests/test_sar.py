@@ -43,3 +43,30 @@ def test_correction_just_above_a_code_edge_rounds_up(bench_output):
     assert found, "the bench printed no edge case"
     assert int(found[2]) == 11
     assert abs(float(found[3])) <= 0.5
+
+
+def run_reset_bench(directory, search_source):
+    build = directory / "reset.vvp"
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(build), str(ROOT / "rtl/corr_trim.sv"), str(search_source),
+                    str(ROOT / "tests/sar/tb_corr_trim_reset.sv")], check=True, capture_output=True, text=True)
+    done = subprocess.run(["vvp", "-n", str(build)], capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stderr
+    found = re.search(r"(?m)^reset_unknowns = (\d+)$", done.stdout)
+    assert found, "the reset bench printed no count"
+    return int(found[1])
+
+
+def test_reset_leaves_no_unknown_output(tmp_path):
+    assert run_reset_bench(tmp_path, ROOT / "rtl/corr_trim_sar.sv") == 0
+
+
+@pytest.mark.parametrize("kept, dropped", [
+    ("      half  <= 1'b0;\n      done  <= 1'b0;\n    end else if (start)", "      half  <= 1'b0;\n    end else if (start)"),
+    ("always_ff @(posedge clk or negedge rst_n)", "always_ff @(posedge clk)"),
+])
+def test_reset_bench_sees_a_register_left_unknown(tmp_path, kept, dropped):
+    source = (ROOT / "rtl/corr_trim_sar.sv").read_text()
+    assert kept in source
+    broken = tmp_path / "corr_trim_sar.sv"
+    broken.write_text(source.replace(kept, dropped))
+    assert run_reset_bench(tmp_path, broken) > 0

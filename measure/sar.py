@@ -199,9 +199,9 @@ def tally(judged, misses):
     return failures, max(errors), lines
 
 
-def run(command, cwd, log):
+def run(command, cwd, log, environ=None):
     with open(log, "w") as stream:
-        done = subprocess.run(command, cwd=cwd, stdout=stream, stderr=subprocess.STDOUT, text=True)
+        done = subprocess.run(command, cwd=cwd, stdout=stream, stderr=subprocess.STDOUT, text=True, env=environ)
     text = Path(log).read_text(errors="replace")
     if done.returncode != 0:
         tail = "\n".join(text.strip().split("\n")[-5:])
@@ -223,11 +223,19 @@ def dac_deck(template, header, netlist):
     return text
 
 
+def spice_init(pdk_root):
+    models = sorted(Path(pdk_root, "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
+    if not models:
+        raise BenchError(f"no compiled device models under {pdk_root}/ihp-sg13g2/libs.tech/ngspice/osdi")
+    return "\n".join(["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"] + [f"osdi '{path}'" for path in models]) + "\n"
+
+
 def sweep_dac(directory, header, netlist):
     deck = directory / "dac.sp"
     deck.write_text(dac_deck(DAC_DECK.read_text(), header, netlist))
-    (directory / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
-    return parse_dac_table(run(["ngspice", "-b", str(deck)], directory, directory / "dac.log"))
+    (directory / ".spiceinit").write_text(spice_init(environment("PDK_ROOT")))
+    environ = dict(os.environ, SPICE_USERINIT_DIR=str(directory), OMP_NUM_THREADS="1")
+    return parse_dac_table(run(["ngspice", "-b", str(deck)], directory, directory / "dac.log", environ))
 
 
 def compile_bench(sources, output, log):

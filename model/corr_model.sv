@@ -16,7 +16,7 @@ module corr_model (
   real reference_echo_mvpp;
   real reference_replica_mvpp;
   real conversion_mvns;
-  real echo_knee_mvpp;
+  real echo_compression_per_vpp2;
   real replica_knee_mvpp;
   real offset_mvns;
   real carrier_ghz;
@@ -27,6 +27,7 @@ module corr_model (
 
   // integrator
   real integrator_gain_per_ns;
+  real steady_gain_per_ns;
   real dc_gain;
   real dc_gain_drop_per_v2;
   real leak_per_ns;
@@ -36,7 +37,7 @@ module corr_model (
   real dac_mv_per_ua;
   real dac_ua [0:63][0:1];
 
-  localparam int NAMES = 17;
+  localparam int NAMES = 18;
   localparam real PI = 3.141592653589793;
 
   // products waiting for a window: centre time (ns) and area (mV ns)
@@ -47,6 +48,7 @@ module corr_model (
 
   real window_start = 0.0;
   real settled_at = 0.0;
+  bit holding = 0;
   bit ready = 0;
 
   // parameter file
@@ -56,7 +58,7 @@ module corr_model (
     if (name == "reference_echo_mvpp") reference_echo_mvpp = value;
     else if (name == "reference_replica_mvpp") reference_replica_mvpp = value;
     else if (name == "conversion_mvns") conversion_mvns = value;
-    else if (name == "echo_knee_mvpp") echo_knee_mvpp = value;
+    else if (name == "echo_compression_per_vpp2") echo_compression_per_vpp2 = value;
     else if (name == "replica_knee_mvpp") replica_knee_mvpp = value;
     else if (name == "offset_mvns") offset_mvns = value;
     else if (name == "carrier_ghz") carrier_ghz = value;
@@ -65,6 +67,7 @@ module corr_model (
     else if (name == "product_sigma_ns") product_sigma_ns = value;
     else if (name == "mult_offset_mv") mult_offset_mv = value;
     else if (name == "integrator_gain_per_ns") integrator_gain_per_ns = value;
+    else if (name == "steady_gain_per_ns") steady_gain_per_ns = value;
     else if (name == "dc_gain") dc_gain = value;
     else if (name == "dc_gain_drop_per_v2") dc_gain_drop_per_v2 = value;
     else if (name == "leak_per_ns") leak_per_ns = value;
@@ -147,7 +150,8 @@ module corr_model (
 
   function automatic real echo_share(real mvpp);
     return mvpp / reference_echo_mvpp
-      * $sqrt((1.0 + (reference_echo_mvpp / echo_knee_mvpp) ** 2) / (1.0 + (mvpp / echo_knee_mvpp) ** 2));
+      * $sqrt((1.0 + echo_compression_per_vpp2 * (reference_echo_mvpp * 1e-3) ** 2)
+            / (1.0 + echo_compression_per_vpp2 * (mvpp * 1e-3) ** 2));
   endfunction
 
   function automatic real replica_share(real mvpp);
@@ -197,21 +201,26 @@ module corr_model (
     return level / dc_gain * (1.0 + dc_gain_drop_per_v2 * (level * 1e-3) ** 2) + ota_offset_mv;
   endfunction
 
-  // droop while the input is steered away
+  // droop while the input is steered away; holding is kept by the edges and not read from the
+  // pins, because the ticker and an edge can fall in the same time step
   task automatic settle();
-    if (!win && !dump) out_mv = out_mv * $exp(-leak_per_ns * ($realtime - settled_at));
+    if (holding) out_mv = out_mv * $exp(-leak_per_ns * ($realtime - settled_at));
     settled_at = $realtime;
   endtask
 
+  // the pulses and the steady inputs see different gains, because the summing nodes move with a
+  // fast pulse and take part of its current
   task automatic close_window();
-    real area;
+    real pulse_area;
+    real steady_area;
     real span;
     int kept;
     span = $realtime - window_start;
-    area = dc_input_mv() * span - summing_mv(out_mv) * span;
+    steady_area = (dc_input_mv() - summing_mv(out_mv)) * span;
+    pulse_area = 0.0;
     kept = 0;
     for (int i = 0; i < products; i++) begin
-      area += product_area[i] * share_between(product_centre[i], window_start, $realtime);
+      pulse_area += product_area[i] * share_between(product_centre[i], window_start, $realtime);
       if (product_centre[i] > $realtime) begin
         product_centre[kept] = product_centre[i];
         product_area[kept] = product_area[i];
@@ -219,7 +228,7 @@ module corr_model (
       end
     end
     products = kept;
-    out_mv = out_mv + integrator_gain_per_ns * area;
+    out_mv = out_mv + integrator_gain_per_ns * pulse_area + steady_gain_per_ns * steady_area;
   endtask
 
   // products more than a window's length behind are gone from the multiplier output
@@ -237,6 +246,7 @@ module corr_model (
 
   always @(posedge win) begin
     settle();
+    holding = 0;
     drop_old_products();
     window_start = $realtime;
   end
@@ -244,19 +254,22 @@ module corr_model (
   always @(negedge win) begin
     if (!dump) close_window();
     settled_at = $realtime;
+    holding = !dump;
   end
 
   always @(posedge dump) begin
     out_mv = 0.0;
-    settled_at = $realtime;
+    holding = 0;
   end
 
   always @(negedge dump) begin
     out_mv = 0.0;
     window_start = $realtime;
     settled_at = $realtime;
+    holding = !win;
   end
 
-  always #1 if (ready && !win) settle();
+  // the output is brought up to date every 0.1 ns between edges
+  always #0.1 if (ready) settle();
 
 endmodule

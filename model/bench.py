@@ -1,0 +1,368 @@
+"""The model bench: block runs at the corner, the parameter file, the model's burst in Icarus and one transistor burst."""
+
+import argparse
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+from measure import pulses
+from model import extract, params
+
+ROOT = Path(__file__).resolve().parents[1]
+DECKS = Path(__file__).resolve().parent / "decks"
+MODEL_SOURCES = [ROOT / "model/corr_model.sv", ROOT / "model/corr_model_burst.sv"]
+
+# gear and reltol 1e-4 come from the configuration's [spice] options in the header
+OPTIONS = {"normal": ".option vntol=1e-5", "tight": ".option vntol=1e-5 trtol=1"}
+MAX_STEP = "1n"
+
+REFERENCE_ECHO_MVPP = 1e3 * pulses.ECHO_PORT_VPP
+REFERENCE_REPLICA_MVPP = 1e3 * pulses.REPLICA_VPP
+TRIM_CODE = 32
+TRIM_HALF = 1
+
+# name, echo mVpp, replica mVpp, echo delay behind the replica (ns)
+PULSE_CASES = [
+    ("aligned", REFERENCE_ECHO_MVPP, REFERENCE_REPLICA_MVPP, 0.0),
+    ("echo_half", REFERENCE_ECHO_MVPP / 2, REFERENCE_REPLICA_MVPP, 0.0),
+    ("echo_double", REFERENCE_ECHO_MVPP * 2, REFERENCE_REPLICA_MVPP, 0.0),
+    ("echo_quiet", 0.0, REFERENCE_REPLICA_MVPP, 0.0),
+    ("replica_half", REFERENCE_ECHO_MVPP, REFERENCE_REPLICA_MVPP / 2, 0.0),
+    ("early_500ps", REFERENCE_ECHO_MVPP, REFERENCE_REPLICA_MVPP, -0.5),
+    ("early_1500ps", REFERENCE_ECHO_MVPP, REFERENCE_REPLICA_MVPP, -1.5),
+]
+PULSE_T0_NS = 110.0
+PULSE_END_NS = 122.0
+
+# integrator windows: dac at full scale, windows of WINDOW_NS every 25 ns
+INTEGRATOR_WINDOWS = 16
+INTEGRATOR_WINDOW_NS = 10.0
+INTEGRATOR_FIRST_NS = 30.0
+DROOP_NS = (20.0, 220.0)
+
+DAC_START_NS = 40.0
+DAC_STATE_NS = 8.0
+
+FIGURE = re.compile(r"^fig_(\w+) = (\S+)\s*$")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def parse_figures(text, expected):
+    """The fig_NAME = VALUE lines of an ngspice log; every expected name must be there with a finite value."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"unparsed figure line {line!r}") from None
+            if not math.isfinite(value):
+                raise BenchError(f"figure {match.group(1)} is {value}")
+            found[match.group(1)] = value
+    missing = [name for name in expected if name not in found]
+    if missing:
+        raise BenchError(f"missing figures {missing}")
+    return found
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+class Runner:
+    def __init__(self, folder, header, netlist, accuracy):
+        self.folder = Path(folder)
+        self.header = header
+        self.netlist = netlist
+        self.options = OPTIONS[accuracy]
+        self.cpu = {}
+
+    def deck(self, template, name, **parts):
+        text = (DECKS / template).read_text()
+        fill = {"HEADER": self.header, "NETLIST": self.netlist, "ROOT": str(ROOT), "OPTIONS": self.options, **parts}
+        for key, value in fill.items():
+            text = text.replace(f"@{key}@", str(value))
+        left = re.findall(r"@[A-Z]+@", text)
+        if left:
+            raise BenchError(f"{template} has unfilled {left}")
+        path = self.folder / f"{name}.sp"
+        path.write_text(text)
+        return path
+
+    def ngspice(self, deck, expected):
+        log = deck.with_suffix(".log")
+        before = cpu_seconds()
+        environment = dict(os.environ, OMP_NUM_THREADS="1")
+        with open(log, "w") as handle:
+            status = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, stdout=handle, stderr=subprocess.STDOUT, env=environment).returncode
+        self.cpu[deck.stem] = cpu_seconds() - before
+        text = log.read_text(errors="replace")
+        if status != 0:
+            raise BenchError(f"ngspice failed on {deck.name} (exit {status}), see {log}")
+        for marker in ("timestep too small", "simulation(s) aborted", "Error:"):
+            if marker.lower() in text.lower():
+                raise BenchError(f"{deck.name}: '{marker}' in {log}")
+        return parse_figures(text, expected)
+
+
+def side_amplitudes(echo_mvpp, replica_mvpp):
+    """Open-circuit amplitude a side of the echo and replica sources, as measure/pulses.py sets them."""
+    shape = pulses.peak_to_peak()
+    return echo_mvpp * 1e-3 / shape, replica_mvpp * 1e-3 / 2 / shape
+
+
+def pulse_control():
+    lines = []
+    t0 = PULSE_T0_NS
+    for name, echo, replica, delay in PULSE_CASES:
+        echo_side, replica_side = side_amplitudes(echo, replica)
+        lines += [
+            f"* {name}",
+            f"alter vecho_level dc = {echo_side:.9g}",
+            f"alter vrep_level dc = {replica_side:.9g}",
+            f"alter vecho_shift dc = {delay:.9g}",
+            f"tran 10p {PULSE_END_NS}n 0 {MAX_STEP}",
+            "let mult = (v(xtop.mult_p) - v(xtop.mult_n))*1e3",
+            "let out = (v(out_p) - v(out_n))*1e3",
+            f"meas tran base_{name} find mult at={t0 - 3}n",
+            f"let signal = mult - base_{name}",
+            "let moment = signal*time*1e9",
+            f"meas tran window_{name} integ signal from={t0 - 1}n to={t0 + 1}n",
+            f"meas tran whole_{name} integ signal from={t0 - 3}n to={t0 + 5}n",
+            f"meas tran first_{name} integ moment from={t0 - 3}n to={t0 + 5}n",
+            f"let centre_{name} = first_{name}/whole_{name}",
+            f"let spread = signal*(time*1e9 - centre_{name})^2",
+            f"meas tran second_{name} integ spread from={t0 - 3}n to={t0 + 5}n",
+            f"meas tran raw_{name} integ mult from={t0 - 1}n to={t0 + 1}n",
+            f"meas tran before_{name} find out at={t0 - 2}n",
+            f"meas tran after_{name} find out at={PULSE_END_NS - 0.5}n",
+        ]
+        # integrals of mV over seconds, printed in mV ns
+        for figure, text in [
+            ("window", f"window_{name}*1e9"),
+            ("whole", f"whole_{name}*1e9"),
+            ("centre", f"centre_{name} - {t0}"),
+            ("spread", f"sqrt(abs(second_{name}/whole_{name}))"),
+            ("raw", f"raw_{name}*1e9"),
+            ("step", f"after_{name} - before_{name}"),
+        ]:
+            lines += [f"let value = {text}", f'echo "fig_{name}_{figure} = $&value"']
+        lines += ["set tp = $curplot", "setplot const", "destroy $tp"]
+    return "\n".join(lines)
+
+
+def pulse_expected():
+    return [f"{name}_{figure}" for name, *_ in PULSE_CASES for figure in ("window", "whole", "centre", "spread", "raw", "step")]
+
+
+def window_starts():
+    return [INTEGRATOR_FIRST_NS + 25.0 * k for k in range(INTEGRATOR_WINDOWS)]
+
+
+def integrator_parts():
+    points = ["0 0"]
+    for start in window_starts():
+        end = start + INTEGRATOR_WINDOW_NS
+        points += [f"{start}n 0", f"{start + 0.05}n {{vdd}}", f"{end}n {{vdd}}", f"{end + 0.05}n 0"]
+    windows = "vwin_src win_src 0 pwl(" + "\n+ ".join(points) + ")"
+    last_end = window_starts()[-1] + INTEGRATOR_WINDOW_NS
+    stop = last_end + DROOP_NS[1] + 1
+    lines = [
+        f"tran 10p {stop}n 0 {MAX_STEP}",
+        "let mult = (v(xtop.mult_p) - v(xtop.mult_n))*1e3",
+        "let out = (v(out_p) - v(out_n))*1e3",
+        "let summing = (v(xtop.xintg.sum_p) - v(xtop.xintg.sum_n))*1e3",
+    ]
+    for k, start in enumerate(window_starts()):
+        end = start + INTEGRATOR_WINDOW_NS
+        lines += [
+            f"meas tran before_{k} find out at={start - 1}n",
+            f"meas tran area_{k} integ mult from={start}n to={end}n",
+            f"meas tran held_{k} find out at={start + 24}n",
+            f"meas tran summing_{k} find summing at={start + 24}n",
+            f"let value = area_{k}*1e9",
+            f'echo "fig_area_{k} = $&value"',
+            f'echo "fig_before_{k} = $&before_{k}"',
+            f'echo "fig_held_{k} = $&held_{k}"',
+            f'echo "fig_summing_{k} = $&summing_{k}"',
+        ]
+    for k, wait in enumerate(DROOP_NS):
+        lines += [f"meas tran droop_{k} find out at={last_end + wait}n", f'echo "fig_droop_{k} = $&droop_{k}"']
+    return windows, "\n".join(lines)
+
+
+def integrator_expected():
+    names = [f"{kind}_{k}" for k in range(INTEGRATOR_WINDOWS) for kind in ("area", "before", "held", "summing")]
+    return names + [f"droop_{k}" for k in range(len(DROOP_NS))]
+
+
+def dac_states():
+    return [(code, half) for code in range(params.CODES) for half in (0, 1)]
+
+
+def dac_parts():
+    states = dac_states()
+    sources = []
+    for bit, name in [(5, "t5"), (4, "t4"), (3, "t3"), (2, "t2"), (1, "t1"), (0, "t0"), (None, "half")]:
+        points, level = ["0 0"], 0
+        for index, (code, half) in enumerate(states):
+            new = half if bit is None else (code >> bit) & 1
+            if new != level:
+                time = DAC_START_NS + index * DAC_STATE_NS
+                points += [f"{time - 0.05}n {'{vdd}' if level else '0'}", f"{time}n {'{vdd}' if new else '0'}"]
+                level = new
+        sources.append(f"v{name}_src {name}_src 0 pwl(" + " ".join(points) + ")")
+    stop = DAC_START_NS + len(states) * DAC_STATE_NS
+    lines = [
+        f"tran 10p {stop}n 0 {MAX_STEP}",
+        "let current = (i(vsense_p) - i(vsense_n))*1e6",
+        "let voltage = (v(mult_p) - v(mult_n))*1e3",
+    ]
+    for index, (code, half) in enumerate(states):
+        read = DAC_START_NS + (index + 1) * DAC_STATE_NS - 1
+        lines += [
+            f"meas tran i_{code}_{half} find current at={read}n",
+            f"meas tran v_{code}_{half} find voltage at={read}n",
+            f'echo "fig_i_{code}_{half} = $&i_{code}_{half}"',
+            f'echo "fig_v_{code}_{half} = $&v_{code}_{half}"',
+        ]
+    return "\n".join(sources), "\n".join(lines)
+
+
+def dac_expected():
+    return [f"{kind}_{code}_{half}" for code, half in dac_states() for kind in ("i", "v")]
+
+
+def burst_parts(folder, kind, code, half, vdd):
+    stimulus = Path(folder) / f"stimulus_{kind}.inc"
+    plan = pulses.write([kind], stimulus, enable_at=20e-9, wake_s=280e-9)
+    trim = [f"xdrive_t{bit} t{bit} {'vdig' if (code >> bit) & 1 else '0'} vdig 0 sg13g2_buf_1" for bit in range(5, -1, -1)]
+    trim.append(f"xdrive_half half {'vdig' if half else '0'} vdig 0 sg13g2_buf_1")
+    control = "\n".join([
+        f"tran 10p {plan.end * 1e9:.3f}n 0 {MAX_STEP}",
+        "let out = (v(out_p) - v(out_n))*1e3",
+        f"meas tran at_strobe find out when v(strobe)={vdd / 2:.6g} rise=1",
+        'echo "fig_burst_mv = $&at_strobe"',
+    ])
+    return stimulus, "\n".join(trim), control
+
+
+def transistor_burst(runner, kind, vdd):
+    stimulus, trim, control = burst_parts(runner.folder, kind, TRIM_CODE, TRIM_HALF, vdd)
+    deck = runner.deck("burst.sp", f"burst_{kind}", STIMULUS=stimulus, TRIM=trim, CONTROL=control)
+    return runner.ngspice(deck, ["burst_mv"])["burst_mv"]
+
+
+def block_runs(runner):
+    pulse = runner.ngspice(runner.deck("pulse.sp", "pulse", CONTROL=pulse_control()), pulse_expected())
+    windows, control = integrator_parts()
+    integrator = runner.ngspice(runner.deck("integrator.sp", "integrator", WINDOWS=windows, CONTROL=control), integrator_expected())
+    codes, control = dac_parts()
+    dac = runner.ngspice(runner.deck("dac.sp", "dac", CODES=codes, CONTROL=control), dac_expected())
+    return pulse, integrator, dac
+
+
+def parameters(pulse, integrator, dac):
+    """The model's parameters and DAC table, with the checks that the bench prints beside them."""
+    values, checks = {}, {}
+    offset = pulse["echo_quiet_whole"]
+    signal = {name: pulse[f"{name}_whole"] - offset * (replica / REFERENCE_REPLICA_MVPP) ** 2 for name, _, replica, _ in PULSE_CASES}
+    by_echo = {echo: signal[name] for name, echo, replica, delay in PULSE_CASES if replica == REFERENCE_REPLICA_MVPP and delay == 0 and echo > 0}
+
+    values["reference_echo_mvpp"] = REFERENCE_ECHO_MVPP
+    values["reference_replica_mvpp"] = REFERENCE_REPLICA_MVPP
+    values["conversion_mvns"] = signal["aligned"]
+    values["echo_compression_per_vpp2"] = extract.echo_compression(REFERENCE_ECHO_MVPP, by_echo)
+    values["replica_knee_mvpp"] = extract.replica_knee(REFERENCE_REPLICA_MVPP, REFERENCE_REPLICA_MVPP / 2, signal["replica_half"] / signal["aligned"])
+    values["offset_mvns"] = offset
+    values["carrier_ghz"] = pulses.CARRIER_HZ * 1e-9
+    values["correlation_sigma_ns"] = extract.correlation_sigma(-0.5, signal["early_500ps"] / signal["aligned"], values["carrier_ghz"])
+    values["product_delay_ns"] = pulse["aligned_centre"]
+    values["product_sigma_ns"] = pulse["aligned_spread"]
+
+    values["integrator_gain_per_ns"] = (pulse["aligned_step"] - pulse["echo_quiet_step"]) / (pulse["aligned_raw"] - pulse["echo_quiet_raw"])
+    values["steady_gain_per_ns"] = (integrator["held_0"] - integrator["before_0"]) / integrator["area_0"]
+    held = [integrator[f"held_{k}"] for k in range(INTEGRATOR_WINDOWS)]
+    summing = [integrator[f"summing_{k}"] for k in range(INTEGRATOR_WINDOWS)]
+    values["ota_offset_mv"], values["dc_gain"], values["dc_gain_drop_per_v2"] = extract.summing_fit(held, summing)
+    values["leak_per_ns"] = extract.leak(integrator["droop_0"], integrator["droop_1"], DROOP_NS[1] - DROOP_NS[0])
+
+    currents = {state: dac[f"i_{state[0]}_{state[1]}"] for state in dac_states()}
+    voltages = [dac[f"v_{code}_{half}"] for code, half in dac_states()]
+    values["dac_mv_per_ua"], values["mult_offset_mv"] = extract.transresistance([currents[state] for state in dac_states()], voltages)
+
+    checks["window_share"] = pulse["aligned_window"] / pulse["aligned_whole"]
+    checks["early_1500ps_window_mvns"] = pulse["early_1500ps_window"] - pulse["echo_quiet_window"]
+    checks["aligned_window_mvns"] = pulse["aligned_window"]
+    return values, currents, checks
+
+
+def run_model(folder, parameter_file, cases):
+    """Bursts of the model in Icarus, one for each (echo, replica, delay, code, half); returns the outputs in mV."""
+    folder = Path(folder)
+    binary = folder / "corr_model_burst.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, MODEL_SOURCES)], check=True)
+    case_file = folder / "model_cases.txt"
+    case_file.write_text("".join(f"{e:.9g} {r:.9g} {d:.9g} {c} {h}\n" for e, r, d, c, h in cases))
+    result = subprocess.run(["vvp", "-n", str(binary), f"+model_params={parameter_file}", f"+cases={case_file}"],
+                            capture_output=True, text=True)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise BenchError(f"the model failed: {result.stdout}{result.stderr}")
+    outputs = [float(match) for match in re.findall(r"^out_mv = (\S+)$", result.stdout, re.M)]
+    if len(outputs) != len(cases):
+        raise BenchError(f"the model printed {len(outputs)} outputs for {len(cases)} bursts")
+    return outputs
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {missing} unset")
+    return {name: os.environ[name] for name in names}
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(prog="python3 -m model.bench")
+    parser.add_argument("--accuracy", choices=sorted(OPTIONS), default="normal")
+    parser.add_argument("--params-only", action="store_true", help="stop after writing the parameter file")
+    options = parser.parse_args(arguments)
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    runner = Runner(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], options.accuracy)
+
+    pulse, integrator, dac = block_runs(runner)
+    values, currents, checks = parameters(pulse, integrator, dac)
+    parameter_file = folder / "model.params"
+    params.write(parameter_file, values, currents, header=[f"corr_model parameters at {env['SIGNOFF_CORNER']}, written by model/bench.py from its block runs"])
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    for name, value in checks.items():
+        print(f"{name} = {value:.6g}")
+    if options.params_only:
+        return
+
+    model_mv = run_model(folder, parameter_file, [(REFERENCE_ECHO_MVPP, REFERENCE_REPLICA_MVPP, 0.0, TRIM_CODE, TRIM_HALF)])[0]
+    transistor_mv = transistor_burst(runner, "aligned", float(env["SIGNOFF_VDD"]))
+    print(f"aligned_mv = {model_mv:.6g}")
+    print(f"transistor_aligned_mv = {transistor_mv:.6g}")
+    print(f"aligned_error_pct = {extract.error_pct(model_mv, transistor_mv):.4g}")
+    for name, seconds in runner.cpu.items():
+        print(f"{name}_cpu_s = {seconds:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (BenchError, extract.ExtractionError, params.ParameterError, subprocess.CalledProcessError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -218,7 +218,7 @@ def environment(name):
 
 def dac_deck(template, header, netlist):
     text = template.replace("SIGNOFF_HEADER", header).replace("SIGNOFF_NETLIST", netlist).replace("ROOT/", f"{ROOT}/")
-    if not text.startswith("corr_dac") or "SIGNOFF" in text:
+    if not text.startswith("corr_dac") or re.search(r"SIGNOFF_(HEADER|NETLIST)|\sROOT/", text):
         raise BenchError("the DAC deck did not take the header and netlist")
     return text
 

@@ -1,4 +1,5 @@
 import math
+import os
 
 import pytest
 
@@ -199,3 +200,60 @@ def test_dac_deck_takes_the_header_and_netlist():
 def test_bench_fails_outside_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert sar.main([]) == 1
+
+
+def fake_ngspice(folder, body):
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\n" + body)
+    script.chmod(0o755)
+
+
+@pytest.fixture
+def signoff_run(tmp_path, monkeypatch):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    run = tmp_path / "run"
+    run.mkdir()
+    models = tmp_path / "pdk/ihp-sg13g2/libs.tech/ngspice/osdi"
+    models.mkdir(parents=True)
+    (models / "psp103.osdi").write_text("")
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    for name, value in [("DIR", run), ("HEADER", tmp_path / "header.spice"), ("NETLIST", tmp_path / "cells.spice"),
+                        ("CORNER", "typ")]:
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    cases = tmp_path / "cases.txt"
+    cases.write_text("low search -9 5\nedge search 10.95 6\n")
+    return tools, run, cases
+
+
+def test_bench_runs_the_model_on_a_swept_table(signoff_run, capsys):
+    tools, run, cases = signoff_run
+    table = tools / "table.txt"
+    table.write_text(table_text(linear_table(4.0)))
+    fake_ngspice(tools, f"cat {table}\n")
+    assert sar.main(["--cases", str(cases)]) == 0
+    out = capsys.readouterr().out
+    assert "case low (search, target -9): code 0, sweep 0, error 0" in out
+    assert "case edge (search, target 10.95): code 11, sweep 11, error 0" in out
+    assert "failures = 0\ncode_error_lsb = 0\nreset_unknowns = 0\n" in out
+    assert "dac_ua 63 1 " in (run / "params_edge.txt").read_text()
+
+
+@pytest.mark.parametrize("body", ["exit 1\n", "echo 'dac_ua 0 0 1.0'\n"])
+def test_bench_fails_when_the_sweep_fails(signoff_run, capsys, body):
+    tools, run, cases = signoff_run
+    fake_ngspice(tools, body)
+    assert sar.main(["--cases", str(cases)]) == 1
+    assert "failures =" not in capsys.readouterr().out
+
+
+def test_bench_fails_when_the_model_stops(signoff_run, tmp_path, capsys):
+    tools, run, cases = signoff_run
+    table = tools / "table.txt"
+    table.write_text(table_text(linear_table(4.0)))
+    fake_ngspice(tools, f"cat {table}\n")
+    parameters = tmp_path / "params.txt"
+    parameters.write_text(sar.PARAMETERS.read_text() + "unknown_parameter_mv 1\n")
+    assert sar.main(["--cases", str(cases), "--parameters", str(parameters)]) == 1
+    assert "failures =" not in capsys.readouterr().out

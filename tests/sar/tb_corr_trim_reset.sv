@@ -6,6 +6,7 @@ module tb_corr_trim_reset;
   logic [5:0] code, code_out;
   logic half, done;
   integer unknowns = 0, checks = 0;
+  integer seed = 7;
 
   corr_trim dut (.*);
 
@@ -33,13 +34,18 @@ module tb_corr_trim_reset;
     #5 clk = 0;
   endtask
 
-  task automatic drive_all(input logic level);
-    clk = level;
-    start = level;
-    cmp = level;
-    fuse = {6{level}};
-    use_fuse = level;
+  // levels of clk, start, cmp, fuse[5:0] and use_fuse, in that order
+  task automatic drive(input logic [9:0] levels);
+    {clk, start, cmp, fuse, use_fuse} = levels;
   endtask
+
+  function automatic logic [9:0] mixed_levels;
+    logic [9:0] levels;
+    logic choices[4];
+    choices = '{1'b0, 1'b1, 1'bx, 1'bz};
+    for (integer i = 0; i < 10; i++) levels[i] = choices[$unsigned($random(seed)) % 4];
+    return levels;
+  endfunction
 
   task automatic quiet_inputs;
     clk = 0;
@@ -84,25 +90,25 @@ module tb_corr_trim_reset;
   // one reset from a given state, with every input but rst_n at one level before the reset and
   // at another during it; the fuse inputs are driven to known levels whenever the outputs are
   // read, since the mux passes an unknown override straight through
-  task automatic reset_from(input state_t state, input logic prior, input logic held);
+  task automatic reset_from(input state_t state, input logic [9:0] prior, input logic prior_rst_n, input logic [9:0] held);
     string where;
-    where = $sformatf("%s, inputs %b before and %b during reset", state.name(), prior, held);
+    where = $sformatf("%s, inputs %b and rst_n %b before reset, inputs %b during it", state.name(), prior, prior_rst_n, held);
 
     reach(state);
-    drive_all(prior);
-    rst_n = prior;
+    drive(prior);
+    rst_n = prior_rst_n;
     #5;
 
     rst_n = 0;
-    drive_all(held);
+    drive(held);
     fuse = 6'b010110;
     use_fuse = 0;
     #1 inspect({where, ", reset before any clock"});
 
-    drive_all(held);
+    drive(held);
     #5 clk = 1;
     #5 clk = 0;
-    #5 clk = held;
+    #5 clk = held[9];
     #5;
     fuse = 6'b010110;
     use_fuse = 0;
@@ -131,7 +137,12 @@ module tb_corr_trim_reset;
     foreach (levels[b])
       foreach (levels[d])
         for (integer s = POWER_UP; s <= FUSE_OVERRIDE; s++)
-          reset_from(state_t'(s), levels[b], levels[d]);
+          reset_from(state_t'(s), {10{levels[b]}}, levels[b], {10{levels[d]}});
+
+    // every input at its own level
+    repeat (32)
+      for (integer s = POWER_UP; s <= FUSE_OVERRIDE; s++)
+        reset_from(state_t'(s), mixed_levels(), levels[$unsigned($random(seed)) % 4], mixed_levels());
 
     $display("reset checks = %0d", checks);
     $display("reset_unknowns = %0d", unknowns);

@@ -16,9 +16,11 @@ ROOT = Path(__file__).resolve().parents[1]
 DECKS = Path(__file__).resolve().parent / "decks"
 MODEL_SOURCES = [ROOT / "model/corr_model.sv", ROOT / "model/corr_model_burst.sv"]
 
-# gear and reltol 1e-4 come from the configuration's [spice] options in the header
-OPTIONS = {"normal": ".option vntol=1e-5", "tight": ".option vntol=1e-5 trtol=1"}
-MAX_STEP = "1n"
+# gear and reltol 1e-4 come from the configuration's [spice] options in the header. trtol 2
+# keeps the aligned burst within 0.4% of trtol 1 at typ, where the default of 7 read it 1.8% low.
+# newton stalls at the default vntol of 1 uV on nodes that only leakage holds.
+OPTIONS = {"normal": ".option vntol=1e-5 trtol=2", "tight": ".option vntol=1e-5 trtol=1"}
+MAX_STEP = "5n"
 
 REFERENCE_ECHO_MVPP = 1e3 * pulses.ECHO_PORT_VPP
 REFERENCE_REPLICA_MVPP = 1e3 * pulses.REPLICA_VPP
@@ -38,10 +40,12 @@ PULSE_CASES = [
 PULSE_T0_NS = 110.0
 PULSE_END_NS = 122.0
 
-# integrator windows: dac at full scale, windows of WINDOW_NS every 25 ns
-INTEGRATOR_WINDOWS = 16
-INTEGRATOR_WINDOW_NS = 10.0
-INTEGRATOR_FIRST_NS = 30.0
+# integrator slots of 25 ns: R raises the output through a 10 ns window with the dac at code
+# 63, Q opens a 2 ns window with both ports quiet, P opens one on an aligned pulse
+SLOTS = "QP" + "RRRQP" * 5
+SLOT_NS = 25.0
+FIRST_SLOT_NS = 30.0
+RAMP_WINDOW_NS = 10.0
 DROOP_NS = (20.0, 220.0)
 
 DAC_START_NS = 40.0
@@ -164,44 +168,81 @@ def pulse_expected():
     return [f"{name}_{figure}" for name, *_ in PULSE_CASES for figure in ("window", "whole", "centre", "spread", "raw", "step")]
 
 
-def window_starts():
-    return [INTEGRATOR_FIRST_NS + 25.0 * k for k in range(INTEGRATOR_WINDOWS)]
+def slot_windows():
+    """(kind, window start, window end) in ns for each slot."""
+    windows = []
+    for k, kind in enumerate(SLOTS):
+        start = FIRST_SLOT_NS + SLOT_NS * k
+        if kind == "R":
+            windows.append((kind, start, start + RAMP_WINDOW_NS))
+        else:
+            windows.append((kind, start + 10.0, start + 12.0))
+    return windows
+
+
+def logic_pwl(name, node, spans, end, inverted=False):
+    """A 0/vdd PWL source that is high over each (start, stop) in ns, or low there when inverted."""
+    low, high = ("{vdd}", "0") if inverted else ("0", "{vdd}")
+    points = [f"0 {low}"]
+    for start, stop in spans:
+        points += [f"{start:.3f}n {low}", f"{start + 0.05:.3f}n {high}", f"{stop:.3f}n {high}", f"{stop + 0.05:.3f}n {low}"]
+    points.append(f"{end:.3f}n {low}")
+    return f"{name} {node} 0 pwl(" + "\n+ ".join(points) + ")"
 
 
 def integrator_parts():
-    points = ["0 0"]
-    for start in window_starts():
-        end = start + INTEGRATOR_WINDOW_NS
-        points += [f"{start}n 0", f"{start + 0.05}n {{vdd}}", f"{end}n {{vdd}}", f"{end + 0.05}n 0"]
-    windows = "vwin_src win_src 0 pwl(" + "\n+ ".join(points) + ")"
-    last_end = window_starts()[-1] + INTEGRATOR_WINDOW_NS
-    stop = last_end + DROOP_NS[1] + 1
+    windows = slot_windows()
+    last = windows[-1][2]
+    stop = last + DROOP_NS[1] + 1
+    ramps = []
+    for k, (kind, _, _) in enumerate(windows):
+        if kind == "R":
+            start = FIRST_SLOT_NS + SLOT_NS * k
+            if ramps and abs(ramps[-1][1] - (start - 5.0)) < 1e-9:
+                ramps[-1] = (ramps[-1][0], start + 20.0)
+            else:
+                ramps.append((start - 5.0, start + 20.0))
+    timing = "\n".join([
+        logic_pwl("vwin_src", "win_src", [(start, end) for _, start, end in windows], stop),
+        logic_pwl("vramp_src", "ramp_src", ramps, stop),
+        logic_pwl("vhold_src", "hold_src", ramps, stop, inverted=True),
+    ])
+
+    centres = [(start + 1.0) * 1e-9 for kind, start, _ in windows if kind == "P"]
+    echo, replica = side_amplitudes(REFERENCE_ECHO_MVPP, REFERENCE_REPLICA_MVPP)
+    pulse_lines = "\n".join([
+        f".param echo_amplitude={echo:.9g} replica_amplitude={replica:.9g}",
+        f".param pulse_sigma_ns={pulses.SIGMA_S * 1e9:g} carrier_ghz={pulses.CARRIER_HZ * 1e-9:g}",
+        pulses.pwl("vgate", "gate", pulses.gate([(centre, 1.0) for centre in centres], stop * 1e-9), level=None),
+        pulses.pwl("vcentre", "centre", pulses.centre_track([(centre, 1.0) for centre in centres], stop * 1e-9), level=None),
+    ])
+
     lines = [
         f"tran 10p {stop}n 0 {MAX_STEP}",
         "let mult = (v(xtop.mult_p) - v(xtop.mult_n))*1e3",
         "let out = (v(out_p) - v(out_n))*1e3",
         "let summing = (v(xtop.xintg.sum_p) - v(xtop.xintg.sum_n))*1e3",
     ]
-    for k, start in enumerate(window_starts()):
-        end = start + INTEGRATOR_WINDOW_NS
+    for k, (kind, start, end) in enumerate(windows):
+        slot_end = FIRST_SLOT_NS + SLOT_NS * (k + 1) - 1.0
         lines += [
             f"meas tran before_{k} find out at={start - 1}n",
             f"meas tran area_{k} integ mult from={start}n to={end}n",
-            f"meas tran held_{k} find out at={start + 24}n",
-            f"meas tran summing_{k} find summing at={start + 24}n",
+            f"meas tran after_{k} find out at={slot_end}n",
+            f"meas tran summing_{k} find summing at={slot_end}n",
             f"let value = area_{k}*1e9",
             f'echo "fig_area_{k} = $&value"',
             f'echo "fig_before_{k} = $&before_{k}"',
-            f'echo "fig_held_{k} = $&held_{k}"',
+            f'echo "fig_after_{k} = $&after_{k}"',
             f'echo "fig_summing_{k} = $&summing_{k}"',
         ]
     for k, wait in enumerate(DROOP_NS):
-        lines += [f"meas tran droop_{k} find out at={last_end + wait}n", f'echo "fig_droop_{k} = $&droop_{k}"']
-    return windows, "\n".join(lines)
+        lines += [f"meas tran droop_{k} find out at={last + wait}n", f'echo "fig_droop_{k} = $&droop_{k}"']
+    return timing, pulse_lines, "\n".join(lines)
 
 
 def integrator_expected():
-    names = [f"{kind}_{k}" for k in range(INTEGRATOR_WINDOWS) for kind in ("area", "before", "held", "summing")]
+    names = [f"{kind}_{k}" for k in range(len(SLOTS)) for kind in ("area", "before", "after", "summing")]
     return names + [f"droop_{k}" for k in range(len(DROOP_NS))]
 
 
@@ -264,8 +305,8 @@ def transistor_burst(runner, kind, vdd):
 
 def block_runs(runner):
     pulse = runner.ngspice(runner.deck("pulse.sp", "pulse", CONTROL=pulse_control()), pulse_expected())
-    windows, control = integrator_parts()
-    integrator = runner.ngspice(runner.deck("integrator.sp", "integrator", WINDOWS=windows, CONTROL=control), integrator_expected())
+    timing, pulse_lines, control = integrator_parts()
+    integrator = runner.ngspice(runner.deck("integrator.sp", "integrator", TIMING=timing, PULSES=pulse_lines, CONTROL=control), integrator_expected())
     codes, control = dac_parts()
     dac = runner.ngspice(runner.deck("dac.sp", "dac", CODES=codes, CONTROL=control), dac_expected())
     return pulse, integrator, dac
@@ -289,11 +330,25 @@ def parameters(pulse, integrator, dac):
     values["product_delay_ns"] = pulse["aligned_centre"]
     values["product_sigma_ns"] = pulse["aligned_spread"]
 
-    values["integrator_gain_per_ns"] = (pulse["aligned_step"] - pulse["echo_quiet_step"]) / (pulse["aligned_raw"] - pulse["echo_quiet_raw"])
-    values["steady_gain_per_ns"] = (integrator["held_0"] - integrator["before_0"]) / integrator["area_0"]
-    held = [integrator[f"held_{k}"] for k in range(INTEGRATOR_WINDOWS)]
-    summing = [integrator[f"summing_{k}"] for k in range(INTEGRATOR_WINDOWS)]
+    slots = slot_windows()
+    held = [integrator[f"after_{k}"] for k in range(len(slots))]
+    summing = [integrator[f"summing_{k}"] for k in range(len(slots))]
     values["ota_offset_mv"], values["dc_gain"], values["dc_gain_drop_per_v2"] = extract.summing_fit(held, summing)
+
+    def step(k):
+        return integrator[f"after_{k}"] - integrator[f"before_{k}"]
+
+    # the ramp and quiet windows differ in length, which parts the per-ns loss behind the summing
+    # nodes from the loss at the window's edges
+    steady = [k for k, (kind, _, _) in enumerate(slots) if kind in "RQ"]
+    values["steady_gain_per_ns"], values["edge_loss_per_window"] = extract.window_fit(
+        [integrator[f"before_{k}"] for k in steady], [integrator[f"area_{k}"] for k in steady], [step(k) for k in steady],
+        [slots[k][2] - slots[k][1] for k in steady], [extract.summing_mv(integrator[f"before_{k}"], values) for k in steady])
+    pairs = [(k - 1, k) for k, (kind, _, _) in enumerate(slots) if kind == "P"]
+    levels = [integrator[f"before_{p}"] for _, p in pairs]
+    gains = [(step(p) - step(q)) / (integrator[f"area_{p}"] - integrator[f"area_{q}"]) for q, p in pairs]
+    values["integrator_gain_per_ns"], values["pulse_gain_drop_per_v"] = extract.gain_against_level(levels, gains)
+    checks["single_pulse_gain_per_ns"] = (pulse["aligned_step"] - pulse["echo_quiet_step"]) / (pulse["aligned_raw"] - pulse["echo_quiet_raw"])
     values["leak_per_ns"] = extract.leak(integrator["droop_0"], integrator["droop_1"], DROOP_NS[1] - DROOP_NS[0])
 
     currents = {state: dac[f"i_{state[0]}_{state[1]}"] for state in dac_states()}
@@ -349,6 +404,7 @@ def main(arguments):
     for name, value in checks.items():
         print(f"{name} = {value:.6g}")
     if options.params_only:
+        report_cpu(runner)
         return
 
     model_mv = run_model(folder, parameter_file, [(REFERENCE_ECHO_MVPP, REFERENCE_REPLICA_MVPP, 0.0, TRIM_CODE, TRIM_HALF)])[0]
@@ -356,6 +412,10 @@ def main(arguments):
     print(f"aligned_mv = {model_mv:.6g}")
     print(f"transistor_aligned_mv = {transistor_mv:.6g}")
     print(f"aligned_error_pct = {extract.error_pct(model_mv, transistor_mv):.4g}")
+    report_cpu(runner)
+
+
+def report_cpu(runner):
     for name, seconds in runner.cpu.items():
         print(f"{name}_cpu_s = {seconds:.1f}")
 

@@ -27,7 +27,9 @@ module corr_model (
 
   // integrator
   real integrator_gain_per_ns;
+  real pulse_gain_drop_per_v;
   real steady_gain_per_ns;
+  real edge_loss_per_window;
   real dc_gain;
   real dc_gain_drop_per_v2;
   real leak_per_ns;
@@ -37,7 +39,7 @@ module corr_model (
   real dac_mv_per_ua;
   real dac_ua [0:63][0:1];
 
-  localparam int NAMES = 18;
+  localparam int NAMES = 20;
   localparam real PI = 3.141592653589793;
 
   // products waiting for a window: centre time (ns) and area (mV ns)
@@ -67,7 +69,9 @@ module corr_model (
     else if (name == "product_sigma_ns") product_sigma_ns = value;
     else if (name == "mult_offset_mv") mult_offset_mv = value;
     else if (name == "integrator_gain_per_ns") integrator_gain_per_ns = value;
+    else if (name == "pulse_gain_drop_per_v") pulse_gain_drop_per_v = value;
     else if (name == "steady_gain_per_ns") steady_gain_per_ns = value;
+    else if (name == "edge_loss_per_window") edge_loss_per_window = value;
     else if (name == "dc_gain") dc_gain = value;
     else if (name == "dc_gain_drop_per_v2") dc_gain_drop_per_v2 = value;
     else if (name == "leak_per_ns") leak_per_ns = value;
@@ -208,8 +212,14 @@ module corr_model (
     settled_at = $realtime;
   endtask
 
-  // the pulses and the steady inputs see different gains, because the summing nodes move with a
-  // fast pulse and take part of its current
+  // the window edges kick the summing nodes' common mode, and each window loses a share of the
+  // output beyond what the ota's gain alone takes
+  function automatic real swing_share(real drop_per_v);
+    real share;
+    share = 1.0 - drop_per_v * (out_mv < 0.0 ? -out_mv : out_mv) * 1e-3;
+    return share > 0.0 ? share : 0.0;
+  endfunction
+
   task automatic close_window();
     real pulse_area;
     real steady_area;
@@ -228,7 +238,9 @@ module corr_model (
       end
     end
     products = kept;
-    out_mv = out_mv + integrator_gain_per_ns * pulse_area + steady_gain_per_ns * steady_area;
+    out_mv = out_mv * (1.0 - edge_loss_per_window)
+      + integrator_gain_per_ns * swing_share(pulse_gain_drop_per_v) * pulse_area
+      + steady_gain_per_ns * steady_area;
   endtask
 
   // products more than a window's length behind are gone from the multiplier output

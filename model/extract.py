@@ -80,6 +80,46 @@ def summing_fit(outputs_mv, summing_mv):
     return offset * 1e3, 1 / linear, cubic / linear
 
 
+def summing_mv(output_mv, values):
+    """Summing-node difference that the model puts behind an output, in mV."""
+    level = output_mv * 1e-3
+    return output_mv / values["dc_gain"] * (1 + values["dc_gain_drop_per_v2"] * level**2) + values["ota_offset_mv"]
+
+
+def gain_against_level(levels_mv, gains):
+    """Gain at zero output and its relative drop per volt of |output|, g0 (1 - d |out|), by least squares."""
+    level = np.abs(np.asarray(levels_mv, float)) * 1e-3
+    gain = np.asarray(gains, float)
+    if level.size < 3 or level.size != gain.size:
+        raise ExtractionError("the gain against level needs three readings or more")
+    if np.ptp(level) < 0.05:
+        raise ExtractionError("the levels of the gain fit span under 50 mV")
+    slope, intercept = np.polyfit(level, gain, 1)
+    if intercept <= 0:
+        raise ExtractionError(f"the gain at zero output is {intercept:g}")
+    return intercept, -slope / intercept
+
+
+def window_fit(levels_mv, areas_mvns, steps_mv, spans_ns, summing):
+    """Steady gain and the share of the output lost at each window, from windows of one or more lengths.
+
+    Each step is g (area - span summing) - loss level, solved for g and loss by least squares.
+    """
+    level = np.asarray(levels_mv, float)
+    area = np.asarray(areas_mvns, float)
+    step = np.asarray(steps_mv, float)
+    behind = np.asarray(spans_ns, float) * np.asarray(summing, float)
+    if not (level.size == area.size == step.size == behind.size) or level.size < 3:
+        raise ExtractionError("the window fit needs three matching readings or more")
+    if np.ptp(level) < 50:
+        raise ExtractionError("the levels of the window fit span under 50 mV")
+    basis = np.column_stack([area - behind, -level])
+    (gain, loss), *_ = np.linalg.lstsq(basis, step, rcond=None)
+    if gain <= 0:
+        raise ExtractionError(f"the steady gain is {gain:g}")
+    return gain, loss
+
+
 def leak(first_mv, second_mv, span_ns):
     """Relative droop per ns between two readings of a held output."""
     if span_ns <= 0 or first_mv == 0 or second_mv / first_mv <= 0:

@@ -86,7 +86,7 @@ def test_dump_clears_between_bursts(tmp_path):
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda lines: [line for line in lines if not line.startswith("leak_per_ns")], "of the 18 parameters"),
+    (lambda lines: [line for line in lines if not line.startswith("leak_per_ns")], "of the 20 parameters"),
     (lambda lines: lines + ["window_ns 2"], "unknown parameter"),
     (lambda lines: lines + ["dc_gain 100"], "repeats"),
     (lambda lines: [("conversion_mvns ten" if line.startswith("conversion_mvns") else line) for line in lines], "not 'name value'"),

@@ -11,7 +11,7 @@ CROSSINGS := signoff sim crossings/crossings.toml $(CROSSING_BENCHES) -j 2 --out
 STIMULI := build/stim/system.inc build/stim/trim.inc build/stim/power.inc build/stim/wake.inc
 BUILT := build/rtl/corr_trim_sar.vvp build/rtl/sar_vector.so $(STIMULI)
 
-.PHONY: all system test pytest signoff crossings venv clean
+.PHONY: all system test pytest signoff crossings venv clean model-records model-accuracy
 all: system
 
 venv: $(PYTHON_VENV)/done
@@ -61,6 +61,19 @@ crossings: $(BUILT) extract
 	-$(CROSSINGS) > build/crossings.log 2>&1
 	$(PYTHON) -m crossings.record crossings/crossings.toml build/crossings doc/crossings.md --command "make crossings ($(CROSSINGS))" \
 		--revision "$$(git describe --always --dirty)"
+
+# outside ci: records made with the model from a model bench run at typ, and the bench's accuracy
+# against a tighter run at slow_cold
+MODEL_RECORDS := build/signoff/model_records
+model-records: extract | venv
+	signoff sim signoff/correlator.toml model --corner typ --out $(MODEL_RECORDS)
+	signoff sim signoff/correlator.toml offsets --corner typ --samples 16 -j 2 --out $(MODEL_RECORDS)_offsets
+	$(PYTHON) -m model.records $(MODEL_RECORDS)/spec/model/typ $(MODEL_RECORDS)_offsets/spec/offsets doc/model_records.md \
+		--command "make model-records"
+
+model-accuracy: extract | venv
+	signoff sim signoff/correlator.toml model --corner slow_cold --out build/signoff/model_accuracy
+	$(PYTHON) -m model.accuracy build/signoff/model_accuracy/spec/model/slow_cold doc/model_accuracy.md --command "make model-accuracy"
 
 clean:
 	rm -rf build

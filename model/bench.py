@@ -41,7 +41,8 @@ PULSE_T0_NS = 110.0
 PULSE_END_NS = 122.0
 
 # integrator slots of 25 ns: R raises the output through a 10 ns window with the dac at code
-# 63, Q opens a 2 ns window with both ports quiet, P opens one on an aligned pulse
+# 63, Q opens a 2 ns window with both ports quiet, P opens one on an aligned pulse. every
+# reading is taken at least 12 ns after its window closes, when the summing nodes have settled.
 SLOTS = "QP" + "RRRQP" * 5
 SLOT_NS = 25.0
 FIRST_SLOT_NS = 30.0
@@ -49,7 +50,7 @@ RAMP_WINDOW_NS = 10.0
 DROOP_NS = (20.0, 220.0)
 
 DAC_START_NS = 40.0
-DAC_STATE_NS = 8.0
+DAC_STATE_NS = 5.0
 
 FIGURE = re.compile(r"^fig_(\w+) = (\S+)\s*$")
 
@@ -124,10 +125,10 @@ def side_amplitudes(echo_mvpp, replica_mvpp):
     return echo_mvpp * 1e-3 / shape, replica_mvpp * 1e-3 / 2 / shape
 
 
-def pulse_control():
+def pulse_control(cases=PULSE_CASES):
     lines = []
     t0 = PULSE_T0_NS
-    for name, echo, replica, delay in PULSE_CASES:
+    for name, echo, replica, delay in cases:
         echo_side, replica_side = side_amplitudes(echo, replica)
         lines += [
             f"* {name}",
@@ -158,14 +159,18 @@ def pulse_control():
             ("spread", f"sqrt(abs(second_{name}/whole_{name}))"),
             ("raw", f"raw_{name}*1e9"),
             ("step", f"after_{name} - before_{name}"),
+            ("base", f"base_{name}"),
         ]:
             lines += [f"let value = {text}", f'echo "fig_{name}_{figure} = $&value"']
         lines += ["set tp = $curplot", "setplot const", "destroy $tp"]
     return "\n".join(lines)
 
 
-def pulse_expected():
-    return [f"{name}_{figure}" for name, *_ in PULSE_CASES for figure in ("window", "whole", "centre", "spread", "raw", "step")]
+PULSE_FIGURES = ("window", "whole", "centre", "spread", "raw", "step", "base")
+
+
+def pulse_expected(cases=PULSE_CASES):
+    return [f"{name}_{figure}" for name, *_ in cases for figure in PULSE_FIGURES]
 
 
 def slot_windows():
@@ -198,10 +203,10 @@ def integrator_parts():
     for k, (kind, _, _) in enumerate(windows):
         if kind == "R":
             start = FIRST_SLOT_NS + SLOT_NS * k
-            if ramps and abs(ramps[-1][1] - (start - 5.0)) < 1e-9:
-                ramps[-1] = (ramps[-1][0], start + 20.0)
+            if ramps and start - 2.0 - ramps[-1][1] < 5.0:
+                ramps[-1] = (ramps[-1][0], start + RAMP_WINDOW_NS + 2.0)
             else:
-                ramps.append((start - 5.0, start + 20.0))
+                ramps.append((start - 2.0, start + RAMP_WINDOW_NS + 2.0))
     timing = "\n".join([
         logic_pwl("vwin_src", "win_src", [(start, end) for _, start, end in windows], stop),
         logic_pwl("vramp_src", "ramp_src", ramps, stop),

@@ -52,7 +52,7 @@ xdac vdd 0 ib_dac t5 t4 t3 t2 t1 t0 half dac_p dac_n corr_dac
 vsense_p dac_p mult_p 0
 vsense_n dac_n mult_n 0
 xintg vdd 0 ib_ota mult_p mult_n win dump vcmi vcmo out_p out_n corr_intg
-xcomp vdd 0 strobe out_p out_n cmp cmp_b corr_comp
+xcomp vdd 0 ib_dac strobe out_p out_n cmp cmp_b corr_comp
 ccmp cmp 0 5f
 .nodeset v(cmp)=0 v(cmp_b)={vdd}
 

@@ -35,6 +35,11 @@ vclk clk_src 0 pwl(0 0 1n 0 1.05n {vdd})
 xdrive_strobe strobe clk_src vdig 0 sg13g2_buf_1
 xcomp vdd 0 ib_dac strobe out_p out_n cmp cmp_b corr_comp
 ccmp cmp 0 5f
+
+* the dac's reference diode carries the comparator's bias line, as in corr_top; its outputs sink
+* into a fixed level here, since the integrator's inputs are held at vcmi
+xdac vdd 0 ib_dac 0 0 0 0 0 0 0 dac_out dac_out corr_dac
+vdac_out dac_out 0 {0.35}
 * the latch holds its state while the strobe is low, and a guess for it helps the operating
 * point, which otherwise often fell back to a transient one
 .nodeset v(cmp)=0 v(cmp_b)={vdd}

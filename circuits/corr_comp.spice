@@ -6,8 +6,8 @@
 XMPT ptail ib vdd vdd sg13_lv_pmos w=20u l=3u ng=10 m=1 ; ten dac units, 20 ua at typ
 XMP1 pa inp ptail vdd sg13_lv_pmos w=48u l=1u ng=12 m=1 ; weak inversion, sets the offset
 XMP2 pb inn ptail vdd sg13_lv_pmos w=48u l=1u ng=12 m=1
-XRPA pa vss vss rppd w=1u l=112u b=0 m=1 ; 30 kohm, gain near 8 and output at 0.3 v
-XRPB pb vss vss rppd w=1u l=112u b=0 m=1
+XRPA pa vss vss rppd w=1u l=168u b=0 m=1 ; 45 kohm, gain near 12 and output 0.3 to 0.45 v
+XRPB pb vss vss rppd w=1u l=168u b=0 m=1
 
 * clock
 XMCN clkb clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
@@ -15,8 +15,8 @@ XMCP clkb clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 
 * strongarm on the inverted preamplifier outputs
 XMT tail clkb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=3 m=1
-XM1 da pb tail vdd sg13_lv_pmos w=12u l=0.5u ng=3 m=1
-XM2 db pa tail vdd sg13_lv_pmos w=12u l=0.5u ng=3 m=1
+XM1 da pb tail vdd sg13_lv_pmos w=16u l=0.5u ng=4 m=1
+XM2 db pa tail vdd sg13_lv_pmos w=16u l=0.5u ng=4 m=1
 XM3 outa outb da vdd sg13_lv_pmos w=8u l=0.26u ng=1 m=1
 XM4 outb outa db vdd sg13_lv_pmos w=8u l=0.26u ng=1 m=1
 XM5 outa outb vss vss sg13_lv_nmos w=6u l=0.39u ng=1 m=1

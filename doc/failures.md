@@ -117,3 +117,7 @@ Each entry is a failure met while the first cut was built, with its cause and th
 **Residual offset over 10 mV in eight of 16 samples (second attempt).** After the corner work every sample's untrimmed offset lies inside the DAC's range (5 to 98 mV, 51 mV rms), but the residual runs from 2.4 to 13.4 mV. Three samples were traced burst by burst. Before each strobe the integrator output was held, and the comparator then decided against inputs of +4.8, +6.7 and -3.0 mV. Its threshold in place sits 5 to 14 mV from zero, while its static offset sigma is 1.0 to 1.4 mV. The strobe kicks the integrator outputs by 10 to 33 mV, and the output common mode by about 100 mV, within 3 ns, so the input that the latch resolves is not the one that was integrated. The first cut's comparator, put back in the same three samples, did no better. Not fixed. The next attempt must isolate the comparator from the integrator outputs (a preamplifier or input switches) and measure its threshold in place.
 
 **Headroom at slow_cold, measured from nets.** With the supply drop at which the conversion falls by 1% as the figure, the stack keeps 57 mV at typ but only 10.1 mV at slow_cold, and 7.3 to 19.5 mV over 16 samples there. Part of it is ordinary supply sensitivity of the bias (the multiplier current falls about 10% over 120 mV), and at slow_cold the conversion falls 1.5% in the first 10 mV. A lower vcmi (0.30 V) was tried and gave no margin at slow_cold while it cost typ, so it was not kept. Not fixed.
+
+## Trim, third attempt
+
+**Residual offset set by the simulator, not by the comparator.** On the circuit of the second attempt, with the pulse sources that were kept, the trim bench read residuals of 3.2 to 12.4 mV at typ, nine of 16 samples over 10 mV (`signoff sim ... trim --corner typ --samples 16`). Sample 2 was traced burst by burst: at code 44 the comparator decided high against -10.5 mV held on the integrator outputs. The same sample run with gear steps at reltol 1e-4 decided low there, ended at code 46 and left 0.31 mV. A new bench (comp_inplace) reads the comparator's threshold in place, on the integrator outputs 5 ns after a window. With gear steps at reltol 1e-4 its sigma over 16 samples was 1.44 mV at typ and 0.75 mV at slow_cold. With the trim bench's trapezoidal steps at reltol 1e-3 and xtrtol 7 it was 7.1 mV at typ, and later runs contradicted earlier ones by up to 14 mV. The latch resolves a few millivolts of input from drain nodes that swing the whole supply, so a relative error of 1e-3 on those nodes decides it. A static preamplifier (pMOS pair, 30 kohm loads, gain near 8, 20 uA from the DAC's reference line) now sits ahead of the latch. With it the threshold reads the same under both settings to within 0.3 mV (sigma 1.22 mV at typ with the loose settings), and the latch's kick no longer reaches the integrator.

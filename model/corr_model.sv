@@ -187,7 +187,21 @@ module corr_model (
     return 0.5 * (erf((to - centre) * scale) - erf((from - centre) * scale));
   endfunction
 
+  // a product more than six widths behind is gone from the multiplier output
+  task automatic drop_old_products();
+    int kept;
+    kept = 0;
+    for (int i = 0; i < products; i++)
+      if (product_centre[i] > $realtime - 6.0 * product_sigma_ns) begin
+        product_centre[kept] = product_centre[i];
+        product_area[kept] = product_area[i];
+        kept++;
+      end
+    products = kept;
+  endtask
+
   always @(posedge pulse) begin
+    drop_old_products();
     if (products == QUEUE) $fatal(1, "corr_model: more than %0d pulses without a window", QUEUE);
     product_centre[products] = $realtime + product_delay_ns + delay_ns / 2.0;
     product_area[products] = product_mvns(echo_mvpp, replica_mvpp, delay_ns);
@@ -212,14 +226,14 @@ module corr_model (
     settled_at = $realtime;
   endtask
 
-  // the window edges kick the summing nodes' common mode, and each window loses a share of the
-  // output beyond what the ota's gain alone takes
   function automatic real swing_share(real drop_per_v);
     real share;
     share = 1.0 - drop_per_v * (out_mv < 0.0 ? -out_mv : out_mv) * 1e-3;
     return share > 0.0 ? share : 0.0;
   endfunction
 
+  // the window edges kick the summing nodes' common mode, and each window loses a share of the
+  // output beyond what the ota's gain alone takes
   task automatic close_window();
     real pulse_area;
     real steady_area;
@@ -241,19 +255,6 @@ module corr_model (
     out_mv = out_mv * (1.0 - edge_loss_per_window)
       + integrator_gain_per_ns * swing_share(pulse_gain_drop_per_v) * pulse_area
       + steady_gain_per_ns * steady_area;
-  endtask
-
-  // products more than a window's length behind are gone from the multiplier output
-  task automatic drop_old_products();
-    int kept;
-    kept = 0;
-    for (int i = 0; i < products; i++)
-      if (product_centre[i] > $realtime - 6.0 * product_sigma_ns) begin
-        product_centre[kept] = product_centre[i];
-        product_area[kept] = product_area[i];
-        kept++;
-      end
-    products = kept;
   endtask
 
   always @(posedge win) begin

@@ -145,3 +145,27 @@ def test_parameter_file_round_trip_and_failures(tmp_path):
         path.write_text(garbled)
         with pytest.raises(params.ParameterError):
             params.read(path)
+
+
+def test_bench_outside_signoff_fails(tmp_path):
+    import os
+    import subprocess
+    import sys
+
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, "-m", "model.bench"], cwd=bench.ROOT, env=environment, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "SIGNOFF_HEADER" in result.stderr
+
+
+@pytest.mark.skipif(__import__("shutil").which("ngspice") is None, reason="ngspice is not installed")
+def test_failed_simulation_is_an_error(tmp_path):
+    runner = bench.Runner(tmp_path, "/dev/null", "/dev/null", "normal")
+    deck = tmp_path / "broken.sp"
+    deck.write_text("broken deck\nv1 a 0 1\nr1 a 0 nonsense\n.control\ntran 1n 10n\necho \"fig_x = 1\"\n.endc\n.end\n")
+    with pytest.raises(bench.BenchError):
+        runner.ngspice(deck, ["x"])
+    deck.write_text("quiet deck\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho \"fig_y = 1\"\n.endc\n.end\n")
+    with pytest.raises(bench.BenchError, match="missing"):
+        runner.ngspice(deck, ["x"])
+    assert runner.ngspice(deck, ["y"]) == {"y": 1.0}

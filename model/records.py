@@ -200,7 +200,11 @@ def main(arguments):
             f"(model/bench.py). Each output is read 5 ns after the last of 64 windows, as the system bench reads it, "
             f"with the trim code at {bench.TRIM_CODE} and the half cell {'set' if bench.TRIM_HALF else 'clear'} unless a table says otherwise. "
             "Transistor figures are bursts of the whole macro in ngspice with the extracted multiplier, run with the same settings as the model bench.", "",
-            "## Correlation", "",
+            "## Parameters", "",
+            f"The model bench measured these at {corner}. Its DAC table of 128 currents is in the parameter file.", ""]
+    values, _ = params.read(parameter_file)
+    text += table(["parameter", "value", "meaning"], [[name, f"{values[name]:.5g}", about] for name, about in params.PARAMETERS.items()])
+    text += ["", "## Correlation", "",
             "The replica and its windows are moved against the echo, as in the system bench's delayed burst. "
             "The table gives every fourth point of the plot, a half carrier period apart.", ""]
     rows = []

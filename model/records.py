@@ -216,7 +216,7 @@ def main(arguments):
              f"and {model_delayed:.2f} mV with the replica 1.5 ns late against the transistors' {delayed_transistor:.2f} mV.", "",
              "## Echo compression", "",
              "The output with the echo quiet (replica on) is subtracted in the last column.", ""]
-    text += table(["echo (mVpp)", "output (mV)", "less the quiet output (mV)", "per mVpp (mV)"],
+    text += table(["echo (mVpp)", "output (mV)", "less the quiet output (mV)", "that per echo (mV/mVpp)"],
                   [[f"{echo}", f"{out:.2f}", f"{signal:.2f}", f"{signal / echo:.4f}"] for echo, out, signal in compressed])
     text += ["", "## Trim codes", "",
              "Output of a burst with the echo quiet and the replica on, at every code with the half cell clear and set.", ""]
@@ -229,7 +229,9 @@ def main(arguments):
              "sensitivities. The OTA and comparator sigmas come from the offsets bench's mismatch run. The multiplier's two offsets, "
              f"its DC output and the output of a replica pulse with the echo quiet, come from {MISMATCH_SAMPLES} runs of the model bench's pulse deck "
              "on the kit's mismatch model sections with seeds 1 to 16, and are drawn with their measured covariance. "
-             "The trim takes the code whose output is nearest to the comparator's own offset, which is where the search ends.", ""]
+             "The trim takes the code whose output is nearest to the comparator's own offset, which is where the search ends. "
+             "The model holds no mismatch of the window gate's charge and no kick of the comparator's strobe on the integrator outputs, "
+             "so this spread leaves both out. The trim bench measures them on transistors.", ""]
     text += table(["source", "sigma", "output per unit (mV)", "output sigma (mV)"], [
         ["multiplier DC output (mV)", f"{sigma_dc:.3f}", f"{gains['mult_offset_mv']:.2f}", f"{abs(gains['mult_offset_mv']) * sigma_dc:.2f}"],
         ["multiplier output of a replica pulse (mV ns)", f"{sigma_pulse:.4f}", f"{gains['offset_mvns']:.2f}", f"{abs(gains['offset_mvns']) * sigma_pulse:.2f}"],

@@ -214,13 +214,13 @@ module corr_model (
     return dac_mv_per_ua * dac_ua[trim][half] + mult_offset_mv;
   endfunction
 
-  // the summing node follows the output through the ota's gain, which falls with the swing
+  // the summing node follows the output through the ota's gain, which moves with the swing
   function automatic real summing_mv(real level);
     return level / dc_gain * (1.0 + dc_gain_drop_per_v2 * (level * 1e-3) ** 2) + ota_offset_mv;
   endfunction
 
-  // droop while the input is steered away; holding is kept by the edges and not read from the
-  // pins, because the ticker and an edge can fall in the same time step
+  // droop while the input is steered away. holding is kept by the edges and not read from the
+  // pins, because the ticker and an edge can fall in the same time step.
   task automatic settle();
     if (holding) out_mv = out_mv * $exp(-leak_per_ns * ($realtime - settled_at));
     settled_at = $realtime;

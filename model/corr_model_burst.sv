@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
-// bursts timed as measure/pulses.py times them, one for each line of +cases=PATH
-// (echo_mvpp replica_mvpp delay_ns trim half); prints the output at each strobe
+// one burst for each line of the +cases file (echo_mvpp replica_mvpp delay_ns trim half), timed
+// as measure/pulses.py times them
 module corr_model_burst;
 
   localparam real DUMP_NS = 20.0;

@@ -28,8 +28,8 @@ vwin_src win_src 0 pwl(0 0 109n 0 109.05n {vdd} 111n {vdd} 111.05n 0)
 xdrive_win win win_src vdig 0 sg13g2_buf_1
 
 * pulse sources
-* echo_level and rep_level are the open-circuit amplitudes a side, echo_shift the echo's delay
-* in ns; the gate opens 2.6 ns before t0 so that an echo 1.5 ns early is whole
+* echo_level and rep_level set the open-circuit amplitude a side, and echo_shift the echo's delay
+* in ns. the gate opens 2.6 ns before t0, so an echo 1.5 ns early is whole.
 vecho_level echo_level 0 0
 vrep_level rep_level 0 0
 vecho_shift echo_shift 0 0

@@ -8,7 +8,7 @@ from model import bench, extract, params, records
 
 LIMIT_PCT = 1.0
 COMPARED = ["transistor_aligned_mv", "aligned_mv", "aligned_error_pct", "conversion_mvns", "integrator_gain_per_ns",
-            "steady_gain_per_ns", "edge_loss_per_window", "dc_gain", "correlation_sigma_ns"]
+            "steady_gain_per_ns", "edge_loss_per_window", "dc_gain_v_per_v", "correlation_sigma_ns"]
 
 
 def tight_run(run, work):

@@ -338,7 +338,7 @@ def parameters(pulse, integrator, dac):
     slots = slot_windows()
     held = [integrator[f"after_{k}"] for k in range(len(slots))]
     summing = [integrator[f"summing_{k}"] for k in range(len(slots))]
-    values["ota_offset_mv"], values["dc_gain"], values["dc_gain_drop_per_v2"] = extract.summing_fit(held, summing)
+    values["ota_offset_mv"], values["dc_gain_v_per_v"], values["dc_gain_drop_per_v2"] = extract.summing_fit(held, summing)
 
     def step(k):
         return integrator[f"after_{k}"] - integrator[f"before_{k}"]

@@ -30,7 +30,7 @@ module corr_model (
   real pulse_gain_drop_per_v;
   real steady_gain_per_ns;
   real edge_loss_per_window;
-  real dc_gain;
+  real dc_gain_v_per_v;
   real dc_gain_drop_per_v2;
   real leak_per_ns;
   real ota_offset_mv;
@@ -72,7 +72,7 @@ module corr_model (
     else if (name == "pulse_gain_drop_per_v") pulse_gain_drop_per_v = value;
     else if (name == "steady_gain_per_ns") steady_gain_per_ns = value;
     else if (name == "edge_loss_per_window") edge_loss_per_window = value;
-    else if (name == "dc_gain") dc_gain = value;
+    else if (name == "dc_gain_v_per_v") dc_gain_v_per_v = value;
     else if (name == "dc_gain_drop_per_v2") dc_gain_drop_per_v2 = value;
     else if (name == "leak_per_ns") leak_per_ns = value;
     else if (name == "ota_offset_mv") ota_offset_mv = value;
@@ -137,7 +137,7 @@ module corr_model (
       $fatal(1, "corr_model: %s gives %0d of the %0d parameters", path, named, NAMES);
     if (dac_entries != 128)
       $fatal(1, "corr_model: %s gives %0d of the 128 dac_ua entries", path, dac_entries);
-    if (product_sigma_ns <= 0.0 || correlation_sigma_ns <= 0.0 || dc_gain <= 0.0)
+    if (product_sigma_ns <= 0.0 || correlation_sigma_ns <= 0.0 || dc_gain_v_per_v <= 0.0)
       $fatal(1, "corr_model: %s has a width or gain that is not positive", path);
   endtask
 
@@ -216,7 +216,7 @@ module corr_model (
 
   // the summing node follows the output through the ota's gain, which moves with the swing
   function automatic real summing_mv(real level);
-    return level / dc_gain * (1.0 + dc_gain_drop_per_v2 * (level * 1e-3) ** 2) + ota_offset_mv;
+    return level / dc_gain_v_per_v * (1.0 + dc_gain_drop_per_v2 * (level * 1e-3) ** 2) + ota_offset_mv;
   endfunction
 
   // droop while the input is steered away. holding is kept by the edges and not read from the

@@ -83,7 +83,7 @@ def summing_fit(outputs_mv, summing_mv):
 def summing_mv(output_mv, values):
     """Summing-node difference that the model puts behind an output, in mV."""
     level = output_mv * 1e-3
-    return output_mv / values["dc_gain"] * (1 + values["dc_gain_drop_per_v2"] * level**2) + values["ota_offset_mv"]
+    return output_mv / values["dc_gain_v_per_v"] * (1 + values["dc_gain_drop_per_v2"] * level**2) + values["ota_offset_mv"]
 
 
 def gain_against_level(levels_mv, gains):

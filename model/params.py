@@ -23,7 +23,7 @@ PARAMETERS = {
     "pulse_gain_drop_per_v": "relative fall of that step per volt of differential output, 1/V",
     "steady_gain_per_ns": "integrator output step per area of an input held through the window, mV per mV ns",
     "edge_loss_per_window": "share of the output lost at each window, over and above the summing-node loss, 1/window",
-    "dc_gain": "OTA gain from summing nodes to outputs at small swing, V/V",
+    "dc_gain_v_per_v": "OTA gain from summing nodes to outputs at small swing, V/V",
     "dc_gain_drop_per_v2": "rise of the inverse gain with the square of the output, 1/V^2",
     "leak_per_ns": "relative droop of the held output, 1/ns",
     "ota_offset_mv": "OTA input offset at the summing nodes, mV",

@@ -59,7 +59,7 @@ def test_dac_table_by_code_and_half(tmp_path):
 
 
 def test_finite_gain_and_leak(tmp_path):
-    gain = edited(tmp_path, lambda lines: [("dc_gain 100" if line.startswith("dc_gain ") else line) for line in lines])
+    gain = edited(tmp_path, lambda lines: [("dc_gain_v_per_v 100" if line.startswith("dc_gain_v_per_v ") else line) for line in lines])
     [out] = run(tmp_path, [(0, 650, 0, 40, 1)], gain)
     # each 2 ns window loses gT/A = 0.002 of the output
     assert out == pytest.approx(100 * 8.0 * (1 - 0.998**64), rel=1e-3)
@@ -88,7 +88,7 @@ def test_dump_clears_between_bursts(tmp_path):
 @pytest.mark.parametrize("change, message", [
     (lambda lines: [line for line in lines if not line.startswith("leak_per_ns")], "of the 20 parameters"),
     (lambda lines: lines + ["window_ns 2"], "unknown parameter"),
-    (lambda lines: lines + ["dc_gain 100"], "repeats"),
+    (lambda lines: lines + ["dc_gain_v_per_v 100"], "repeats"),
     (lambda lines: [("conversion_mvns ten" if line.startswith("conversion_mvns") else line) for line in lines], "not 'name value'"),
     (lambda lines: [line for line in lines if line != "dac_ua 17 1 -15"], "of the 128 dac_ua"),
     (lambda lines: [("dac_ua 17 2 -15" if line == "dac_ua 17 1 -15" else line) for line in lines], "not 'dac_ua"),

@@ -57,7 +57,7 @@ def test_summing_fit_gives_offset_gain_and_drop():
 
 
 def test_window_fit_parts_the_edge_loss_from_the_gain():
-    values = {"dc_gain": 130.0, "dc_gain_drop_per_v2": 0.0, "ota_offset_mv": 0.0}
+    values = {"dc_gain_v_per_v": 130.0, "dc_gain_drop_per_v2": 0.0, "ota_offset_mv": 0.0}
     levels = np.array([0, 20, 40, 60, 80, 100, 150, 200.0])
     spans = np.array([2, 10, 10, 10, 2, 10, 10, 2.0])
     areas = spans * 17.0
@@ -138,10 +138,10 @@ def test_parameter_file_round_trip_and_failures(tmp_path):
     with pytest.raises(params.ParameterError):
         params.write(path, values, {key: value for key, value in table.items() if key != (5, 1)})
     with pytest.raises(params.ParameterError):
-        params.write(path, {**values, "dc_gain": math.inf}, table)
+        params.write(path, {**values, "dc_gain_v_per_v": math.inf}, table)
 
     text = path.read_text()
-    for garbled in (text.replace("dc_gain 1", "dc_gain one"), text + "dac_ua 3 0 1\n", text.replace("dac_ua 3 0", "dac_ua 3")):
+    for garbled in (text.replace("dc_gain_v_per_v 1", "dc_gain_v_per_v one"), text + "dac_ua 3 0 1\n", text.replace("dac_ua 3 0", "dac_ua 3")):
         path.write_text(garbled)
         with pytest.raises(params.ParameterError):
             params.read(path)

@@ -25,7 +25,7 @@ The model bench measured these at typ. Its DAC table of 128 currents is in the p
 | pulse_gain_drop_per_v | -0.082323 | relative fall of that step per volt of differential output, 1/V |
 | steady_gain_per_ns | 0.1054 | integrator output step per area of an input held through the window, mV per mV ns |
 | edge_loss_per_window | 0.0042225 | share of the output lost at each window, over and above the summing-node loss, 1/window |
-| dc_gain | 130.88 | OTA gain from summing nodes to outputs at small swing, V/V |
+| dc_gain_v_per_v | 130.88 | OTA gain from summing nodes to outputs at small swing, V/V |
 | dc_gain_drop_per_v2 | -0.41144 | rise of the inverse gain with the square of the output, 1/V^2 |
 | leak_per_ns | -1.2855e-06 | relative droop of the held output, 1/ns |
 | ota_offset_mv | -0.0059572 | OTA input offset at the summing nodes, mV |

@@ -52,7 +52,9 @@ def main(arguments):
             f"them at {run.name} with trtol 1 on the same netlist and compares the figures. The transistor burst moved by {moved:.2f}%, "
             f"against {LIMIT_PCT:g}% allowed.", ""]
     text += records.table(["figure", "trtol 2", "trtol 1", "change (%)"], rows)
-    text += ["", *records.table(["run", "trtol 2 CPU (s)", "trtol 1 CPU (s)"],
+    text += ["", "The CPU times come from a machine shared with other simulations, where one deck's time varied by up to half "
+             "between runs.", ""]
+    text += [*records.table(["run", "trtol 2 CPU (s)", "trtol 1 CPU (s)"],
                                [[name, f"{normal.get(name + '_cpu_s', float('nan')):.1f}", f"{seconds:.1f}"] for name, seconds in cpu.items()]
                                + [["all", f"{normal_cpu:.1f}", f"{sum(cpu.values()):.1f}"]])]
     Path(options.output).write_text("\n".join(text) + "\n")

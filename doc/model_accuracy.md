@@ -13,13 +13,15 @@ The model bench's block runs and transistor burst run with gear steps, reltol 1e
 | integrator_gain_per_ns | 0.088211 | 0.08807 | -0.16 |
 | steady_gain_per_ns | 0.091331 | 0.091318 | -0.02 |
 | edge_loss_per_window | 0.00095546 | 0.00094448 | -1.15 |
-| dc_gain | 151.98 | 151.86 | -0.08 |
+| dc_gain_v_per_v | 151.98 | 151.86 | -0.08 |
 | correlation_sigma_ns | 0.36597 | 0.36644 | +0.13 |
+
+The CPU times come from a machine shared with other simulations, where one deck's time varied by up to half between runs.
 
 | run | trtol 2 CPU (s) | trtol 1 CPU (s) |
 |---|---|---|
-| pulse | 25.7 | 34.8 |
-| integrator | 65.2 | 83.4 |
-| dac | 33.8 | 40.2 |
-| burst_aligned | 155.8 | 176.3 |
-| all | 280.5 | 334.7 |
+| pulse | 28.6 | 32.6 |
+| integrator | 51.2 | 75.8 |
+| dac | 26.8 | 40.8 |
+| burst_aligned | 131.4 | 183.0 |
+| all | 238.0 | 332.2 |

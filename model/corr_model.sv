@@ -30,7 +30,7 @@ module corr_model (
   real pulse_gain_drop_per_v;
   real steady_gain_per_ns;
   real edge_loss_per_window;
-  real dc_gain;
+  real dc_gain_v_per_v;
   real dc_gain_drop_per_v2;
   real leak_per_ns;
   real ota_offset_mv;
@@ -72,7 +72,7 @@ module corr_model (
     else if (name == "pulse_gain_drop_per_v") pulse_gain_drop_per_v = value;
     else if (name == "steady_gain_per_ns") steady_gain_per_ns = value;
     else if (name == "edge_loss_per_window") edge_loss_per_window = value;
-    else if (name == "dc_gain") dc_gain = value;
+    else if (name == "dc_gain_v_per_v") dc_gain_v_per_v = value;
     else if (name == "dc_gain_drop_per_v2") dc_gain_drop_per_v2 = value;
     else if (name == "leak_per_ns") leak_per_ns = value;
     else if (name == "ota_offset_mv") ota_offset_mv = value;
@@ -137,7 +137,7 @@ module corr_model (
       $fatal(1, "corr_model: %s gives %0d of the %0d parameters", path, named, NAMES);
     if (dac_entries != 128)
       $fatal(1, "corr_model: %s gives %0d of the 128 dac_ua entries", path, dac_entries);
-    if (product_sigma_ns <= 0.0 || correlation_sigma_ns <= 0.0 || dc_gain <= 0.0)
+    if (product_sigma_ns <= 0.0 || correlation_sigma_ns <= 0.0 || dc_gain_v_per_v <= 0.0)
       $fatal(1, "corr_model: %s has a width or gain that is not positive", path);
   endtask
 
@@ -187,7 +187,21 @@ module corr_model (
     return 0.5 * (erf((to - centre) * scale) - erf((from - centre) * scale));
   endfunction
 
+  // a product more than six widths behind is gone from the multiplier output
+  task automatic drop_old_products();
+    int kept;
+    kept = 0;
+    for (int i = 0; i < products; i++)
+      if (product_centre[i] > $realtime - 6.0 * product_sigma_ns) begin
+        product_centre[kept] = product_centre[i];
+        product_area[kept] = product_area[i];
+        kept++;
+      end
+    products = kept;
+  endtask
+
   always @(posedge pulse) begin
+    drop_old_products();
     if (products == QUEUE) $fatal(1, "corr_model: more than %0d pulses without a window", QUEUE);
     product_centre[products] = $realtime + product_delay_ns + delay_ns / 2.0;
     product_area[products] = product_mvns(echo_mvpp, replica_mvpp, delay_ns);
@@ -200,26 +214,26 @@ module corr_model (
     return dac_mv_per_ua * dac_ua[trim][half] + mult_offset_mv;
   endfunction
 
-  // the summing node follows the output through the ota's gain, which falls with the swing
+  // the summing node follows the output through the ota's gain, which moves with the swing
   function automatic real summing_mv(real level);
-    return level / dc_gain * (1.0 + dc_gain_drop_per_v2 * (level * 1e-3) ** 2) + ota_offset_mv;
+    return level / dc_gain_v_per_v * (1.0 + dc_gain_drop_per_v2 * (level * 1e-3) ** 2) + ota_offset_mv;
   endfunction
 
-  // droop while the input is steered away; holding is kept by the edges and not read from the
-  // pins, because the ticker and an edge can fall in the same time step
+  // droop while the input is steered away. holding is kept by the edges and not read from the
+  // pins, because the ticker and an edge can fall in the same time step.
   task automatic settle();
     if (holding) out_mv = out_mv * $exp(-leak_per_ns * ($realtime - settled_at));
     settled_at = $realtime;
   endtask
 
-  // the window edges kick the summing nodes' common mode, and each window loses a share of the
-  // output beyond what the ota's gain alone takes
   function automatic real swing_share(real drop_per_v);
     real share;
     share = 1.0 - drop_per_v * (out_mv < 0.0 ? -out_mv : out_mv) * 1e-3;
     return share > 0.0 ? share : 0.0;
   endfunction
 
+  // the window edges kick the summing nodes' common mode, and each window loses a share of the
+  // output beyond what the ota's gain alone takes
   task automatic close_window();
     real pulse_area;
     real steady_area;
@@ -241,19 +255,6 @@ module corr_model (
     out_mv = out_mv * (1.0 - edge_loss_per_window)
       + integrator_gain_per_ns * swing_share(pulse_gain_drop_per_v) * pulse_area
       + steady_gain_per_ns * steady_area;
-  endtask
-
-  // products more than a window's length behind are gone from the multiplier output
-  task automatic drop_old_products();
-    int kept;
-    kept = 0;
-    for (int i = 0; i < products; i++)
-      if (product_centre[i] > $realtime - 6.0 * product_sigma_ns) begin
-        product_centre[kept] = product_centre[i];
-        product_area[kept] = product_area[i];
-        kept++;
-      end
-    products = kept;
   endtask
 
   always @(posedge win) begin

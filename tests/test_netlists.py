@@ -13,7 +13,7 @@ PORTS = {
     "corr_ota": "vdd vss ib inp inn outp outn vcmo",
     "corr_intg": "vdd vss ib in_p in_n win dump vcmi vcmo out_p out_n",
     "corr_dac": "vdd vss ib t5 t4 t3 t2 t1 t0 half outp outn",
-    "corr_comp": "vdd vss clk inp inn q qb",
+    "corr_comp": "vdd vss ib clk inp inn q qb",
     "corr_top": "vdd vss en echo_p echo_n rep_p rep_n win dump strobe t5 t4 t3 t2 t1 t0 half cmp out_p out_n",
 }
 

@@ -2,20 +2,21 @@
 
 This macro is the correlating front end of the receive side of a wearable UWB impulse-radar chip that watches a patient's breathing without contact. It multiplies the amplified echo by a local replica of the transmitted pulse, integrates the product over a burst of 64 pulses at 40 MHz, and reads the sign of the result with a comparator. A 6-bit current-steering DAC, set once per die by a successive-approximation search, cancels the offset. The macro is built on IHP SG13G2 with sg13_lv devices from a 1.2 V supply (1.08 to 1.32 V), over -20 to 85 C, and sleeps between bursts.
 
-The multiplier is a pMOS common-gate pair, which gives the echo pins a wideband 100 ohm differential match, feeding a pMOS Gilbert quad switched by the replica, with nMOS active loads and common-mode feedback. The integrator is a gated Miller integrate-and-dump on a folded-cascode OTA, and takes the multiplier current only in a 2 ns window around each pulse.
+The multiplier is a pMOS common-gate pair, which gives the echo pins a wideband 100 ohm differential match, feeding a pMOS Gilbert quad switched by the replica, with nMOS active loads and common-mode feedback. The integrator is a gated Miller integrate-and-dump on a folded-cascode OTA, and takes the multiplier current only in a 2 ns window around each pulse. The comparator is a static preamplifier ahead of a StrongARM latch. doc/datasheet.md is the reference manual: pins, timing, trim procedure and the electrical table over corners and mismatch.
 
 ```
              en                          win   dump        strobe
              |                            |     |            |
         +----v----+  ib_mult, ib_ota +----v-----v----+   +----v----+
         |corr_bias|----------------->|   corr_intg   |-->|corr_comp|--> cmp
-        +---------+  vcmi, vcmo      |  R_in, window |   +---------+     |
-             | ib_dac                |  gate, C_f,   |                   v
-echo_p/n --->+---------------+ mult  |  dump, OTA    |--> out_p/n  +-----------+
-             |   corr_mult   |------>|               |             |corr_trim_ |
-rep_p/n  --->| CG pair, quad,|       +---------------+             |   sar     |
-             | loads, CMFB   |<---- trim current                   +-----------+
-             +---------------+          |                      code[5:0], half
+        +---------+  vcmi, vcmo      |  R_in, window |   |preamp + |     |
+             | ib_dac                |  gate, C_f,   |   |StrongARM|     v
+             |                       |  dump, OTA    |   +---------+ +----------+
+echo_p/n --->+---------------+ mult  |               |--> out_p/n    |corr_trim | <- fuse[5:0]
+             |   corr_mult   |------>|               |               | search,  | <- use_fuse
+rep_p/n  --->| CG pair, quad,|       +---------------+               | fuse mux | -> code_out[5:0]
+             | loads, CMFB   |<---- trim current                     +----------+
+             +---------------+          |                        code[5:0], half
                                    +----+-----+                          |
                                    | corr_dac |<-------------------------+
                                    +----------+
@@ -84,7 +85,7 @@ CPU is counted in bursts: one burst is a ninth of the analysis time of commit 30
 | cmp | output | comparator decision, high when out_p is above out_n |
 | out_p, out_n | analog output | integrator outputs |
 
-The search (rtl/corr_trim_sar.sv) takes one rising clk edge per burst, after the comparator has resolved. A clk edge with start high loads code 32 with half set. Each following edge keeps the trial bit while cmp is low, clears it while cmp is high, and tries the next bit. After bit 0 it clears half and raises done, so the code left is the nearest one. A reset returns the code to 32 with half and done low.
+The logic (rtl/corr_trim.sv) is the search (rtl/corr_trim_sar.sv) with a fuse mux. The search takes one rising clk edge per burst, after the comparator has resolved. A clk edge with start high loads code 32 with half set. Each following edge keeps the trial bit while cmp is low, clears it while cmp is high, and tries the next bit. After bit 0 it clears half and raises done, so the code left is the nearest one. A reset returns the code to 32 with half and done low, also in the middle of a search, and an offset beyond the DAC's range ends at code 0 or 63. code_out[5:0] always shows the search's code, for programming the fuses. With use_fuse high the DAC takes fuse[5:0] with half low.
 
 ## Design files
 
@@ -97,16 +98,20 @@ The search (rtl/corr_trim_sar.sv) takes one rising clk edge per burst, after the
 | circuits/corr_ota.spice | folded-cascode OTA with pMOS input and its own common-mode loop |
 | circuits/corr_intg.spice | R_in, current-steering window gate, C_f, dump switches, the OTA |
 | circuits/corr_dac.spice | 6-bit binary current-steering DAC and the half-LSB cell |
-| circuits/corr_comp.spice | StrongARM comparator with SR latch |
+| circuits/corr_comp.spice | static preamplifier, StrongARM latch and SR latch |
 | circuits/corr_top.spice | the macro, with the en gating of win, dump and strobe |
-| rtl/corr_trim_sar.sv | the trim search |
+| rtl/corr_trim.sv, rtl/corr_trim_sar.sv | the logic: the fuse mux around the trim search |
+| model/ | real-number SystemVerilog model of the multiplier, window gate, integrator and DAC (corr_model.sv), its block decks, parameter fits, bench and record generators |
+| flow/ | OpenROAD flow of the logic on the kit's stock scripts (run.sh, config.mk, corr_trim.sdc) |
 | benches/ | ngspice decks, one a bench; harness.inc holds the macro with its drivers and ports |
-| measure/ | stimulus generator, S11 with a Touchstone file, phase margin from loop gain |
+| measure/ | stimulus generator, S11 with a Touchstone file, phase margin from loop gain, the sar bench and the flow's report reader |
 | layout/corr_mult.py | KLayout script that draws the two multiplier cells from the kit's PCells |
 | layout/corr_mult_extract.py | Magic extraction of the drawn cells with parallel fingers merged, for the benches |
 | crossings/ | configuration and record generator for the runs at the crossings of the ranges |
 | doc/crossings.md | generated record of those runs (`make crossings`) |
 | doc/corr_mult_layout.png | the drawn multiplier core (`make layout-png`) |
+| doc/datasheet.md | the macro's reference manual |
+| doc/model_records.md, doc/model_accuracy.md, doc/model_*.png | generated records of the model (`make model-records`, `make model-accuracy`) |
 | doc/design_review.rst | findings of the plan's review and the run that covers each |
 | doc/failures.md | design failures met on the way, with cause and fix |
 
@@ -114,20 +119,22 @@ The search (rtl/corr_trim_sar.sv) takes one rising clk edge per burst, after the
 
 `signoff` is a tool that this project needs, installed on the machine and not part of the repository. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-On a fresh machine with the PDK under `$PDK_ROOT`, ngspice, Icarus Verilog and `signoff`:
+On a fresh machine with the PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with openroad and yosys, and `signoff` (`.ci/run` installs ngspice, Icarus Verilog, Verilator, KLayout, Magic and Netgen where they are missing):
 
 | command | what it does |
 |---|---|
 | `make` | builds the search and the stimulus, and runs the system bench at typ, printing its figures |
 | `make test` | runs the pytest tests (measurement code, search bench, netlist checks, layout helpers), draws and extracts the multiplier, and then runs `signoff run` on signoff/correlator.toml and signoff/corr_mult.toml |
 | `make layout`, `make extract` | draw the multiplier into build/gds and extract it into build/extracted/merged |
+| `make flow` | routes the logic through the kit's OpenROAD flow at the slow and fast corners into build/flow and prints its violations and worst slack |
+| `make model-records`, `make model-accuracy` | write the model's records and the check of its bench's settings, outside CI |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.md, outside CI |
 
 `.ci/run` installs what it uses and runs `make test`. One bench runs at one corner with `signoff sim signoff/correlator.toml BENCH --corner typ`.
 
 The benches drive the macro as the radar does. Pulses are 4 GHz cosines under a Gaussian envelope of sigma 0.24 ns from 50 ohm a side, 170 mVpp differential at a matched echo port and 650 mVpp on the replica, repeated every 25 ns. A burst is a 20 ns dump, 64 windows and a strobe. Timing inputs come through sg13g2 standard cells on their own supply, and the search runs in Icarus inside the transient through d_cosim. The trim bench runs a verilated build of the same search, because Icarus cannot be restarted for the bench's temperature runs, and drives the static trim pins through 2 kohm and 5 fF instead of standard cells. Each block bench biases its block through corr_bias and loads it with its next stage, as corr_top connects them.
 
-The system and trim benches use trapezoidal steps with reltol 1e-3, xtrtol 7 and a 5 ns step limit. Against gear steps at reltol 1e-4 and trtol 1, one quiet burst reads its offset about 8% low (60.2 against 65.6 mV, sample 1 at typ) and one aligned burst reads its output about 12% low (227.3 against 257.9 mV at typ), with the pulse sources that the benches use, measured on the circuits before this work's resizing, in exchange for about a sixth of the CPU. Each pulse is rebuilt by a behavioural source from a gate and a centre track, which gives the simulator six breakpoints a pulse. A grid-based source with four breakpoints a burst was tried and dropped (doc/failures.md).
+The system and trim benches use trapezoidal steps with reltol 1e-3, xtrtol 7 and a 5 ns step limit. Against gear steps at reltol 1e-4 and trtol 1, one quiet burst reads its offset about 8% low (60.2 against 65.6 mV, sample 1 at typ) and one aligned burst reads its output about 12% low (227.3 against 257.9 mV at typ), with the pulse sources that the benches use, measured on the circuits before this work's resizing, in exchange for about a sixth of the CPU. At these settings a bare StrongARM latch misjudged inputs of up to 14 mV, because a relative error of 1e-3 on its swinging drain nodes decides a latch that resolves a few millivolts. Behind the preamplifier the comparator's threshold in place reads the same at both settings to within 0.3 mV (comp_inplace, 16 samples at typ), so the trim bench's decisions are the circuit's. The model bench, whose figure is compared with the model at 10%, runs gear steps at reltol 1e-4 and trtol 2, checked against trtol 1 in doc/model_accuracy.md. Each pulse is rebuilt by a behavioural source from a gate and a centre track, which gives the simulator six breakpoints a pulse. A grid-based source with four breakpoints a burst was tried and dropped (doc/failures.md).
 
 ## Noise
 

@@ -183,13 +183,16 @@ says extracted. Short benches ran through ``signoff sim`` at the named corner. F
    * - C3
      - Comparator offset 2.3 mV sigma, and its strobe kicks the integrator output.
      - blocks residual_offset
-     - Pair 48u/1u and a latch of six times the area: 1.39 mV sigma at typ and 0.65 mV at
-       slow_cold over 16 samples. The kick is not fixed: the comp bench reads 20 mV on the
-       integrator output for a 2.4 mV input at typ. In three traced trim samples the
-       comparator's threshold in place sat 5 to 14 mV high, and the search ended two to three
-       codes off. Attempt 2 of residual_offset is not met: 2.38 to 13.35 mV over 16 samples,
-       eight over 10 mV.
-     - ``offsets``, ``comp`` (``kickback_small_mv``), ``trim``.
+     - A static preamplifier (pMOS pair 48u/1u, 45 kohm loads, gain near 12) now sits ahead of
+       the StrongARM latch and keeps its kick off the integrator: 1.0 to 1.2 mV for a 2 mV
+       input and 7 to 11 mV for a 190 mV one, against 20 and 88 mV before. The threshold read
+       in place, 5 ns after a window, has a sigma of 0.60, 0.61 and 0.77 mV at typ, slow_cold
+       and fast_hot over 16 samples. The second attempt's residuals of up to 13 mV came from
+       the trim bench's loose simulator settings deciding the bare latch (doc/failures.md).
+       Attempt 3 of residual_offset: 0.14 to 5.3 mV over 16 samples, with the first
+       preamplifier of 30 kohm loads.
+     - ``comp_inplace`` (row ``comp_threshold_sigma``), ``offsets``, ``comp``
+       (``kickback_small_mv``), ``trim``.
    * - C4
      - The trimmed output drifted 4.3 to 25 mV over temperature.
      - erodes margin
@@ -267,3 +270,18 @@ Findings of the review of the corner, layout and model work
      - CPU is counted in bursts of the system bench at typ on the measuring machine (78 s
        here). The README gives the whole run's cost.
      - ``time bash .ci/run`` against one burst.
+   * - T4
+     - The long benches' fast settings read the aligned output about 5% low, half the model
+       agreement limit.
+     - erodes model_agreement
+     - The model bench's block runs and its transistor burst use gear steps at reltol 1e-4 and
+       trtol 2. A rerun at trtol 1 at slow_cold moved the transistor burst by 0.19%.
+     - ``model``, doc/model_accuracy.md (``make model-accuracy``).
+   * - T5
+     - A search bench on an ideal DAC cannot see a real DAC's step error, and a compression
+       fitted from one echo amplitude makes the model linear where the common-gate pair cuts off.
+     - hides a trim_search miss
+     - The sar bench sweeps corr_dac over its 128 states at typ itself and gives the table to
+       both the search and the exhaustive sweep. The model's block runs use echoes of 85, 170
+       and 340 mVpp.
+     - ``sar``, ``model``, doc/model_records.md.

@@ -121,3 +121,9 @@ Each entry is a failure met while the first cut was built, with its cause and th
 ## Trim, third attempt
 
 **Residual offset set by the simulator, not by the comparator.** On the circuit of the second attempt, with the pulse sources that were kept, the trim bench read residuals of 3.2 to 12.4 mV at typ, nine of 16 samples over 10 mV (`signoff sim ... trim --corner typ --samples 16`). Sample 2 was traced burst by burst: at code 44 the comparator decided high against -10.5 mV held on the integrator outputs. The same sample run with gear steps at reltol 1e-4 decided low there, ended at code 46 and left 0.31 mV. A new bench (comp_inplace) reads the comparator's threshold in place, on the integrator outputs 5 ns after a window. With gear steps at reltol 1e-4 its sigma over 16 samples was 1.44 mV at typ and 0.75 mV at slow_cold. With the trim bench's trapezoidal steps at reltol 1e-3 and xtrtol 7 it was 7.1 mV at typ, and later runs contradicted earlier ones by up to 14 mV. The latch resolves a few millivolts of input from drain nodes that swing the whole supply, so a relative error of 1e-3 on those nodes decides it. A static preamplifier (pMOS pair, 30 kohm loads, gain near 8, 20 uA from the DAC's reference line) now sits ahead of the latch. With it the threshold reads the same under both settings to within 0.3 mV (sigma 1.22 mV at typ with the loose settings), and the latch's kick no longer reaches the integrator.
+
+**Comparator threshold sigma of 1.62 mV at fast_hot with the first preamplifier.** With 30 kohm loads the preamplifier's gain fell at fast_hot, where the current is highest and the loads lowest, and the latch's share of the threshold rose (comp_inplace: 1.22 mV at typ, 1.17 at slow_cold, 1.62 at fast_hot). Loads of 45 kohm and a latch pair of 16u/0.5u bring it to 0.60, 0.61 and 0.77 mV. The preamplifier's outputs then sit at 0.3 to 0.45 V, inside the latch's input range at every corner.
+
+**Comparator offset of 4.4 mV sigma in the offsets bench after the preamplifier went in.** The preamplifier's tail mirrors the DAC's reference line, and the offsets bench had no DAC, so nothing held that line and corr_bias pulled it to ground. The tail then ran far beyond its current and some samples did not resolve within the bench's read time. The bench now carries the DAC's reference diode as corr_top does, and reads 0.64 mV at slow_cold.
+
+**The sar bench's parameter file named a parameter that the model had renamed.** The file is written from the model bench's block runs, and the model's OTA gain became dc_gain_v_per_v after the file was made, so the model stopped at time zero on the unknown name, as it must. The file was written again from the model bench on the final circuits.

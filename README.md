@@ -24,50 +24,49 @@ rep_p/n  --->| CG pair, quad,|       +---------------+               | fuse mux 
 
 ## Results
 
-The multiplier (corr_mult_core and corr_mult_cmfb) is drawn, and every bench simulates its extracted netlist, capacitance only, with parallel fingers merged. The other blocks are schematics with estimated wire loads. Unless a row says otherwise, figures were read from one clean-clone run of `.ci/run` on commit 01b12ac, at typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). That run ended SIGNOFF PASS for signoff/corr_mult.toml, and SIGNOFF FAIL for signoff/correlator.toml on the system bench's slow_cold figure, which came from pulse sources that were dropped afterwards (doc/failures.md). The system rows below are from `signoff sim signoff/correlator.toml system` at each corner on commit 2e49ac9, after that fix; there the analysis took 763, 791 and 760 s at typ, slow_cold and fast_hot with five runs sharing the machine.
+doc/datasheet.md holds the full electrical table over corners and mismatch, the burst timing and the trim procedure. The figures below come from one clean-clone run of `.ci/run` on commit f8b1cab, at typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). That run ended SIGNOFF PASS for signoff/corr_mult.toml and SIGNOFF OPEN for signoff/correlator.toml, whose only open rows are the two headroom rows in signoff/pending. Every transistor figure simulates the drawn multiplier (corr_mult_core and corr_mult_cmfb) from its extraction, capacitance only, with parallel fingers merged; the other blocks are schematics with estimated wire loads.
 
 | figure | limit | typ | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
 | wrong decisions (wake, 6 search bursts, aligned, inverted) | 0 | 0 | 0 | 0 | system |
-| aligned integrated output, trimmed at that corner (mV) | at least 100 | 198.7 | 190.2 | 123.8 | system |
-| inverted-echo output (mV) | | -178.7 | -182.8 | -124.0 | system |
-| output with the replica 1.5 ns late (mV) | | 9.97 | 3.99 | 0.28 | system |
-| aligned over delayed | at least 8 | 19.9 | 47.7 | 436 | system |
+| aligned integrated output, trimmed at that corner (mV) | at least 100 | 200.8 | 192.7 | 132.5 | system |
+| inverted-echo output (mV) | | -201.7 | -194.2 | -133.1 | system |
+| aligned over delayed (replica 1.5 ns late) | at least 8 | 720 | 388 | 293 | system |
 | differential S11, 3.1 to 5 GHz, extracted (dB) | at most -8 | -14.36 | -11.65 | -14.75 | s11 |
 | capacitance on each echo pin, extracted (fF) | | 240.8 | 241.5 | 239.6 | s11 |
-| multiplier bias from corr_bias (uA) | | 23.9 | 16.5 | 33.0 | s11 |
-| wake-up to ready (ns) | at most 300 | 90 | 178 | 93 | wake |
-| active power (mW) | at most 10, stretch 5 | 4.39 | | 7.25 | power |
-| power-down current (uA) | at most 2 at fast_hot | 0.04 | | 1.02 | power |
-| integrating loop phase margin (deg) | at least 45 | 92.5 | 92.7 | 93.3 | ota_loops |
-| OTA common-mode loop phase margin, worst of integrate and dump (deg) | at least 45 | 54.8 | 61.9 | 46.8 | ota_loops |
-| OTA DC gain (dB) | | 42.9 | 43.6 | 42.2 | ota_loops |
-| multiplier common-mode loop phase margin (deg) | at least 45 | 79.5 | 79.8 | 79.3 | mult_cmfb |
+| wake-up to ready (ns) | at most 300 | 96.5 | 176.8 | 78.6 | wake |
+| active power (mW) | at most 10, stretch 5 | 4.41 | | | power |
+| power-down current (uA) | at most 2 at fast_hot | | | 1.02 | power |
+| integrating loop phase margin (deg) | at least 45 | 105.8 | 103.6 | 107.9 | ota_loops |
+| OTA common-mode loop phase margin, worst of integrate and dump (deg) | at least 45 | 54.8 | 61.7 | 46.8 | ota_loops |
+| multiplier common-mode loop phase margin (deg) | at least 45 | 79.5 | 80.0 | 79.3 | mult_cmfb |
 | bias current error after ramps, toggles and the zero state (%) | at most 1 | 2e-7 | 4e-7 | 5e-8 | startup |
-| output left after a 20 ns dump from full scale (mV) | at most 1 | 0.049 | 0.058 | 0.039 | dump |
-| conversion of one aligned pulse (mV ns) | | 31.8 | 33.6 | 21.6 | headroom |
-| supply drop at which the conversion falls by 1% (mV) | at least 20 | 57.1 | 10.1 | 200 (bound) | headroom |
+| output left after a 20 ns dump from full scale (mV) | at most 1 | 0.015 | 0.017 | 0.012 | dump |
+| model aligned output against an untrimmed transistor burst (%) | at most 10 | 1.07 | 1.70 | 5.52 | model |
+| supply drop at which the conversion falls by 1% (mV) | at least 20 (own row) | 56.8 | 10.1 | 200 (bound) | headroom |
+| search against an exhaustive sweep on the model (LSB) | at most 1 | 1 | | | sar |
+| failed checks of the logic bench, unknown outputs after reset | 0, 0 | 0, 0 | | | sar |
+| routing and DRC violations, worst setup and hold slack (ns) | 0, at least 0 | 0, 13.74, 0.097 | | | flow |
 
 Mismatch runs use 16 fixed-seed samples.
 
-| figure | limit | corner | worst of 16 | range | bench |
-|---|---|---|---|---|---|
-| residual output offset after trim (mV) | at most 10 | typ | 13.35 | 2.38 to 13.35, eight samples over 10 | trim |
-| untrimmed output offset (mV) | printed | typ | 97.5 | 5.2 to 97.5, 51 mV rms | trim |
-| drift of the trimmed output, -20 and 85 C (mV) | printed | typ | 29.7 | 2.4 to 29.7 | trim |
-| DAC step found by the search (mV) | | typ | | 4.07 to 6.05 | trim |
-| supply drop at which the conversion falls by 1% (mV) | at least 40 (own aim) | slow_cold | 7.3 | 7.3 to 19.5 | headroom |
-| comparator input offset, signed (mV) | sigma at most 1.5 | slow_cold | sigma 1.02 | -2.64 to 1.08 | offsets |
-| OTA input offset, signed (mV) | sigma at most 1.4 | slow_cold | sigma 0.91 | -1.53 to 1.64 | offsets |
-| DAC worst step error over 64 codes (LSB) | at most 0.25 | typ and slow_cold | 0.151 | 0.031 to 0.151 | dac_steps |
+| figure | limit | corner | range | bench |
+|---|---|---|---|---|
+| residual output offset after trim (mV) | at most 10 | typ | 0.17 to 2.52 | trim |
+| untrimmed output offset (mV) | printed | typ | 4.2 to 107.6 | trim |
+| drift of the trimmed output, -20 and 85 C (mV) | printed | typ | 1.5 to 24.4 | trim |
+| DAC step found by the search (mV) | | typ | 4.45 to 6.41 | trim |
+| comparator threshold in place, 5 ns after a window (mV) | sigma at most 1.5 (own row) | fast_hot | -1.87 to 1.02, sigma 0.76 | comp_inplace |
+| comparator input offset (mV) | sigma at most 1.5 | slow_cold | -0.82 to 1.05, sigma 0.50 | offsets |
+| OTA input offset (mV) | sigma at most 1.4 | slow_cold | -1.53 to 1.64, sigma 0.91 | offsets |
+| DAC worst step error over 64 codes (LSB) | at most 0.25 | typ and slow_cold | 0.031 to 0.151 | dac_steps |
+| supply drop at which the conversion falls by 1% (mV) | at least 40 (own row) | slow_cold | 7.3 to 19.2 | headroom |
 
-The trim figures come from the run of commit 01b12ac, whose pulse sources were dropped after it. The residual offset is not met (attempt 2 of 3). Every sample's untrimmed offset is inside the DAC's range, but the search ends two or three codes from the nearest one in half the samples, because the comparator's threshold in place sits 5 to 14 mV from zero: its strobe kicks the integrator outputs by 10 to 33 mV (comp bench). The headroom figure at slow_cold is not met either. Both are listed in signoff/pending, with the parts of the specification not built yet, and doc/failures.md gives the causes.
-
-Figures measured outside signoff's rows: the window bench reads 83 mV of summing-node common-mode kick, 12 mV on vcmi and 72 mV on the output common mode at typ; the comparator decides in 1.9 ns at typ and 4.7 ns at slow_cold.
+The residual offset is met at the third attempt. The second attempt's residuals of up to 13 mV came from the trim bench's loose simulator settings deciding a bare StrongARM latch; the comparator now has a static preamplifier, and its threshold reads the same at both settings (doc/failures.md). The headroom rows at slow_cold are not met and stay in signoff/pending with the companion macros.
 
 ## CPU
 
-CPU is counted in bursts: one burst is a ninth of the analysis time of commit 30ceca5's system bench at typ, 702.6 s on this machine, so 78.1 s. The clean-clone run of `.ci/run` on commit 01b12ac took 43 minutes on 8 cores, with 209.1 minutes of user and 1.2 minutes of system CPU, about 161 bursts, against about 190 before and the aim of 120. Its trim bench cost about 7.2 bursts a sample and its system bench about 7 bursts a corner. The pulse sources were returned to a gate and centre track after that run, which costs back part of the saving (the system bench took 600 to 800 s a corner before, 460 s with the dropped sources at typ). On two cores of this machine the run would take about 105 minutes, and on a machine half as fast it would pass CI's limit of 120, so the CPU target is not met.
+CPU is counted in bursts: one burst is a ninth of the analysis time of commit 30ceca5's system bench at typ, 702.6 s on this machine, so 78.1 s. The clean-clone run of `.ci/run` on commit f8b1cab took 28.1 minutes on 8 cores, with 156.1 minutes of user and 1.2 minutes of system CPU, 157.3 CPU minutes or about 121 bursts, with the model, sar and flow benches and five planted faults in. The same run's system bench at typ took 419.5 s, 46.6 s a burst, sharing the machine with the other runs. On two cores of this machine the run would take about 80 minutes.
 
 ## Interface
 

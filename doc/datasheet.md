@@ -1,0 +1,191 @@
+# Correlator macro datasheet
+
+The correlator macro is the correlating front end of the receive side of a wearable UWB impulse-radar chip that watches a patient's breathing without contact. It multiplies the amplified echo by a local replica of the transmitted pulse, integrates the product over a burst of 64 pulses at 40 MHz, and reads the sign of the result with a comparator. The integrated output grows with the part of the echo that lines up with the replica, so stepping the replica's delay from burst to burst maps the echo's range profile. A 6-bit current-steering DAC cancels the offset of the chain. Its code is found once per die by a successive-approximation search and then held in fuses. The macro is built on IHP SG13G2 with sg13_lv devices from one 1.2 V supply, and sleeps between bursts.
+
+## Block diagram
+
+```
+             en                          win   dump        strobe
+             |                            |     |            |
+        +----v----+  ib_mult, ib_ota +----v-----v----+   +----v----+
+        |corr_bias|----------------->|   corr_intg   |-->|corr_comp|--> cmp
+        +---------+  vcmi, vcmo      |  R_in, window |   |preamp + |     |
+             | ib_dac                |  gate, C_f,   |   |StrongARM|     v
+             |                       |  dump, OTA    |   +---------+ +----------+
+echo_p/n --->+---------------+ mult  |               |--> out_p/n    |corr_trim | <- fuse[5:0]
+             |   corr_mult   |------>|               |               | search,  | <- use_fuse
+rep_p/n  --->| CG pair, quad,|       +---------------+               | fuse mux | -> code_out[5:0]
+             | loads, CMFB   |<---- trim current                     +----------+
+             +---------------+          |                        code[5:0], half
+                                   +----+-----+                          |
+                                   | corr_dac |<-------------------------+
+                                   +----------+
+```
+
+| block | function |
+|---|---|
+| corr_mult | pMOS common-gate pair, which terminates the echo in 100 ohm differential, feeding a pMOS Gilbert quad switched by the AC-coupled replica, with nMOS active loads and a common-mode loop to vcmi |
+| corr_intg | gated Miller integrate-and-dump: R_in of 9.6 kohm, a window gate that passes the multiplier current only while win is high, 0.75 pF cap_cmim feedback, dump switches, and a folded-cascode OTA with its own common-mode loop to vcmo |
+| corr_comp | static pMOS preamplifier (gain about 12) ahead of a StrongARM latch with an SR latch |
+| corr_dac | 6-bit binary current-steering DAC with a half-LSB cell, steering into the multiplier outputs |
+| corr_bias | constant-gm core on an rsil resistor with start-up and power-down, bias lines for each block, and the vcmi and vcmo ladder |
+| corr_trim | the search and the fuse mux, synthesised from rtl/corr_trim.sv |
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| en | input | high for active, low for power-down; gates win, dump and strobe inside the macro |
+| echo_p, echo_n | analog input | echo, 100 ohm differential; the macro sets the DC level (about vdd - 0.3 V), so the driver must be AC-coupled |
+| rep_p, rep_n | analog input | replica, 650 mVpp differential from 50 ohm a side, AC-coupled on chip |
+| win | input | high for 2 ns centred on each replica pulse |
+| dump | input | integrator reset, high for 20 ns before each burst; held asserted inside while en is low |
+| strobe | input | comparator clock, rising at least 5 ns after the last window |
+| t5 to t0, half | input | DAC drive from corr_trim; a rising code raises out_p - out_n by one LSB a step, and half high lowers it by half an LSB |
+| cmp | output | comparator decision, high when out_p is above out_n, held until the next strobe |
+| out_p, out_n | analog output | integrator outputs, for test and characterisation |
+
+The logic block corr_trim runs on the digital supply.
+
+| pin | direction | description |
+|---|---|---|
+| clk | input | one rising edge per burst, after the comparator has resolved |
+| rst_n | input | asynchronous reset, active low; returns the code to 32 with half and done low |
+| start | input | a clk edge with start high begins a search |
+| cmp | input | the macro's comparator output |
+| fuse[5:0] | input | trim code read from the fuses |
+| use_fuse | input | high selects the fuse code for the DAC, with half low |
+| code[5:0], half | output | DAC drive, to t5..t0 and half |
+| done | output | high once the search has ended |
+| code_out[5:0] | output | the search's code, for programming the fuses |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply vdd | 1.08 | 1.2 | 1.32 | V |
+| temperature | -20 | 27 | 85 | C |
+| echo amplitude at a matched port, differential | | 170 | | mVpp |
+| replica amplitude, differential | | 650 | | mVpp |
+| pulse rate | | 40 | | MHz |
+| pulses per burst | | 64 | | |
+| echo and replica pulses | 4 GHz carrier under a Gaussian envelope of sigma 0.24 ns (-10 dB band 3.0 to 5.0 GHz) | | | |
+
+Every figure below was simulated at three corners: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, resistors, capacitors and HBTs wcs) and fast_hot (ff, 1.32 V, 85 C, bcs).
+
+## Burst timing
+
+```
+          |wake |  dump  |<------------ 64 windows, 25 ns apart ----------->|5 ns|
+en     ___/''''''''''''''''''''''''''''''''''''''''''''''''''''''''''''''''''''''''''''''
+dump   ''''''''''''''''''|_____________________________________________________________
+win    ___________________________|'|_____|'|_____ ... _____|'|_______________________
+strobe ____________________________________________________________________|''''''|___
+clk    _____________________________________________________________________|'|______
+                                                                       decision ^
+```
+
+| interval | value |
+|---|---|
+| en high to the first burst (wake-up) | at least 300 ns (the specification's limit) |
+| dump high before the first window | 20 ns |
+| window width, centred on each replica pulse | 2 ns |
+| window spacing | 25 ns |
+| last window to strobe rising | at least 5 ns |
+| strobe high | 10 ns |
+| strobe rising to clk rising | after the decision (see the electrical table) |
+| burst length | about 1.65 us |
+
+The comparator decides within 2 ns of the strobe's rising edge and cmp holds its value until the next strobe, so clk may rise any time after that and before the next strobe. With the replica delayed against the echo, the windows move with the replica.
+
+## Trim procedure
+
+The trim runs once per die at production test, with the replica on and the echo port quiet (terminated, no pulses).
+
+1. Raise en and wait for the wake-up time.
+2. Pulse rst_n low, then hold use_fuse low.
+3. Give one clk edge with start high. The code goes to 32 with half set.
+4. Run six bursts. After each strobe, give one clk edge with start low. Each edge keeps or clears one bit, from bit 5 down, by the comparator's decision.
+5. After the sixth edge done is high, half is low and the code is the one that leaves the output nearest zero. Read code_out[5:0] and blow it into the fuses.
+6. In the field, drive fuse[5:0] from the fuses and hold use_fuse high. The DAC then takes the fuse code with half low, whatever the search does.
+
+A reset in the middle of a search returns the code to 32. An offset beyond the DAC's range ends at code 0 or 63 with half low, and the residual then exceeds the limit.
+
+## Electrical characteristics
+
+Figures come from the clean-clone run of `.ci/run` on commit f8b1cab (`signoff run signoff/correlator.toml` and `signoff run signoff/corr_mult.toml`) unless the source column names another run. In every transistor figure the multiplier is its extracted layout (capacitance only, parallel fingers merged) and the other blocks are schematics with estimated wire loads. Min and max are over the three corners, or over the 16 fixed-seed mismatch samples where the conditions say so; typ is the typ corner, or the middle of the samples.
+
+### Signal path
+
+| parameter | conditions | min | typ | max | unit | source |
+|---|---|---|---|---|---|---|
+| differential S11 at the echo pins, worst from 3.1 to 5 GHz | corners | -14.75 | -14.36 | -11.65 | dB | s11, extracted |
+| capacitance on each echo pin | corners | 239.6 | 240.8 | 241.5 | fF | s11, extracted |
+| aligned integrated output, trimmed at the corner | 170 mVpp echo, 64 pulses | 132.5 | 200.8 | 200.8 | mV | system |
+| inverted-echo output | same | -201.7 | -201.7 | -133.1 | mV | system |
+| output with the replica 1.5 ns late | same | 0.28 | 0.28 | 0.50 | mV | system |
+| aligned over delayed | same | 292.7 | 720.3 | 720.3 | | system |
+| conversion of one aligned pulse at the multiplier output | 170 mVpp echo | 21.6 | 31.8 | 33.6 | mV ns | headroom |
+| supply drop at which that conversion falls 1% | corners | 10.1 | 56.8 | 200 (bound) | mV | headroom |
+| same, over the mismatch run at slow_cold | 16 samples | 7.3 | | 19.2 | mV | headroom |
+| model aligned output against an untrimmed transistor burst | corners | 1.07 | | 5.52 | % | model, model and schematic |
+
+### Offset and trim
+
+| parameter | conditions | min | typ | max | unit | source |
+|---|---|---|---|---|---|---|
+| output offset before trim | replica on, echo quiet, 16 samples at typ | 4.2 | 14.6 (sample 1) | 107.6 | mV | trim |
+| output offset after trim | same | 0.17 | | 2.52 | mV | trim |
+| drift of the trimmed output at -20 and 85 C, code trimmed at 27 C | same | 1.5 | | 24.4 | mV | trim |
+| DAC step at the output, found by the search | same | 4.45 | | 6.41 | mV | trim |
+| DAC LSB current | 16 samples, typ and slow_cold | 2.47 | | 4.97 | uA | dac_steps |
+| DAC worst code step error | 16 samples, typ and slow_cold | 0.03 | | 0.151 | LSB | dac_steps |
+| half-LSB cell step | 16 samples, typ and slow_cold | -0.512 | -0.50 | -0.499 | LSB | dac_steps |
+| comparator threshold in place, sigma | 16 samples at fast_hot | | 0.76 | | mV | comp_inplace |
+| comparator threshold in place, range | same | -1.87 | | 1.02 | mV | comp_inplace |
+| comparator input offset, sigma | 16 samples at slow_cold | | 0.50 | | mV | offsets |
+| OTA input offset, sigma | 16 samples at slow_cold | | 0.91 | | mV | offsets |
+| comparator decision time | 2 mV input | 1.13 | 1.36 | 1.71 | ns | comp, `signoff sim` at the three corners on commit 9412f07 |
+| comparator kick on the integrator outputs | 2 mV and 190 mV inputs | 1.0 | | 10.9 | mV | same comp run |
+| trim search against an exhaustive sweep on the model | 13 cases at typ | | | 1 | LSB | sar, model with the transistor DAC |
+
+### Timing, supply and loops
+
+| parameter | conditions | min | typ | max | unit | source |
+|---|---|---|---|---|---|---|
+| wake-up, en to bias and both common-mode loops within 1% | corners | 78.6 | 96.5 | 176.8 | ns | wake |
+| active power while integrating | typ | | 4.41 | | mW | power |
+| active power while integrating | fast_hot | | | 7.29 | mW | power |
+| power-down current | fast_hot | | | 1.02 | uA | power |
+| power-down current | typ | | 0.036 | | uA | power |
+| multiplier bias current from corr_bias | corners | 16.5 | 23.9 | 33.0 | uA | s11 |
+| vcmi | corners | 311.5 | 347.5 | 383.6 | mV | s11 |
+| output left after a 20 ns dump from full scale | corners | 0.012 | 0.015 | 0.017 | mV | dump |
+| integrating loop phase margin | corners | 103.6 | 105.8 | 107.9 | deg | ota_loops |
+| OTA common-mode loop phase margin, worst of integrate and dump | corners | 46.8 | 54.8 | 61.7 | deg | ota_loops |
+| OTA DC gain | corners | 42.2 | 42.9 | 43.6 | dB | ota_loops |
+| multiplier common-mode loop phase margin | corners | 79.3 | 79.5 | 80.0 | deg | mult_cmfb |
+| bias current error after supply ramps, enable toggles and the zero state | corners | | | 3.6e-7 | % | startup |
+
+### Logic
+
+| parameter | conditions | value | unit | source |
+|---|---|---|---|---|
+| routing, antenna and DRC violations | routed, slow and fast corners | 0 | | flow |
+| worst setup slack, 25 ns clock, 5% derate | slow corner | 13.74 | ns | flow |
+| worst hold slack, 5% derate | fast corner | 0.097 | ns | flow |
+| outputs unknown after reset, from every reachable input state | Icarus | 0 | | sar |
+| failed checks of the self-checking bench | 13 cases | 0 | | sar |
+
+## Model
+
+model/corr_model.sv is a real-number SystemVerilog model of the multiplier, window gate, integrator and DAC, with 20 parameters and the DAC's 128 currents. The model bench measures them at each corner from block simulations of the same netlists (signoff/correlator.toml, bench model), runs the model over the system bench's burst, and compares it with an untrimmed transistor burst. doc/model_records.md holds the model's correlation curve, compression, code sweep and offset spread at typ, and doc/model_accuracy.md the check of the bench's simulator settings.
+
+## Limitations
+
+- The multiplier's supply headroom is short at slow_cold: the conversion falls by 1% for a supply drop of about 10 mV there (the project's own aim is 20 mV, and 40 mV with mismatch). The aligned output, S11 and the function still hold at every corner.
+- The trimmed output drifts by up to 24.4 mV between -20 and 85 C with the code trimmed at 27 C.
+- No noise figure is given. ngspice devices are silent in transient, so any noise figure of this clocked circuit would be an estimate from .noise.
+- Only the multiplier (corr_mult_core and corr_mult_cmfb) is drawn. The other blocks are simulated from their schematics with estimated wire loads.
+- The replica pulse shaper and the programmable delay generator are companion macros, not part of this one.

@@ -197,22 +197,23 @@ says extracted. Short benches ran through ``signoff sim`` at the named corner. F
      - The trimmed output drifted 4.3 to 25 mV over temperature.
      - erodes margin
      - As R10: the DAC unit no longer follows the PTAT core current, but the offset it cancels
-       still moves with temperature, so the drift is 2.4 to 29.7 mV. Not met.
+       still moves with temperature, so the drift is 1.5 to 24.4 mV over the 16 samples of the
+       clean-clone run of f8b1cab. Not met.
      - ``trim`` (``drift_mv``).
    * - C5
      - Wake-up 290 ns at slow_cold, against 300.
      - no margin
      - The quad-gate bias chain runs at four times the current through a quarter of the
        resistance, with 2.6 kohm gate resistors. vcmi comes from a 5 kohm ladder. The macro is
-       ready in 169 ns at slow_cold.
+       ready in 176.8 ns at slow_cold (clean-clone run of f8b1cab).
      - ``wake``.
    * - C6
      - Aligned output 116.7 mV at slow_cold, headroom 22 mV, with no mismatch run.
      - no margin
-     - The system bench's aligned output is 198.7, 190.2 and 123.8 mV at typ, slow_cold and
-       fast_hot, on the extracted multiplier. The headroom figure is now the supply drop at which the conversion falls by
+     - The system bench's aligned output is 200.8, 192.7 and 132.5 mV at typ, slow_cold and
+       fast_hot, on the extracted multiplier (clean-clone run of f8b1cab). The headroom figure is now the supply drop at which the conversion falls by
        1%, computed from nets so that it holds on the extracted core. It reads 57 mV at typ
-       but 10.1 mV at slow_cold, and 7.3 to 19.5 mV over 16 samples there. Not met, and listed.
+       but 10.1 mV at slow_cold, and 7.3 to 19.2 mV over 16 samples there. Not met, and listed.
      - ``headroom``, rows ``headroom_margin`` and ``headroom_mismatch``.
    * - C7
      - OTA DC gain 42 to 44 dB, 13% compression over a burst.
@@ -237,7 +238,9 @@ says extracted. Short benches ran through ``signoff sim`` at the named corner. F
    * - C10
      - CI cost about 190 bursts of CPU and would not fit two cores.
      - blocks landing
-     - See the README for the measured run and its cost in bursts.
+     - The clean-clone run of f8b1cab cost 157.3 CPU minutes, about 121 bursts of 78.1 s,
+       with the model, sar and flow benches and five planted faults in, and took 28 minutes on
+       8 cores.
      - ``time bash .ci/run``.
 
 Findings of the review of the corner, layout and model work

@@ -127,3 +127,6 @@ Each entry is a failure met while the first cut was built, with its cause and th
 **Comparator offset of 4.4 mV sigma in the offsets bench after the preamplifier went in.** The preamplifier's tail mirrors the DAC's reference line, and the offsets bench had no DAC, so nothing held that line and corr_bias pulled it to ground. The tail then ran far beyond its current and some samples did not resolve within the bench's read time. The bench now carries the DAC's reference diode as corr_top does, and reads 0.64 mV at slow_cold.
 
 **The sar bench's parameter file named a parameter that the model had renamed.** The file is written from the model bench's block runs, and the model's OTA gain became dc_gain_v_per_v after the file was made, so the model stopped at time zero on the unknown name, as it must. The file was written again from the model bench on the final circuits.
+
+**Headroom at slow_cold, split between bias and stack.** With corr_bias held at the corner's supply and only the multiplier, DAC, integrator and comparator lowered, the supply drop for a 1% conversion loss at slow_cold is 16.6 mV, against 10.1 mV with the bias lowered too (headroom bench with the bias on the fixed supply, `signoff sim` at slow_cold on commit 52ef1ff). The bias's supply sensitivity takes about a third of the margin and the multiplier's stack the rest, so a stiffer bias alone cannot reach the 20 mV row. Not fixed: the stack is drawn, and a change there means a new layout.
+

@@ -50,5 +50,26 @@ echo "mult_cmfb_ns = $&mult_cmfb_ns"
 echo "ota_cmfb_ns = $&ota_cmfb_ns"
 echo "dump_ns = $&dump_ns"
 echo "ready_ns = $&ready"
+
+* supply current and common-mode levels for the datasheet, on a 1 ns grid from 20 ns before
+* the enable edge to the end of the run
+let waveform_start = enable_at - 20n
+let waveform_points = floor((time[length(time)-1] - waveform_start)/1n) + 1
+let vcmi_level = v(xtop.vcmi)
+let vcmo_level = v(xtop.vcmo)
+set waveform_start = "$&waveform_start"
+set waveform_points = "$&waveform_points"
+set tran_plot = $curplot
+setplot new
+let time = $waveform_start + 1n*vector($waveform_points)
+setscale time
+let supply = interpolate({$tran_plot}.supply)
+let vcmi = interpolate({$tran_plot}.vcmi_level)
+let vcmo = interpolate({$tran_plot}.vcmo_level)
+let mult_cm = interpolate({$tran_plot}.mult_cm)
+let out_cm = interpolate({$tran_plot}.out_cm)
+set wr_singlescale
+set wr_vecnames
+wrdata wake.csv supply vcmi vcmo mult_cm out_cm
 .endc
 .end

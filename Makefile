@@ -75,6 +75,11 @@ model-accuracy: extract | venv
 	signoff sim signoff/correlator.toml model --corner slow_cold --out build/signoff/model_accuracy
 	$(PYTHON) -m model.accuracy build/signoff/model_accuracy/spec/model/slow_cold doc/model_accuracy.md --command "make model-accuracy"
 
+# the datasheet's plots, drawn from the runs that make signoff leaves in build/signoff/correlator
+.PHONY: datasheet-plots
+datasheet-plots: | venv
+	$(PYTHON) -m measure.datasheet_plots build/signoff/correlator doc
+
 clean:
 	rm -rf build
 

@@ -28,7 +28,7 @@ DPI = 100
 
 BURSTS = ("aligned", "inverted", "delayed")
 WAKE_COLUMNS = ("supply", "vcmi", "vcmo", "mult_cm", "out_cm")
-WAKE_SHOWN_NS = 500
+WAKE_SHOWN_NS = 400
 GRID_S = 1e-9
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -293,6 +293,7 @@ def draw_trim(path, offsets, limits, sources, commit):
     axes.axhline(limits.residual_max_mv, color="0.3", linestyle="--", linewidth=1, label=f"limit after trim {limits.residual_max_mv:g} mV")
     # symlog keeps a residual of zero on the plot, where a log axis would drop it
     axes.set_yscale("symlog", linthresh=0.1)
+    axes.set_ylim(bottom=0)
     axes.set_xticks(samples)
     axes.set_xlabel(f"mismatch sample ({limits.corners[0]})")
     axes.set_ylabel("output offset magnitude (mV)")
@@ -306,11 +307,12 @@ def draw_wake(path, waveforms, limits, sources, commit):
     colours = corner_colours(limits.corners)
     for corner, (time, columns, ready_ns) in waveforms.items():
         colour = colours[corner]
-        supply_axes.plot(time, columns["supply"] * 1e3, color=colour, linewidth=1, label=f"{corner}, {ready_ns:.0f} ns")
+        supply_axes.plot(time, columns["supply"] * 1e3, color=colour, linewidth=1, label=f"{corner}, ready {ready_ns:.0f} ns")
         input_axes.plot(time, columns["vcmi"], color=colour, linewidth=1)
         input_axes.plot(time, columns["mult_cm"], color=colour, linewidth=1, linestyle="--")
         output_axes.plot(time, columns["vcmo"], color=colour, linewidth=1)
         output_axes.plot(time, columns["out_cm"], color=colour, linewidth=1, linestyle="--")
+    supply_axes.plot([], [], color="0.3", linewidth=1, linestyle=":", label=f"limit {limits.wake_max_ns:g} ns")
     supply_axes.set_ylabel("supply current (mA)")
     input_axes.set_ylabel("vcmi, multiplier cm (V)")
     output_axes.set_ylabel("vcmo, integrator cm (V)")
@@ -325,7 +327,7 @@ def draw_wake(path, waveforms, limits, sources, commit):
         axes.tick_params(labelsize=7)
         axes.yaxis.label.set_size(8)
         axes.grid(True, linewidth=0.4)
-        axes.legend(frameon=False, fontsize=6, loc="lower right")
+        axes.legend(frameon=False, fontsize=6, loc="center right" if axes is supply_axes else "lower right")
     save(figure, path, sources, commit)
 
 

@@ -48,5 +48,18 @@ echo "aligned_to_delayed = $&ratio"
 echo "trim_code = $&code"
 echo "half_after_search = $&half_final"
 echo "last_search_mv = $&last_search_mv"
+
+* differential output of the aligned, inverted and delayed bursts for the datasheet, on a 1 ns
+* grid from the start of the aligned burst (the last three bursts of 1650 ns each)
+let waveform_start = time[length(time)-1] - 3*1650n
+set waveform_start = "$&waveform_start"
+set tran_plot = $curplot
+setplot new
+let time = $waveform_start + 1n*vector(4951)
+setscale time
+let out_diff = interpolate({$tran_plot}.out_diff)
+set wr_singlescale
+set wr_vecnames
+wrdata bursts.csv out_diff
 .endc
 .end

@@ -242,10 +242,10 @@ def new_figure(columns=1):
     return figure, axes
 
 
-def save(figure, path, sources, commit):
+def save(figure, path, sources, commit, top=1.0):
     note = f"{GENERATOR} at {commit}, from {sources}"
     figure.text(0.01, 0.01, note, fontsize=5, color="0.4", ha="left", va="bottom", wrap=True)
-    figure.tight_layout(rect=(0, 0.05, 1, 1))
+    figure.tight_layout(rect=(0, 0.05, 1, top))
     figure.savefig(path, dpi=DPI, metadata={"Software": GENERATOR, "Source": sources, "Comment": f"commit {commit}"})
     pyplot.close(figure)
 
@@ -257,11 +257,13 @@ def draw_s11(path, curves, limits, sources, commit):
         s11_db = 20 * np.log10(np.maximum(np.abs(reflection(impedance)), 1e-12))
         axes.plot(frequency / 1e9, s11_db, color=colours[corner], label=f"{corner}, worst {worst_value:.1f} dB")
     axes.axhline(limits.s11_max_db, color="0.3", linestyle="--", linewidth=1, label=f"limit {limits.s11_max_db:g} dB")
+    highest = max(float(np.max(line.get_ydata())) for line in axes.get_lines()[:-1])
+    axes.set_ylim(top=max(limits.s11_max_db, highest) + 5)
     axes.set_xlim(BAND_HZ[0] / 1e9, BAND_HZ[1] / 1e9)
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("differential S11 (dB)")
     axes.grid(True, linewidth=0.4)
-    axes.legend(frameon=False, fontsize=8)
+    axes.legend(frameon=False, fontsize=8, loc="upper center", ncol=2)
     save(figure, path, sources, commit)
 
 
@@ -280,7 +282,7 @@ def draw_bursts(path, waveforms, limits, sources, commit):
     axes.set_xlabel("time from the start of the aligned burst (us)")
     axes.set_ylabel("out_p - out_n (mV)")
     axes.grid(True, linewidth=0.4)
-    axes.legend(frameon=False, fontsize=8, loc="lower left")
+    axes.legend(frameon=False, fontsize=8, loc="upper right")
     save(figure, path, sources, commit)
 
 
@@ -327,8 +329,10 @@ def draw_wake(path, waveforms, limits, sources, commit):
         axes.tick_params(labelsize=7)
         axes.yaxis.label.set_size(8)
         axes.grid(True, linewidth=0.4)
-        axes.legend(frameon=False, fontsize=6, loc="center right" if axes is supply_axes else "lower right")
-    save(figure, path, sources, commit)
+    input_axes.legend(frameon=False, fontsize=6, loc="lower right")
+    output_axes.legend(frameon=False, fontsize=6, loc="lower right")
+    figure.legend(*supply_axes.get_legend_handles_labels(), frameon=False, fontsize=7, loc="upper center", ncol=4)
+    save(figure, path, sources, commit, top=0.93)
 
 
 PLOTS = {

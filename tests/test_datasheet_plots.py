@@ -27,6 +27,7 @@ def write_s11(folder, ohm):
 def write_bursts(folder, level):
     time = 10.2e-6 + np.arange(4951) * 1e-9
     write_waveform(folder / "bursts.csv", time, {"out_diff": np.full(time.size, level)})
+    (folder / "run.log").write_text(f"out_aligned         =  {level:e}\naligned_mv = {level * 1e3}\n")
 
 
 def write_wake(folder, ready_ns, rise_ns=50):
@@ -130,11 +131,19 @@ def test_missing_waveform_fails(tmp_path):
 
 def test_samples_in_number_order(tmp_path):
     runs = whole_run(tmp_path)
-    folders = plots.sample_runs(runs, "trim", SAMPLES)
+    corner, folders = plots.sample_runs(runs, "trim", SAMPLES)
+    assert corner == "typ"
     assert [folder.name for folder in folders] == [f"typ_sample_{n}" for n in range(1, 17)]
-    offsets, _ = plots.trim_offsets(runs, SAMPLES)
+    (corner, offsets), _ = plots.trim_offsets(runs, SAMPLES)
     assert offsets[:, 0] == pytest.approx(10.0 * np.arange(1, 17))
     assert offsets[:, 1] == pytest.approx(np.arange(1, 17) / 10)
+
+
+def test_samples_of_two_corners_fail(tmp_path):
+    runs = whole_run(tmp_path)
+    (runs / "spec/trim/typ_sample_3").rename(runs / "spec/trim/slow_cold_sample_3")
+    with pytest.raises(DataError):
+        plots.sample_runs(runs, "trim", SAMPLES)
 
 
 def test_missing_or_extra_sample_fails(tmp_path):
@@ -172,12 +181,19 @@ def test_s11_curves(tmp_path):
 def test_bursts_start_at_zero_and_span_three_bursts(tmp_path):
     runs = whole_run(tmp_path)
     waveforms, _ = plots.burst_waveforms(runs, CORNERS)
-    time, out_diff = waveforms["slow_cold"]
+    time, out_diff, aligned_mv = waveforms["slow_cold"]
     assert time[0] == 0 and time[-1] == pytest.approx(3 * BURST_S)
-    assert out_diff[0] == pytest.approx(0.25)
+    assert out_diff[0] == pytest.approx(0.25) and aligned_mv == pytest.approx(250)
     write_bursts(runs / "spec/system/typ", 0.3)
     short = np.loadtxt(runs / "spec/system/typ/bursts.csv", skiprows=1)[:3301]
     write_waveform(runs / "spec/system/typ/bursts.csv", short[:, 0], {"out_diff": short[:, 1]})
+    with pytest.raises(DataError):
+        plots.burst_waveforms(runs, CORNERS)
+
+
+def test_bursts_without_their_figure_fail(tmp_path):
+    runs = whole_run(tmp_path)
+    (runs / "spec/system/fast_hot/run.log").write_text("out_aligned = 0.2\n")
     with pytest.raises(DataError):
         plots.burst_waveforms(runs, CORNERS)
 

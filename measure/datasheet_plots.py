@@ -42,6 +42,7 @@ class Limits:
     s11_max_db: float
     residual_max_mv: float
     samples: int
+    sample_corner: str
     wake_max_ns: float
 
 
@@ -52,14 +53,19 @@ def read_limits(path=LIMITS):
         raise DataError(f"cannot read {path}: {error}") from None
     rows = {row.get("name"): row for row in config.get("spec", [])}
     corners = [corner.get("name") for corner in config.get("corner", [])]
-    try:
-        limits = Limits(corners, float(rows["s11_echo"]["max"]), float(rows["residual_offset"]["max"]),
-                        int(rows["residual_offset"]["samples"]), float(rows["wakeup"]["max"]))
-    except (KeyError, TypeError, ValueError) as error:
-        raise DataError(f"{path} lacks a row or key that the plots need: {error}") from None
     if len(corners) != 3 or not all(corners):
         raise DataError(f"{path} names {len(corners)} corners, the plots expect three")
-    return limits
+
+    # mismatch runs at the row's own corner, or else at the typical one
+    typical = [corner.get("name") for corner in config.get("corner", []) if corner.get("process") == "tt"]
+    sample_corners = rows.get("residual_offset", {}).get("corners", typical)
+    if len(sample_corners) != 1:
+        raise DataError(f"{path} gives the residual offset's samples {len(sample_corners)} corners, the plots expect one")
+    try:
+        return Limits(corners, float(rows["s11_echo"]["max"]), float(rows["residual_offset"]["max"]),
+                      int(rows["residual_offset"]["samples"]), sample_corners[0], float(rows["wakeup"]["max"]))
+    except (KeyError, TypeError, ValueError) as error:
+        raise DataError(f"{path} lacks a row or key that the plots need: {error}") from None
 
 
 def printed_figures(log, names):
@@ -92,6 +98,8 @@ def printed_figures(log, names):
 
 def read_waveform(path, names, points=2):
     """Time and named columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    if not Path(path).is_file():
+        raise DataError(f"{path} is missing")
     try:
         with open(path) as stream:
             header = stream.readline().split()
@@ -117,22 +125,19 @@ def corner_run(runs, bench, corner):
     return folder
 
 
-def sample_runs(runs, bench, count):
-    """Corner and mismatch runs of a bench in sample order; samples 1 to count of one corner, and no other."""
+def sample_runs(runs, bench, corner, count):
+    """Mismatch runs of a bench at a corner in sample order; samples 1 to count must all be there, and no other."""
     folder = Path(runs) / "spec" / bench
     if not folder.is_dir():
         raise DataError(f"no run of the {bench} bench: {folder} is missing")
-    found, corners = {}, set()
+    found = {}
     for entry in folder.iterdir():
         match = SAMPLE.match(entry.name)
-        if match and entry.is_dir():
+        if match and match["corner"] == corner and entry.is_dir():
             found[int(match["number"])] = entry
-            corners.add(match["corner"])
-    if len(corners) != 1:
-        raise DataError(f"{folder} holds samples of {len(corners)} corners, expected one")
     if sorted(found) != list(range(1, count + 1)):
-        raise DataError(f"{folder} holds samples {sorted(found)}, expected 1 to {count}")
-    return corners.pop(), [found[number] for number in sorted(found)]
+        raise DataError(f"{folder} holds samples {sorted(found)} at {corner}, expected 1 to {count}")
+    return [found[number] for number in sorted(found)]
 
 
 def worst(values):
@@ -168,10 +173,9 @@ def burst_waveforms(runs, corners):
     return waveforms, sources
 
 
-def trim_offsets(runs, count):
+def trim_offsets(runs, corner, count):
     offsets, sources = [], []
-    corner, folders = sample_runs(runs, "trim", count)
-    for folder in folders:
+    for folder in sample_runs(runs, "trim", corner, count):
         log = folder / "run.log"
         figures = printed_figures(log, ["untrimmed_mv", "residual_mv"])
         offsets.append((figures["untrimmed_mv"], figures["residual_mv"]))
@@ -197,7 +201,7 @@ def load(runs, limits):
     return {
         "s11": s11_curves(runs, limits.corners),
         "bursts": burst_waveforms(runs, limits.corners),
-        "trim": trim_offsets(runs, limits.samples),
+        "trim": trim_offsets(runs, limits.sample_corner, limits.samples),
         "wake": wake_waveforms(runs, limits.corners),
     }
 

@@ -59,6 +59,22 @@ def test_project_limits():
     limits = plots.read_limits()
     assert limits.corners == CORNERS
     assert (limits.s11_max_db, limits.residual_max_mv, limits.samples, limits.wake_max_ns) == (-8, 10, 16, 300)
+    assert limits.sample_corner == "typ"
+
+
+def test_samples_follow_the_row_or_the_typical_corner(tmp_path):
+    corners = '[[corner]]\nname = "slow"\nprocess = "ss"\n[[corner]]\nname = "nominal"\nprocess = "tt"\n' \
+        '[[corner]]\nname = "fast"\nprocess = "ff"\n'
+    rows = '[[spec]]\nname = "s11_echo"\nmax = -8\n[[spec]]\nname = "wakeup"\nmax = 300\n' \
+        '[[spec]]\nname = "residual_offset"\nmax = 10\nsamples = 16\n'
+    path = tmp_path / "limits.toml"
+    path.write_text(corners + rows)
+    assert plots.read_limits(path).sample_corner == "nominal"
+    path.write_text(corners + rows + 'corners = ["slow"]\n')
+    assert plots.read_limits(path).sample_corner == "slow"
+    path.write_text(corners + rows + 'corners = ["slow", "fast"]\n')
+    with pytest.raises(DataError):
+        plots.read_limits(path)
 
 
 def test_limits_without_a_needed_row_fail(tmp_path):
@@ -131,35 +147,37 @@ def test_missing_waveform_fails(tmp_path):
 
 def test_samples_in_number_order(tmp_path):
     runs = whole_run(tmp_path)
-    corner, folders = plots.sample_runs(runs, "trim", SAMPLES)
-    assert corner == "typ"
+    folders = plots.sample_runs(runs, "trim", "typ", SAMPLES)
     assert [folder.name for folder in folders] == [f"typ_sample_{n}" for n in range(1, 17)]
-    (corner, offsets), _ = plots.trim_offsets(runs, SAMPLES)
+    (corner, offsets), _ = plots.trim_offsets(runs, "typ", SAMPLES)
+    assert corner == "typ"
     assert offsets[:, 0] == pytest.approx(10.0 * np.arange(1, 17))
     assert offsets[:, 1] == pytest.approx(np.arange(1, 17) / 10)
 
 
-def test_samples_of_two_corners_fail(tmp_path):
+def test_samples_of_another_corner_are_not_taken(tmp_path):
     runs = whole_run(tmp_path)
-    (runs / "spec/trim/typ_sample_3").rename(runs / "spec/trim/slow_cold_sample_3")
+    write_trim(runs / "spec/trim/slow_cold_sample_3", 99)
+    assert all(folder.name.startswith("typ_") for folder in plots.sample_runs(runs, "trim", "typ", SAMPLES))
+    (runs / "spec/trim/typ_sample_3").rename(runs / "spec/trim/fast_hot_sample_3")
     with pytest.raises(DataError):
-        plots.sample_runs(runs, "trim", SAMPLES)
+        plots.sample_runs(runs, "trim", "typ", SAMPLES)
 
 
 def test_missing_or_extra_sample_fails(tmp_path):
     runs = whole_run(tmp_path)
     (runs / "spec/trim/typ_sample_17").mkdir()
     with pytest.raises(DataError):
-        plots.sample_runs(runs, "trim", SAMPLES)
+        plots.sample_runs(runs, "trim", "typ", SAMPLES)
     (runs / "spec/trim/typ_sample_17").rmdir()
     (runs / "spec/trim/typ_sample_5/run.log").unlink()
     with pytest.raises(DataError):
-        plots.trim_offsets(runs, SAMPLES)
+        plots.trim_offsets(runs, "typ", SAMPLES)
     for child in (runs / "spec/trim/typ_sample_5").iterdir():
         child.unlink()
     (runs / "spec/trim/typ_sample_5").rmdir()
     with pytest.raises(DataError):
-        plots.sample_runs(runs, "trim", SAMPLES)
+        plots.sample_runs(runs, "trim", "typ", SAMPLES)
 
 
 def test_worst_in_either_order():

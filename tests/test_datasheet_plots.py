@@ -119,6 +119,17 @@ def test_waveform_columns(tmp_path):
     assert columns["vcmo"] == pytest.approx([0.5, 0.4, 0.6])
 
 
+def test_waveform_in_the_layout_that_ngspice_writes(tmp_path):
+    path = tmp_path / "wake.csv"
+    path.write_text(
+        " time              supply            vcmi             \n"
+        " 8.0100300000e-08  1.8270981761e-08  1.3762202097e-05 \n"
+        " 8.1100300000e-08  2.5000000000e-03  3.5000000000e-01 \n")
+    time, columns = plots.read_waveform(path, ["supply", "vcmi"])
+    assert time == pytest.approx([80.1003e-9, 81.1003e-9])
+    assert columns["supply"][1] == pytest.approx(2.5e-3) and columns["vcmi"][1] == pytest.approx(0.35)
+
+
 def test_waveform_with_other_columns_fails(tmp_path):
     path = write_waveform(tmp_path / "wake.csv", np.array([1e-9, 2e-9]), {"vcmo": np.zeros(2), "vcmi": np.ones(2)})
     with pytest.raises(DataError):

@@ -23,6 +23,8 @@ INTEGRATING_BAND = (2e6, 10e6)
 WINDOW_S = 2e-9
 WINDOWS = pulses.PULSES
 TARGET_RATE = 1e-3
+# residual output offset after trim at the specification's limit, mV, set against the echo
+RESIDUAL_OFFSET_MV = 10.0
 STEER_TEST_A = 20e-6
 
 # aligned output of the system bench at 170 mVpp, mV, read at the strobe 5 ns after the last window
@@ -310,6 +312,7 @@ def decision_figures(aligned, steered, balanced, strobe, source_uv):
         "aligned_mv": aligned,
         "error_rate_log10": noise.log10_error_rate(aligned, sigma_mv),
         "echo_for_rate_mvpp": echo_mvpp * noise.signal_for_rate(TARGET_RATE, sigma_mv) / aligned,
+        "echo_for_rate_offset_mvpp": echo_mvpp * (RESIDUAL_OFFSET_MV + noise.signal_for_rate(TARGET_RATE, sigma_mv)) / aligned,
         "input_noise_mvpp": echo_mvpp * sigma_mv / aligned,
     }
 

@@ -94,3 +94,11 @@ layout-png: layout
 
 extract: layout | venv
 	$(PYTHON) layout/corr_mult_extract.py corr_mult_core corr_mult_cmfb
+
+# outside ci as well: the noise estimate from .noise at the three corners, and its record
+NOISE := signoff sim signoff/correlator.toml noise --corner typ,slow_cold,fast_hot -j 2 --out build/signoff/noise
+.PHONY: noise
+noise: extract | venv
+	$(NOISE)
+	$(PYTHON) -m measure.noise_record build/signoff/noise/spec/noise doc/noise.md --command "make noise ($(NOISE))" \
+		--revision "$$(git describe --always --dirty)"

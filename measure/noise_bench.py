@@ -213,6 +213,8 @@ def chain_control(gate_p, gate_n):
         f"let steer = {STEER_TEST_A:g}*{{$acplot}}.gate_peak/({gates})",
         "let steer_ua = steer*1e6",
         'echo "steer_ua = $&steer_ua"',
+        "let steer_twice = 2*steer",
+        "set steer_twice = $&steer_twice",
         "alter isteer_p dc = $&steer",
         "alter isteer_n dc = $&steer",
         "op",
@@ -230,6 +232,14 @@ def chain_control(gate_p, gate_n):
         f"noise v(xcomp.pa, xcomp.pb) vcomp_in {SWEEP} 1",
         "setplot previous",
         "write steered_comp.raw",
+        "destroy all",
+        "",
+        "* quad steered twice as hard",
+        "alter isteer_p dc = $steer_twice",
+        "alter isteer_n dc = $steer_twice",
+        f"noise v(out_p, out_n) vecho {SWEEP} 1",
+        "setplot previous",
+        "write doubled_out.raw",
         "destroy all",
         "",
         "* quad balanced",
@@ -349,8 +359,10 @@ def main(arguments):
     folder = Path(env["SIGNOFF_DIR"])
     steered, integrated = output_figures(*noise.read_raw(folder / "steered_out.raw"))
     balanced, _ = output_figures(*noise.read_raw(folder / "balanced_out.raw"))
+    doubled, _ = output_figures(*noise.read_raw(folder / "doubled_out.raw"))
     strobe = strobe_figures(*noise.read_raw(folder / "steered_comp.raw"), integrated)
     source_uv = source_figure(kit["kit_temp_c"], ALIGNED_MV[corner])
+    print(f"doubled_window_uv = {doubled['window_uv']:.4g}")
     for state, values in (("steered", steered), ("balanced", balanced)):
         for name, value in values.items():
             print(f"{state}_{name} = {value:.4g}")

@@ -131,9 +131,9 @@ def render(figures, corners, command, revision):
         "the integrator gain squared times the white input-referred density. A 2 ns window weights its input "
         "evenly, so one window adds a variance of G^2 S_in T / 2. The windows of a burst are 25 ns apart and the "
         "input noise stays white far beyond 40 MHz, so 64 windows add as independent ones, 8 times the rms of "
-        "one. The worse of the steered and balanced states is used. The small-signal gain G is close to "
-        "1/(R_in C_f), more than a real 2 ns window gives (steady_gain_per_ns in doc/model_records.md), so the "
-        "window figures lean high.",
+        "one. The worse of the steered and balanced states is used. The small-signal gain G of the "
+        "integrator held open is higher than the gain of a real 2 ns window (steady_gain_per_ns in "
+        "doc/model_records.md), so the window figures lean high.",
         "",
         "The comparator preamplifier outputs are read in a second .noise run, whose input source is in series "
         "with out_p. The comparator's own devices give its input-referred noise, their output rms from 10 kHz to "

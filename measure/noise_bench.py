@@ -20,6 +20,7 @@ SWEEP = "dec 20 1e4 2e10"
 # the integrator's output falls as 1/f^2 between its open-loop pole near 0.2 MHz and the
 # integrating loop's unity-gain frequency of 35 to 58 MHz
 INTEGRATING_BAND = (2e6, 10e6)
+GAIN_HZ = 5e6
 WINDOW_S = 2e-9
 WINDOWS = pulses.PULSES
 TARGET_RATE = 1e-3
@@ -222,6 +223,13 @@ def chain_control(gate_p, gate_n):
         "let steered_out_mv = (v(out_p) - v(out_n))*1e3",
         'echo "steered_gate_mv = $&steered_gate_mv"',
         'echo "steered_out_mv = $&steered_out_mv"',
+        "",
+        "* integrator gain in its integrating band",
+        "alter vintg_in acmag = 1",
+        f"ac lin 1 {GAIN_HZ:g} {GAIN_HZ:g}",
+        f"let gain_per_ns = mag(v(out_p) - v(out_n))*2*pi*{GAIN_HZ:g}*1e-9",
+        'echo "integrator_gain_per_ns = $&gain_per_ns"',
+        "alter vintg_in acmag = 0",
         "destroy all",
         "",
         "* quad steered",
@@ -253,7 +261,8 @@ def chain_control(gate_p, gate_n):
     return "\n".join(lines)
 
 
-CHAIN_EXPECTED = ["ib_mult_ua", "vcmi_mv", "quiet_out_mv", "replica_gate_peak_mv", "steer_ua", "steered_gate_mv", "steered_out_mv"]
+CHAIN_EXPECTED = ["ib_mult_ua", "vcmi_mv", "quiet_out_mv", "replica_gate_peak_mv", "steer_ua", "steered_gate_mv",
+                  "steered_out_mv", "integrator_gain_per_ns"]
 SOURCE_OHM = 50.0
 
 
@@ -363,6 +372,8 @@ def main(arguments):
     strobe = strobe_figures(*noise.read_raw(folder / "steered_comp.raw"), integrated)
     source_uv = source_figure(kit["kit_temp_c"], ALIGNED_MV[corner])
     print(f"doubled_window_uv = {doubled['window_uv']:.4g}")
+    gain = operating["integrator_gain_per_ns"] * 1e9
+    print(f"integrator_input_nv = {1e9 * math.sqrt(integrated) / gain:.4g}")
     for state, values in (("steered", steered), ("balanced", balanced)):
         for name, value in values.items():
             print(f"{state}_{name} = {value:.4g}")

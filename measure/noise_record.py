@@ -27,6 +27,8 @@ STATE = [
     ("steered_out_mv", "integrator output, quad steered (mV)"),
 ]
 OUTPUT = [
+    ("integrator_gain_per_ns", "integrator gain G at 5 MHz (per ns)"),
+    ("integrator_input_nv", "white input-referred density at the integrator input (nV/sqrt(Hz))"),
     ("steered_window_uv", "one window, quad steered (uV)"),
     ("doubled_window_uv", "one window, quad steered at twice the gate voltage (uV)"),
     ("balanced_window_uv", "one window, quad balanced (uV)"),
@@ -131,9 +133,10 @@ def render(figures, corners, command, revision):
         "the integrator gain squared times the white input-referred density. A 2 ns window weights its input "
         "evenly, so one window adds a variance of G^2 S_in T / 2. The windows of a burst are 25 ns apart and the "
         "input noise stays white far beyond 40 MHz, so 64 windows add as independent ones, 8 times the rms of "
-        "one. The worse of the steered and balanced states is used. The small-signal gain G of the "
-        "integrator held open is higher than the gain of a real 2 ns window (steady_gain_per_ns in "
-        "doc/model_records.md), so the window figures lean high.",
+        "one. The worse of the steered and balanced states is used. An AC run at 5 MHz reads G itself, "
+        "which the table gives beside the model bench's transient gains in doc/model_records.md for comparison. "
+        "The charge that a window passes stays on the summing nodes until the OTA has moved it onto the "
+        "capacitors, so noise above the loop's unity-gain frequency is taken to be integrated with the same G.",
         "",
         "The comparator preamplifier outputs are read in a second .noise run, whose input source is in series "
         "with out_p. The comparator's own devices give its input-referred noise, their output rms from 10 kHz to "

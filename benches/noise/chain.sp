@@ -47,10 +47,12 @@ isteer_p 0 xmult.xcore.@GATE_P@ dc 0
 isteer_n xmult.xcore.@GATE_N@ 0 dc 0
 
 * analog chain of corr_top
-* vcomp_in carries no dc and is the .noise input of the preamplifier run
+* vintg_in and vcomp_in carry no dc. the first reads the integrator's gain, and the second is the
+* .noise input of the preamplifier run.
 xmult vdd 0 mult_bias echo_p echo_n rep_p rep_n vcmi mult_p mult_n corr_mult
 xdac vdd 0 ib_dac code_high code_low code_low code_low code_low code_low code_high mult_p mult_n corr_dac
-xintg vdd 0 ib_ota mult_p mult_n win dump vcmi vcmo out_p out_n corr_intg
+xintg vdd 0 ib_ota mult_p_intg mult_n win dump vcmi vcmo out_p out_n corr_intg
+vintg_in mult_p mult_p_intg dc 0 ac 0
 vcomp_in out_p comp_p dc 0 ac 0
 xcomp vdd 0 ib_dac strobe comp_p out_n cmp cmp_b corr_comp
 ccmp cmp 0 5f

@@ -321,6 +321,7 @@ def source_figure(corner_temp, aligned_mv):
 def decision_figures(aligned, steered, balanced, strobe, source_uv):
     """Total rms at the strobe, the error rate of a burst at 170 mVpp and the echo for the target rate."""
     burst = max(steered["burst_uv"], balanced["burst_uv"])
+    per_pulse_mv = aligned / WINDOWS
     without_source = math.sqrt(burst**2 + strobe["comp_input_uv"] ** 2 + strobe["direct_uv"] ** 2)
     total_uv = math.sqrt(without_source**2 + source_uv**2)
     sigma_mv = total_uv * 1e-3
@@ -332,6 +333,7 @@ def decision_figures(aligned, steered, balanced, strobe, source_uv):
         "error_rate_log10": noise.log10_error_rate(aligned, sigma_mv),
         "echo_for_rate_mvpp": echo_mvpp * noise.signal_for_rate(TARGET_RATE, sigma_mv) / aligned,
         "echo_for_rate_offset_mvpp": echo_mvpp * (RESIDUAL_OFFSET_MV + noise.signal_for_rate(TARGET_RATE, sigma_mv)) / aligned,
+        "window_input_mvpp": echo_mvpp * 1e-3 * burst / math.sqrt(WINDOWS) / per_pulse_mv,
         "input_noise_mvpp": echo_mvpp * sigma_mv / aligned,
     }
 

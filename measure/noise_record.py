@@ -49,6 +49,7 @@ STROBE = [
 ]
 DECISION = [
     ("aligned_mv", "aligned output at 170 mVpp, system bench (mV)"),
+    ("window_input_mvpp", "one window of the multiplier and integrator referred to the echo (mVpp)"),
     ("input_noise_mvpp", "total noise referred to the echo (mVpp)"),
     ("error_rate_log10", "log10 of the error rate of a burst at 170 mVpp"),
     ("echo_for_rate_mvpp", "echo for an error rate of 1e-3 (mVpp)"),
@@ -152,7 +153,8 @@ def render(figures, corners, command, revision):
         "The error rate of a burst is Q(aligned/sigma), with sigma the total rms at the strobe and the aligned "
         "output of the system bench at 170 mVpp, which the noise bench holds as constants for each corner. The "
         "echo for an error rate of 1e-3 scales 170 mVpp by 3.09 sigma over the aligned output, because the output "
-        "is close to linear in the echo (about 2% compression at 170 mVpp).",
+        "is close to linear in the echo (about 2% compression at 170 mVpp). One window is referred to the echo "
+        "against a 64th of the aligned output.",
         "",
         "Not included: the StrongARM latch's own noise after the preamplifier, the sample of the dump switches' "
         "noise left on the integrating capacitors when dump is released (about sqrt(2kT/C_f), near 0.1 mV), the "

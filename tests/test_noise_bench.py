@@ -64,6 +64,8 @@ def test_decision_takes_the_worse_state_in_both_orders():
     # sqrt(800^2 + 300^2) = 854.4 uV, Q(3/0.8544) = 2.23e-4, and 1e-3 needs 3.090 sigma
     assert first["total_uv"] == pytest.approx(854.4, rel=1e-3)
     assert first["error_rate_log10"] == pytest.approx(math.log10(2.23e-4), abs=0.01)
+    # one window of the louder state is 100 uV against 3 mV / 64 a pulse
+    assert first["window_input_mvpp"] == pytest.approx(170 * 0.1 / (3 / 64), rel=1e-3)
     assert first["echo_for_rate_mvpp"] == pytest.approx(170 * 3.0902 * 0.8544 / 3, rel=1e-3)
     assert first["echo_for_rate_offset_mvpp"] == pytest.approx(170 * (10 + 3.0902 * 0.8544) / 3, rel=1e-3)
 

@@ -110,6 +110,8 @@ The logic (rtl/corr_trim.sv) is the search (rtl/corr_trim_sar.sv) with a fuse mu
 | doc/crossings.md | generated record of those runs (`make crossings`) |
 | doc/corr_mult_layout.png | the drawn multiplier core (`make layout-png`) |
 | doc/datasheet.md | the macro's reference manual |
+| doc/datasheet_*.png, doc/datasheet_plots.md | the datasheet's plots and their list, generated from the sign-off runs (`make datasheet-plots`) |
+| doc/noise.md | generated noise estimate from .noise (`make noise`) |
 | doc/model_records.md, doc/model_accuracy.md, doc/model_*.png | generated records of the model (`make model-records`, `make model-accuracy`) |
 | doc/design_review.rst | findings of the plan's review and the run that covers each |
 | doc/failures.md | design failures met on the way, with cause and fix |
@@ -127,6 +129,8 @@ On a fresh machine with the PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under `
 | `make layout`, `make extract` | draw the multiplier into build/gds and extract it into build/extracted/merged |
 | `make flow` | routes the logic through the kit's OpenROAD flow at the slow and fast corners into build/flow and prints its violations and worst slack |
 | `make model-records`, `make model-accuracy` | write the model's records and the check of its bench's settings, outside CI |
+| `make noise` | runs the noise bench at the three corners and writes doc/noise.md, an estimate from .noise |
+| `make datasheet-plots` | draws the datasheet's plots and doc/datasheet_plots.md from the runs that `make signoff` leaves in build/signoff/correlator, outside CI |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.md, outside CI |
 
 `.ci/run` installs what it uses and runs `make test`. One bench runs at one corner with `signoff sim signoff/correlator.toml BENCH --corner typ`.
@@ -137,4 +141,4 @@ The system and trim benches use trapezoidal steps with reltol 1e-3, xtrtol 7 and
 
 ## Noise
 
-No noise figure is given yet. ngspice devices are silent in transient, so any noise figure of this clocked circuit will be an estimate from .noise and will say so.
+`make noise` runs the noise bench at the three corners and writes doc/noise.md. Every figure there is an estimate from .noise at fixed states, since ngspice devices are silent in transient. The total at the strobe is 0.55 to 0.81 mV rms, 0.49 to 1.11 mVpp referred to the echo, so noise sets no limit at the specified 170 mVpp. The bench also runs in `signoff run`, where it prints figures without a row.

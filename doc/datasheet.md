@@ -178,6 +178,42 @@ Figures come from the clean-clone run of `.ci/run` on commit f8b1cab (`signoff r
 | outputs unknown after reset, from every reachable input state | Icarus | 0 | | sar |
 | failed checks of the self-checking bench | 13 cases | 0 | | sar |
 
+## Plots
+
+doc/datasheet_plots.md lists the runs and the commit behind each plot below (`make datasheet-plots`, measure/datasheet_plots.py). The correlation and compression curves come from the model (`make model-records`), and the layout plot from the drawn cells (`make layout-png`).
+
+![Differential S11 at the echo pins at the three corners, extracted multiplier](datasheet_s11.png)
+
+![Integrator output through the aligned, inverted and delayed bursts of the system bench](datasheet_bursts.png)
+
+![Output offset before and after trim over the 16 mismatch samples](datasheet_trim.png)
+
+![Wake-up after en rises: supply current, vcmi, vcmo and the common modes](datasheet_wake.png)
+
+![Aligned output against replica delay, model with transistor points](model_correlation.png)
+
+![Aligned output against echo amplitude, model](model_compression.png)
+
+![The drawn multiplier core and its common-mode amplifier](corr_mult_layout.png)
+
+## Noise
+
+Every figure in this section is an estimate from small-signal .noise runs at fixed states (quad steered as at a pulse peak, window open), because ngspice has no periodic noise analysis and its devices are silent in transient. It leaves out the StrongARM latch's own noise behind the preamplifier, the dump switches' sampled noise (near 0.1 mV) and the quad's noise while it switches. The 50 ohm echo source's share is computed by hand, not from .noise. doc/noise.md holds the method and every figure (`make noise`, commit ab5095d).
+
+| parameter | typ | slow_cold | fast_hot | unit |
+|---|---|---|---|---|
+| white input-referred density at the integrator input | 24.6 | 23.4 | 25.2 | nV/sqrt(Hz) |
+| noise added by one 2 ns window at the output | 78.5 | 62.7 | 96.6 | uV rms |
+| the same, referred to the echo | 4.29 | 3.59 | 8.47 | mVpp |
+| 64 windows at the output | 628 | 502 | 772 | uV rms |
+| comparator preamplifier, input-referred | 168 | 177 | 181 | uV rms |
+| total at the strobe | 666 | 549 | 811 | uV rms |
+| total referred to the echo | 0.57 | 0.49 | 1.11 | mVpp |
+| echo for a burst error rate of 1e-3, noise alone | 1.76 | 1.52 | 3.44 | mVpp |
+| the same with a 10 mV residual offset against the echo | 10.3 | 10.5 | 17.1 | mVpp |
+
+At the specified 170 mVpp echo the estimated error rate of a burst is below 1e-5000 at every corner, so noise sets no limit there. At small echoes the residual offset after trim, not the noise, limits the decision.
+
 ## Model
 
 model/corr_model.sv is a real-number SystemVerilog model of the multiplier, window gate, integrator and DAC, with 20 parameters and the DAC's 128 currents. The model bench measures them at each corner from block simulations of the same netlists (signoff/correlator.toml, bench model), runs the model over the system bench's burst, and compares it with an untrimmed transistor burst. doc/model_records.md holds the model's correlation curve, compression, code sweep and offset spread at typ, and doc/model_accuracy.md the check of the bench's simulator settings.
@@ -186,6 +222,6 @@ model/corr_model.sv is a real-number SystemVerilog model of the multiplier, wind
 
 - The multiplier's supply headroom is short at slow_cold: the conversion falls by 1% for a supply drop of about 10 mV there (the project's own aim is 20 mV, and 40 mV with mismatch). The aligned output, S11 and the function still hold at every corner.
 - The trimmed output drifts by up to 24.4 mV between -20 and 85 C with the code trimmed at 27 C.
-- No noise figure is given. ngspice devices are silent in transient, so any noise figure of this clocked circuit would be an estimate from .noise.
+- The noise figures are estimates from .noise at fixed states, not from a periodic analysis.
 - Only the multiplier (corr_mult_core and corr_mult_cmfb) is drawn. The other blocks are simulated from their schematics with estimated wire loads.
 - The replica pulse shaper and the programmable delay generator are companion macros, not part of this one.

@@ -180,7 +180,7 @@ Figures come from the clean-clone run of `.ci/run` on commit f8b1cab (`signoff r
 
 ## Plots
 
-doc/datasheet_plots.md lists the runs and the commit behind each plot below (`make datasheet-plots`, measure/datasheet_plots.py). The correlation and compression curves come from the model (`make model-records`), and the layout plot from the drawn cells (`make layout-png`).
+doc/datasheet_plots.md lists the runs and the commit behind each plot below (the clean-clone run of commit 7b493e7, whose figures equal those of the table's run) (`make datasheet-plots`, measure/datasheet_plots.py). The correlation and compression curves come from the model (`make model-records`), and the layout plot from the drawn cells (`make layout-png`).
 
 ![Differential S11 at the echo pins at the three corners, extracted multiplier](datasheet_s11.png)
 

@@ -4,14 +4,13 @@ import argparse
 import math
 import os
 import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from measure import noise, pulses
+from measure.deck_runner import BenchError, DeckRunner
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches/noise"
@@ -38,15 +37,6 @@ GAMMA_BOUNDS = (0.3, 3.0)
 KIT_FREQUENCY = {"rppd": 10e6, "rsil": 10e6, "rcap": 1e9, "switch": 10e6, "nmos": 100e6, "pmos": 100e6}
 
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def parse_figures(text, expected):
@@ -86,40 +76,11 @@ def quad_gates(netlist):
     return gates["rep_p"][0], gates["rep_n"][0]
 
 
-class Runner:
+class Runner(DeckRunner):
     def __init__(self, folder, header, netlist):
-        self.folder = Path(folder)
-        self.header = header
-        self.netlist = netlist
-        self.cpu = {}
-
-    def deck(self, template, name, **parts):
-        text = (DECKS / template).read_text()
-        fill = {"HEADER": self.header, "NETLIST": self.netlist, "ROOT": str(ROOT), **parts}
-        for key, value in fill.items():
-            text = text.replace(f"@{key}@", str(value))
-        left = re.findall(r"@[A-Z_]+@", text)
-        if left:
-            raise BenchError(f"{template} has unfilled {left}")
-        path = self.folder / f"{name}.sp"
-        path.write_text(text)
-        return path
-
-    def ngspice(self, deck, expected):
-        log = deck.with_suffix(".log")
-        before = cpu_seconds()
-        environment = dict(os.environ, OMP_NUM_THREADS="1")
-        with open(log, "w") as handle:
-            status = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, stdout=handle,
-                                    stderr=subprocess.STDOUT, env=environment).returncode
-        self.cpu[deck.stem] = cpu_seconds() - before
-        text = log.read_text(errors="replace")
-        if status != 0:
-            raise BenchError(f"ngspice failed on {deck.name} (exit {status}), see {log}")
-        for marker in ("simulation(s) aborted", "error:", "no convergence", "using klu"):
-            if marker in text.lower():
-                raise BenchError(f"{deck.name}: '{marker}' in {log}")
-        return parse_figures(text, expected)
+        fill = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT}
+        super().__init__(folder, DECKS, fill, ("simulation(s) aborted", "error:", "no convergence", "using klu"),
+                         parse_figures)
 
 
 # kit check

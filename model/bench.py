@@ -4,12 +4,12 @@ import argparse
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
 
 from measure import pulses
+from measure.deck_runner import BenchError, DeckRunner
 from model import extract, params
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -55,10 +55,6 @@ DAC_STATE_NS = 5.0
 FIGURE = re.compile(r"^fig_(\w+) = (\S+)\s*$")
 
 
-class BenchError(RuntimeError):
-    pass
-
-
 def parse_figures(text, expected):
     """The fig_NAME = VALUE lines of an ngspice log; every expected name must be there with a finite value."""
     found = {}
@@ -78,45 +74,10 @@ def parse_figures(text, expected):
     return found
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-class Runner:
+class Runner(DeckRunner):
     def __init__(self, folder, header, netlist, accuracy):
-        self.folder = Path(folder)
-        self.header = header
-        self.netlist = netlist
-        self.options = OPTIONS[accuracy]
-        self.cpu = {}
-
-    def deck(self, template, name, **parts):
-        text = (DECKS / template).read_text()
-        fill = {"HEADER": self.header, "NETLIST": self.netlist, "ROOT": str(ROOT), "OPTIONS": self.options, **parts}
-        for key, value in fill.items():
-            text = text.replace(f"@{key}@", str(value))
-        left = re.findall(r"@[A-Z]+@", text)
-        if left:
-            raise BenchError(f"{template} has unfilled {left}")
-        path = self.folder / f"{name}.sp"
-        path.write_text(text)
-        return path
-
-    def ngspice(self, deck, expected):
-        log = deck.with_suffix(".log")
-        before = cpu_seconds()
-        environment = dict(os.environ, OMP_NUM_THREADS="1")
-        with open(log, "w") as handle:
-            status = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, stdout=handle, stderr=subprocess.STDOUT, env=environment).returncode
-        self.cpu[deck.stem] = cpu_seconds() - before
-        text = log.read_text(errors="replace")
-        if status != 0:
-            raise BenchError(f"ngspice failed on {deck.name} (exit {status}), see {log}")
-        for marker in ("timestep too small", "simulation(s) aborted", "Error:"):
-            if marker.lower() in text.lower():
-                raise BenchError(f"{deck.name}: '{marker}' in {log}")
-        return parse_figures(text, expected)
+        fill = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "OPTIONS": OPTIONS[accuracy]}
+        super().__init__(folder, DECKS, fill, ("timestep too small", "simulation(s) aborted", "Error:"), parse_figures)
 
 
 def side_amplitudes(echo_mvpp, replica_mvpp):

@@ -189,8 +189,8 @@ says extracted. Short benches ran through ``signoff sim`` at the named corner. F
        in place, 5 ns after a window, has a sigma of 0.60, 0.61 and 0.77 mV at typ, slow_cold
        and fast_hot over 16 samples. The second attempt's residuals of up to 13 mV came from
        the trim bench's loose simulator settings deciding the bare latch (doc/failures.md).
-       Attempt 3 of residual_offset: 0.14 to 5.3 mV over 16 samples, with the first
-       preamplifier of 30 kohm loads.
+       Attempt 3 of residual_offset: 0.17 to 2.52 mV over 16 samples (clean-clone run of
+       f8b1cab).
      - ``comp_inplace`` (row ``comp_threshold_sigma``), ``offsets``, ``comp``
        (``kickback_small_mv``), ``trim``.
    * - C4

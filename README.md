@@ -66,7 +66,7 @@ The residual offset is met at the third attempt. The second attempt's residuals 
 
 ## CPU
 
-CPU is counted in bursts: one burst is a ninth of the analysis time of commit 30ceca5's system bench at typ, 702.6 s on this machine, so 78.1 s. The clean-clone run of `.ci/run` on commit f8b1cab took 28.1 minutes on 8 cores, with 156.1 minutes of user and 1.2 minutes of system CPU, 157.3 CPU minutes or about 121 bursts, with the model, sar and flow benches and five planted faults in. The same run's system bench at typ took 419.5 s, 46.6 s a burst, sharing the machine with the other runs. A second clean-clone run, on commit 7b493e7 with the noise bench and the waveform files for the plots added (neither costs measurable CPU in CI), gave the same figures (the wake-up at slow_cold read 175.6 ns) and took 25.1 minutes, with 180.9 minutes of user and 1.2 minutes of system CPU, 182.1 CPU minutes or about 140 bursts; its system bench at typ took 349.4 s, 38.8 s a burst. A third, on commit 18b10d9 after the model and noise benches were given one shared deck runner, took 25.2 minutes and 178.5 CPU minutes (about 137 bursts), with the same figures to the last digits printed. The runs differ by 16% in CPU for nearly the same work, so the cost is about 121 to 140 bursts, inside the aim of 140 only at its upper end. On two cores of this machine the run would take 80 to 95 minutes.
+CPU is counted in bursts: one burst is a ninth of the analysis time of commit 30ceca5's system bench at typ, 702.6 s on this machine, so 78.1 s. The clean-clone run of `.ci/run` on commit f8b1cab took 28.1 minutes on 8 cores, with 156.1 minutes of user and 1.2 minutes of system CPU, 157.3 CPU minutes or about 121 bursts, with the model, sar and flow benches and five planted faults in. The same run's system bench at typ took 419.5 s, 46.6 s a burst, sharing the machine with the other runs. A second clean-clone run, on commit 7b493e7 with the noise bench and the waveform files for the plots added (neither costs measurable CPU in CI), gave the same figures (the wake-up at slow_cold read 175.6 ns) and took 25.1 minutes, with 180.9 minutes of user and 1.2 minutes of system CPU, 182.1 CPU minutes or about 140 bursts; its system bench at typ took 349.4 s, 38.8 s a burst. A third, on commit 18b10d9 after the model and noise benches were given one shared deck runner, took 25.2 minutes and 178.5 CPU minutes (about 137 bursts), with the same figures within run-to-run scatter (the worst model agreement read 5.56% against 5.52%). The runs differ by 16% in CPU for nearly the same work, so the cost is about 121 to 140 bursts, inside the aim of 140 only at its upper end. On two cores of this machine the run would take 80 to 95 minutes.
 
 ## Interface
 

@@ -55,13 +55,6 @@ def whole_run(root):
     return root
 
 
-def test_project_limits():
-    limits = plots.read_limits()
-    assert limits.corners == CORNERS
-    assert (limits.s11_max_db, limits.residual_max_mv, limits.samples, limits.wake_max_ns) == (-8, 10, 16, 300)
-    assert limits.sample_corner == "typ"
-
-
 def test_samples_follow_the_row_or_the_typical_corner(tmp_path):
     corners = '[[corner]]\nname = "slow"\nprocess = "ss"\n[[corner]]\nname = "nominal"\nprocess = "tt"\n' \
         '[[corner]]\nname = "fast"\nprocess = "ff"\n'

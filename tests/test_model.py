@@ -1,5 +1,4 @@
 import math
-import shutil
 import subprocess
 
 import pytest
@@ -7,8 +6,6 @@ import pytest
 from model import bench, params
 
 KNOWN = bench.ROOT / "tests/cases/model/known.params"
-
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
 
 
 def run(folder, cases, parameter_file=KNOWN):

@@ -158,7 +158,6 @@ def test_bench_outside_signoff_fails(tmp_path):
     assert "SIGNOFF_HEADER" in result.stderr
 
 
-@pytest.mark.skipif(__import__("shutil").which("ngspice") is None, reason="ngspice is not installed")
 def test_failed_simulation_is_an_error(tmp_path):
     runner = bench.Runner(tmp_path, "/dev/null", "/dev/null", "normal")
     deck = tmp_path / "broken.sp"

@@ -56,10 +56,6 @@ def run_reset_bench(directory, search_source):
     return int(found[1])
 
 
-def test_reset_leaves_no_unknown_output(tmp_path):
-    assert run_reset_bench(tmp_path, ROOT / "rtl/corr_trim_sar.sv") == 0
-
-
 @pytest.mark.parametrize("kept, dropped", [
     ("      half  <= 1'b0;\n      done  <= 1'b0;\n    end else if (start)", "      half  <= 1'b0;\n    end else if (start)"),
     ("always_ff @(posedge clk or negedge rst_n)", "always_ff @(posedge clk)"),

@@ -83,6 +83,11 @@ datasheet-plots: | venv
 clean:
 	rm -rf build
 
+# the kit's PCell library writes each preprocessed module to the temporary folder under a fixed
+# name and deletes it after loading, so two runs sharing one folder delete each other's files;
+# each run gets a folder of its own in build/tmp
+SCRATCH = mkdir -p $(CURDIR)/build/tmp && scratch=$$(mktemp -d $(CURDIR)/build/tmp/$(1).XXXXXX) && status=0 && \
+	TMPDIR=$$scratch $(2) || status=$$?; rm -rf "$$scratch"; exit $$status
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 # the routed logic and its figures, as the flow bench runs it
@@ -92,13 +97,13 @@ flow:
 
 .PHONY: layout layout-png extract
 layout:
-	$(KLAYOUT) -r layout/corr_mult.py
+	$(call SCRATCH,layout,$(KLAYOUT) -r layout/corr_mult.py)
 
 layout-png: layout
-	$(KLAYOUT) -r layout/corr_mult_png.py
+	$(call SCRATCH,png,$(KLAYOUT) -r layout/corr_mult_png.py)
 
 extract: layout | venv
-	$(PYTHON) layout/corr_mult_extract.py corr_mult_core corr_mult_cmfb
+	$(call SCRATCH,extract,$(PYTHON) layout/corr_mult_extract.py corr_mult_core corr_mult_cmfb)
 
 # outside ci as well: the noise estimate from .noise at the three corners, and its record
 NOISE := signoff sim signoff/correlator.toml noise --corner typ,slow_cold,fast_hot -j 2 --out build/signoff/noise

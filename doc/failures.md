@@ -100,6 +100,8 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **Resistor shapes off the 5 nm grid.** A 70 um resistor split into three segments gave 23.333 um each. Segments are rounded to 10 nm.
 
+**Layout faults failed to build at random in CI.** The build of quad_gate_on_wrong_phase stopped with a FileNotFoundError for rfnmos_code_pre.py and then "the kit has no PCell pmos". The kit's PCell library writes each preprocessed module to the temporary folder under a fixed name and deletes it after loading, .ci/run points TMPDIR at /tmp, and signoff builds the two layout faults side by side, so one run deleted the other's files. Every KLayout run of the Makefile (layout, layout-png) and the extraction now gets its own folder under build/tmp, removed when the run ends.
+
 **Extracted echo capacitance 43 fF high.** The first merged netlist left out pre_layout=0 on the transistors, so the kit added its own estimate of the junctions on top of the extracted ones. The flag is now set, as signoff sets it.
 
 **The extracted core had 473 transistors.** Magic writes one device a finger, and the macro benches would have run about three times slower. layout/corr_mult_extract.py extracts the same GDS with parallel fingers merged (18 transistors), keeps every capacitor (722.4 fF, as in Magic's own netlist) and gives the same S11.

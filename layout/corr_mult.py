@@ -534,6 +534,14 @@ def core(layout):
         gn_x.append(x)
     cell.via(0, gp_y, "Metal2", "Metal3")
 
+    # inner net names, for the extracted netlist's pair capacitance
+    for net in ("gp", "gn"):
+        strap = quad[(lower, False)]["gates"][net][0]
+        cell.label("Metal1", (strap[0] + strap[2]) / 2, (strap[1] + strap[3]) / 2, net)
+    for net in ("qa", "qb"):
+        band = gate_row["bands"][net][0]
+        cell.label("Metal2", (band[0] + band[2]) / 2, (band[1] + band[3]) / 2, net)
+
     # resistor columns beside the quad, heads up to the bias lines
     bus = vdd_tap + 0.5
     tracks = {net: bus + 1.4 * k for k, net in enumerate(["vdd", "ib", "vgcg", "nb", "nbx", "na", "vgq", "nq", "top"])}

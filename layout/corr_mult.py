@@ -1,58 +1,72 @@
 import math
 import os
+import re
 
 import pya
 
-# device sizes, as in circuits/corr_mult_core.spice and circuits/corr_mult_cmfb.spice (um)
-SIZES = {
-    "XMb0": dict(w=1.67, l=0.13, ng=1),
-    "XMb1": dict(w=1.67, l=0.13, ng=1),
-    "XRx": dict(w=1, l=70),
-    "XMn0": dict(w=10, l=2, ng=2),
-    "XRa": dict(w=1, l=72),
-    "XMda": dict(w=3.13, l=0.13, ng=1),
-    "XMsa": dict(w=10, l=2, ng=2),
-    "XCa": dict(w=20, l=20),
-    "XMsw": dict(w=12, l=0.13, ng=2),
-    "XRb": dict(w=1, l=32.5),
-    "XMdb": dict(w=36.16, l=0.13, ng=4),
-    "XMsb": dict(w=40, l=2, ng=8),
-    "XCb": dict(w=10, l=10),
-    "XMcp": dict(w=120, l=0.13, ng=24),
-    "XMcn": dict(w=120, l=0.13, ng=24),
-    "XMgp": dict(w=180, l=0.13, ng=36),
-    "XMgn": dict(w=180, l=0.13, ng=36),
-    "XQa1": dict(w=260, l=0.13, ng=52),
-    "XQa2": dict(w=260, l=0.13, ng=52),
-    "XQb1": dict(w=260, l=0.13, ng=52),
-    "XQb2": dict(w=260, l=0.13, ng=52),
-    "XCcp": dict(w=41, l=41),
-    "XCcn": dict(w=41, l=41),
-    "XRgp": dict(w=1, l=10),
-    "XRgn": dict(w=1, l=10),
-    "XMlp": dict(w=280, l=0.56, ng=56),
-    "XMln": dict(w=280, l=0.56, ng=56),
-    "XRlp": dict(w=4, l=2),
-    "XRln": dict(w=4, l=2),
-    "XCs": dict(w=36, l=36),
-    "XMt": dict(w=1.67, l=0.13, ng=1),
-    "XMfa": dict(w=60, l=0.5, ng=12),
-    "XMfb": dict(w=60, l=0.5, ng=12),
-    "XMld": dict(w=2.44, l=0.56, ng=1),
-}
-
-# longest straight rppd segment before a resistor is folded
-SEGMENT_UM = 40
-
+CIRCUITS = os.environ.get("CIRCUITS_DIR", "circuits")
 OUTPUT = os.environ.get("LAYOUT_DIR", "build/gds")
 
 LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "pSD": (14, 0),
-    "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
-    "TopMetal1": (126, 0),
+    "GatPoly": (5, 0), "NWell": (31, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
+    "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
 }
 LABEL_PURPOSE = 25
-STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+STACK = ["GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+UNITS = {"n": 1e-3, "u": 1.0, "m": 1e3, "": 1e6}
+
+# piece orders: the mirror about x = 0 exchanges A and B in CENTROID, and maps A and B each onto
+# itself in INTERLEAVED and WELL; all three keep A and B on one centroid
+CENTROID = "ABBABAAB"
+INTERLEAVED = "ABABBABA"
+WELL = "ABBA"
+
+# pSD of two diffusions must lie 0.31 um apart
+DIFFUSION_GAP = 0.7
+# the quad's wells, whose nBuLay must lie 3.2 um apart
+WELL_GAP = 2.8
+GROUP_GAP = 4.0
+# closest pitch of two risers of other nets, via stacks included
+RISER_PITCH = 1.5
+TRACK_PITCH = 1.4
+RESISTOR_SEGMENT = 18.0
+
+# bias devices left to right above the bias lines; a device whose body differs from its left
+# neighbour's opens a well or a substrate strip of its own
+BIAS = ["XMb0", "XMb1", "XMsw", "XMda", "XMdb", "XMn0", "XMsa", "XMsb", "XRx", "XRa", "XRb", "XCa", "XCb"]
+
+
+def microns(text):
+    match = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)([num]?)", text, re.IGNORECASE)
+    if not match:
+        raise ValueError(f"not a size: {text}")
+    return float(match.group(1)) * UNITS[match.group(2).lower()]
+
+
+def read_devices(cell, folder=CIRCUITS):
+    """Nets, model and sizes in um of every device of circuits/CELL.spice."""
+    statements = []
+    with open(os.path.join(folder, f"{cell}.spice")) as handle:
+        for line in handle.read().splitlines():
+            line = line.split(";")[0].strip()
+            if line.startswith("+") and statements:
+                statements[-1] += " " + line[1:]
+            elif line and not line.startswith("*"):
+                statements.append(line)
+    devices = {}
+    for statement in statements:
+        words = statement.split()
+        if not words[0].upper().startswith("X"):
+            continue
+        nets = [word for word in words[1:] if "=" not in word]
+        params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+        if int(params.get("m", "1")) != 1:
+            raise ValueError(f"{words[0]} has m={params['m']}, which the layout draws as fingers only")
+        devices[words[0]] = dict(nets=nets[:-1], model=nets[-1], w=microns(params["w"]), l=microns(params["l"]),
+                                 ng=int(params.get("ng", "1")))
+    if not devices:
+        raise ValueError(f"{cell}.spice holds no device")
+    return devices
 
 
 def nm(value):
@@ -61,232 +75,372 @@ def nm(value):
 
 
 class Cell:
-    def __init__(self, layout, name):
+    def __init__(self, layout, name, devices):
         self.layout = layout
         self.cell = layout.create_cell(name)
-        self.claims = []
-
-    def claim(self, plane, name, area):
-        """Reserves an area for one group of devices, refusing one that lands on another."""
-        for other_plane, other, taken in self.claims:
-            if other_plane == plane and overlap(area, taken):
-                raise ValueError(f"{name} lands on {other}")
-        self.claims.append((plane, name, area))
+        self.devices = devices
+        self.risers = []
+        self.drawn = set()
 
     def box(self, layer, x1, y1, x2, y2):
         box = pya.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2)))
         self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(box)
         return (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
 
-    def pcell(self, name, params, x, y, rotation=0, mirror=False):
-        variant = self.layout.create_cell(name, "SG13_dev", {key: str(value) if not isinstance(value, int) else value
+    def pcell(self, name, params, x, y, mirror=False):
+        variant = self.layout.create_cell(name, "SG13_dev", {key: value if isinstance(value, int) else str(value)
                                                               for key, value in params.items()})
         if variant is None:
             raise RuntimeError(f"the kit has no PCell {name}")
-        transform = pya.Trans(rotation, mirror, nm(x), nm(y))
-        self.cell.insert(pya.CellInstArray(variant.cell_index(), transform))
-        bbox = variant.bbox().transformed(transform)
-        return (bbox.left / 1000, bbox.bottom / 1000, bbox.right / 1000, bbox.top / 1000)
+        self.cell.insert(pya.CellInstArray(variant.cell_index(), pya.Trans(0, mirror, nm(x), nm(y))))
 
     def via(self, x, y, bottom, top, columns=1, rows=1):
-        return self.pcell("via_stack", dict(b_layer=bottom, t_layer=top, vn_columns=columns, vn_rows=rows), x, y)
+        self.pcell("via_stack", dict(b_layer=bottom, t_layer=top, vn_columns=columns, vn_rows=rows), x, y)
 
     def label(self, layer, x, y, text):
-        number = LAYERS[layer][0]
-        self.cell.shapes(self.layout.layer(number, LABEL_PURPOSE)).insert(pya.Text(text, pya.Trans(nm(x), nm(y))))
+        self.cell.shapes(self.layout.layer(LAYERS[layer][0], LABEL_PURPOSE)).insert(pya.Text(text, pya.Trans(nm(x), nm(y))))
+
+    def free(self, net, x, bottom, top):
+        # risers of one net may share a place, but their via stacks must not half overlap
+        return all(abs(place - x) >= RISER_PITCH or min(top, high) <= max(bottom, low)
+                   or (other == net and abs(place - x) < 1e-6) for other, place, low, high in self.risers)
+
+    def nearest(self, net, x, low, high, sign=1):
+        """The place nearest x, within 1.5 um and stepping first away from the centre on the
+        right half, where a riser of net from low to high clears the others."""
+        for step in (0, 0.5, -0.5, 1.0, -1.0, 1.5, -1.5):
+            if self.free(net, x + sign * step, low - 0.35, high + 0.35):
+                return x + sign * step
+        raise ValueError(f"no room for a {net} riser near x = {x:.2f}")
+
+    def riser(self, net, x, drops, width=1.0, layer="Metal4"):
+        """A vertical wire through each (y, lower layer) of drops, with a via stack at each."""
+        bottom = min(y for y, _ in drops) - 0.35
+        top = max(y for y, _ in drops) + 0.35
+        # a riser of the same net close by takes this one's drops instead
+        x = next((place for other, place, low, high in self.risers if other == net and abs(place - x) < RISER_PITCH
+                  and min(top, high) > max(bottom, low)), x)
+        for other, place, low, high in self.risers:
+            if not self.free(net, x, bottom, top) and abs(place - x) < RISER_PITCH and min(top, high) > max(bottom, low):
+                raise ValueError(f"the {net} riser at x = {x:.2f} runs into the {other} riser at x = {place:.2f}")
+        self.risers.append((net, x, bottom, top))
+        self.box(layer, x - width / 2, bottom, x + width / 2, top)
+        for y, lower in drops:
+            if lower == "Metal1":
+                # one row across a strap, a tap or a resistor head
+                self.via(x, y, "Metal1", "Metal2", columns=2)
+                lower = "Metal2"
+            if lower != layer:
+                low, high = sorted((lower, layer), key=STACK.index)
+                self.via(x, y, low, high, columns=2, rows=2)
+        return x
 
 
-def overlap(first, second):
-    return min(first[2], second[2]) > max(first[0], second[0]) and min(first[3], second[3]) > max(first[1], second[1])
+def finger(cell, name):
+    device = cell.devices[name]
+    return round(device["w"] / device["ng"], 3), device["l"]
 
 
-def pitch(length):
-    return length + 0.38
+def piece(cell, name, count, side, flipped=False):
+    """A piece of count fingers of a MOS of the netlist, as mos_row takes it."""
+    drain, gate, source = cell.devices[name]["nets"][:3]
+    cell.drawn.add(name)
+    return (name, count, source, drain, gate, flipped, side)
 
 
-def fingers(device):
-    size = SIZES[device]
-    return round(size["w"] / size["ng"], 3), size["l"]
+def piece_nets(count, source, drain, flipped):
+    return [source if (k % 2 == 0) != flipped else drain for k in range(count + 1)]
 
 
-def mos_row(cell, kind, x0, y0, width, length, pieces, bands):
-    """Pieces on one diffusion, each sharing its outer stripe with the next.
-
-    A piece is (name, fingers, source, drain, gate, strap side); stripe k of a piece is its
-    source for even k. A number in place of a piece leaves that gap. A band is (net, bottom,
-    top) above y0: Metal2 over each run of pieces that holds the net, with vias on its stripes;
-    a band named with a trailing "+" is one bar over the whole row.
-    """
-    step = pitch(length)
-    stripes = []
-    straps = []
-    ties = []
-    x = x0
-    owners = []
-    for index, piece in enumerate(pieces):
-        if not isinstance(piece, tuple):
-            x += piece + 0.3
-            stripes.append((None, None))
+def placements(pieces, x, length):
+    """Each piece with the left edge of its diffusion, its stripes' nets and whether it shares its
+    first stripe with the piece before it."""
+    last = None
+    for item in pieces:
+        if not isinstance(item, tuple):
+            x += 0.3 + item
+            last = None
             continue
-        name, count, source, drain, gate, side = piece
-        owners.append([(x + k * step + 0.15, source if k % 2 == 0 else drain) for k in range(count + 1)])
-        if gate == source:
-            # the bar reaches over the gap between the strap and the outer stripe
-            ties.append(((x + 0.07, x + 0.34) if index == 0 else (x + count * step - 0.04, x + count * step + 0.23), side))
+        _, count, source, drain, _, flipped, _ = item
+        nets = piece_nets(count, source, drain, flipped)
+        shared = last == nets[0]
+        if last is not None and not shared:
+            x += 0.3 + DIFFUSION_GAP
+        yield item, x, nets, shared
+        x += count * (length + 0.38)
+        last = nets[-1]
+
+
+def row_width(pieces, length):
+    item, x, _, _ = list(placements(pieces, 0.0, length))[-1]
+    return x + item[1] * (length + 0.38) + 0.3
+
+
+def piece_centres(pieces, length):
+    """Centres of the pieces between the dummies, in a row centred on x = 0."""
+    return [x + item[1] * (length + 0.38) / 2 + 0.15 for item, x, _, _ in placements(pieces, -row_width(pieces, length) / 2, length)
+            if item[0] != "dummy"]
+
+
+def as_drawn(pieces, length, places):
+    return all(abs(x - place) < 1e-6 for x, place in zip(piece_centres(pieces, length), places))
+
+
+def spread(pieces, length):
+    return pieces[1][1] * (length + 0.38) + 0.3 + DIFFUSION_GAP
+
+
+def shared_places(rows):
+    """Piece centres for rows stacked above each other: one row as drawn where the others' pieces
+    fit apart on its centres, or else every row spread to one pitch."""
+    for pieces, length in rows:
+        places = piece_centres(pieces, length)
+        if all(as_drawn(other, size, places) or min(b - a for a, b in zip(places, places[1:])) >= spread(other, size)
+               for other, size in rows):
+            return places
+    pitch = max(spread(pieces, length) for pieces, length in rows)
+    return [(index - (len(places) - 1) / 2) * pitch for index in range(len(places))]
+
+
+def fitted(pieces, length, places):
+    """The pieces with gaps that put their centres on places, and the row's left edge."""
+    if as_drawn(pieces, length, places):
+        return pieces, -row_width(pieces, length) / 2
+    width = spread(pieces, length) - DIFFUSION_GAP
+    row = pieces[:2]
+    for index, item in enumerate(pieces[2:-1]):
+        row += [places[index + 1] - places[index] - width, item]
+    return row + pieces[-1:], places[0] - width / 2 - (length + 0.38)
+
+
+def mos_row(cell, kind, x0, y0, width, length, pieces, bands=()):
+    """Pieces on one diffusion where their outer stripes agree, and across a gap where they do not.
+
+    A piece is (name, fingers, source, drain, gate, flipped, strap side); stripe k is its source for
+    even k, or for odd k if flipped. A number in place of a piece leaves that gap. A band is (net,
+    bottom, top) above y0: Metal2 over each run of pieces that holds the net, with a via on each of
+    its stripes, or one bar over the whole row for a net written with a trailing "+".
+    """
+    step = length + 0.38
+    stripes, owners, straps, ties = [], [], [], []
+    for index, (item, x, nets, shared) in enumerate(placements(pieces, x0, length)):
+        name, count, source, drain, gate, flipped, side = item
         cell.pcell(kind, dict(model=f"sg13_lv_{kind}", w=f"{round(width * count, 3)}u", l=f"{length}u", ng=count), x, y0)
-        for k in range(count + 1):
-            net = source if k % 2 == 0 else drain
-            centre = x + k * step + 0.15
-            if k == 0 and stripes and stripes[-1][1] is not None:
-                if stripes[-1][1] != net:
-                    raise ValueError(f"{name} shares a stripe of {stripes[-1][1]} as {net}")
-                continue
-            stripes.append((centre, net))
-        first = x + 0.34
-        last = x + (count - 1) * step + 0.34 + length
-        if straps and straps[-1][0] == gate and straps[-1][1] == side and abs(straps[-1][3] - (first - step + length)) < 1e-6:
-            straps[-1][3] = last
+        centres = [x + k * step + 0.15 for k in range(count + 1)]
+        owners.append((name, x, x + count * step + 0.3, list(zip(centres, nets)), drain))
+        stripes += list(zip(centres, nets))[1 if shared else 0:]
+        if gate == source == drain:
+            # the dummy's gate reaches over to its outer stripe
+            ties.append(((x + 0.07, x + 0.34) if index == 0 else (x + count * step - 0.04, x + count * step + 0.23), side))
+        first, end = x + 0.34, x + (count - 1) * step + 0.34 + length
+        if straps and straps[-1][:2] == [gate, side] and abs(straps[-1][3] - (first - step + length)) < 1e-6:
+            straps[-1][3] = end
         else:
-            straps.append([gate, side, first, last])
-        x += count * step
+            straps.append([gate, side, first, end])
+    x += count * step
 
     # gate straps, poly bars with contacts under a Metal1 bar
     gates = {}
-    for gate, side, first, last in straps:
-        left = first - 0.1
-        right = last + 0.1
+    for gate, side, first, end in straps:
+        left, right = first - 0.1, end + 0.1
         if right - left < 0.3:
-            middle = (left + right) / 2
-            left, right = middle - 0.15, middle + 0.15
+            left, right = (left + right) / 2 - 0.15, (left + right) / 2 + 0.15
         if side == "top":
-            bar = (y0 + width + 0.10, y0 + width + 0.46)
-            metal = (y0 + width + 0.20, y0 + width + 0.60)
+            bar, metal = (y0 + width + 0.10, y0 + width + 0.46), (y0 + width + 0.20, y0 + width + 0.60)
         else:
-            bar = (y0 - 0.46, y0 - 0.10)
-            metal = (y0 - 0.60, y0 - 0.20)
+            bar, metal = (y0 - 0.46, y0 - 0.10), (y0 - 0.60, y0 - 0.20)
         cell.box("GatPoly", left, bar[0], right, bar[1])
-        columns = int((right - left - 0.30) / 0.34 + 1e-6) + 1
-        cell.via((left + right) / 2, (bar[0] + bar[1]) / 2, "GatPoly", "Metal1", columns=columns)
+        cell.via((left + right) / 2, sum(bar) / 2, "GatPoly", "Metal1", columns=int((right - left - 0.30) / 0.34 + 1e-6) + 1)
         gates.setdefault(gate, []).append(cell.box("Metal1", left, metal[0], right, metal[1]))
-
-    # dummy gates to their outer stripe
     for (left, right), side in ties:
         if side == "top":
             cell.box("Metal1", left, y0 + width - 0.02, right, y0 + width + 0.6)
         else:
             cell.box("Metal1", left, y0 - 0.6, right, y0 + 0.02)
 
-    # source and drain bands, one box for each run of pieces that holds the net
-    found = {}
+    # source and drain bands
+    runs = {}
     for net, bottom, top in bands:
         whole = net.endswith("+")
         net = net.rstrip("+")
-        rows = max(1, int((top - bottom + 0.12) / 0.41 + 1e-6))
-        runs = [[]]
-        for piece in owners:
-            xs = [centre for centre, stripe in piece if stripe == net]
+        groups = [[]]
+        for owner in owners:
+            xs = [centre for centre, stripe in owner[3] if stripe == net]
             if xs:
-                runs[-1].extend(xs)
-            elif runs[-1] and not whole:
-                runs.append([])
-        for xs in [run for run in runs if run]:
+                groups[-1].extend(xs)
+            elif groups[-1] and not whole:
+                groups.append([])
+        for xs in [group for group in groups if group]:
             for centre in sorted({round(centre, 3) for centre in xs}):
-                cell.via(centre, y0 + (bottom + top) / 2, "Metal1", "Metal2", rows=rows)
-            found.setdefault(net, []).append(cell.box("Metal2", min(xs) - 0.15, y0 + bottom, max(xs) + 0.15, y0 + top))
-    stripes = [stripe for stripe in stripes if stripe[1] is not None]
-    sides = {side for _, side, _, _ in straps}
-    names = sorted({piece[0] for piece in pieces if isinstance(piece, tuple)} - {"dummy"})
-    cell.claim("front", " ".join(names), (x0, y0 - (0.6 if "bottom" in sides else 0), x + 0.3,
-                                          y0 + width + (0.6 if "top" in sides else 0)))
-    return dict(stripes=stripes, pieces=owners, gates=gates, bands=found, box=(x0, y0, x + 0.3, y0 + width))
+                cell.via(centre, y0 + (bottom + top) / 2, "Metal1", "Metal2", rows=max(1, int((top - bottom + 0.12) / 0.41 + 1e-6)))
+            runs.setdefault(net, []).append(cell.box("Metal2", min(xs) - 0.15, y0 + bottom, max(xs) + 0.15, y0 + top))
+    return dict(stripes=stripes, pieces=owners, gates=gates, runs=runs, box=(x0, y0, x + 0.3, y0 + width))
 
 
-def single(device):
-    if SIZES[device]["ng"] != 1:
-        raise ValueError(f"{device} is drawn with one finger")
-    return fingers(device)
+def pattern(cell, order, first, second, cuts, side):
+    """The pieces of two matched devices in order, A for first and B for second, between dummies.
+
+    Each device is cut into cuts equal pieces. Pieces of an odd finger count alternate in direction,
+    so that neighbours meet on a shared stripe where their nets allow it.
+    """
+    sizes = {(cell.devices[name]["w"], cell.devices[name]["l"], cell.devices[name]["ng"]) for name in (first, second)}
+    if len(sizes) > 1:
+        raise ValueError(f"{first} and {second} differ in size")
+    fingers = cell.devices[first]["ng"]
+    if fingers % cuts:
+        raise ValueError(f"{first} has {fingers} fingers, which do not cut into {cuts} equal pieces")
+    count = fingers // cuts
+    pieces = [piece(cell, first if letter == "A" else second, count, side, flipped=count % 2 == 1 and index % 2 == 0)
+              for index, letter in enumerate(order)]
+    left = piece_nets(*pieces[0][1:4], pieces[0][5])[0]
+    right = piece_nets(*pieces[-1][1:4], pieces[-1][5])[-1]
+    return [("dummy", 1, left, left, left, False, side)] + pieces + [("dummy", 1, right, right, right, False, side)]
 
 
-def halves(device):
-    count = SIZES[device]["ng"]
-    if count % 4:
-        raise ValueError(f"{device} needs a multiple of 4 fingers to split into two pieces with sources outside")
-    return count // 2
+def centres(row):
+    return [(owner[1] + owner[2]) / 2 for owner in row["pieces"] if owner[0] != "dummy"]
 
 
-def thirds(width):
-    return [(width * k / 3 + 0.2, width * (k + 1) / 3 - 0.2) for k in range(3)]
+def drain(row, index):
+    return [owner[4] for owner in row["pieces"] if owner[0] != "dummy"][index]
 
 
-def tie(cell, row, net, tap, side, left, right):
-    """Metal1 from each stripe of net to a tap strip at y = tap, on the given side of the row."""
+def tie(cell, row, net, tap, left, right):
+    """Metal1 from each stripe of net to a tap strip 1 um high at y = tap."""
     _, bottom, _, top = row["box"]
     for centre, stripe in row["stripes"]:
         if stripe == net and left + 0.2 < centre < right - 0.2:
-            if side == "below":
+            if tap < bottom:
                 cell.box("Metal1", centre - 0.08, tap + 0.9, centre + 0.08, bottom + 0.05)
             else:
                 cell.box("Metal1", centre - 0.08, top - 0.05, centre + 0.08, tap + 0.1)
 
 
-def segments(device, room=SEGMENT_UM):
-    return math.ceil(SIZES[device]["l"] / min(room, SEGMENT_UM) - 1e-9)
+def tap(cell, kind, x, y, width):
+    cell.pcell("ntap1" if kind == "pmos" else "ptap1", dict(w=f"{round(width, 3)}u", l="1u"), x, y)
 
 
-def resistor(cell, device, x, top, heads_up, room=SEGMENT_UM):
-    """A rppd whose body ends at top, folded into segments no longer than room; returns its two
-    terminal heads, first segment first."""
-    size = SIZES[device]
-    count = segments(device, room)
+def resistor(cell, name, x, bottom, count):
+    """A rppd of count serial segments standing on bottom; returns its heads, first segment first."""
+    device = cell.devices[name]
+    cell.drawn.add(name)
     # segments are whole 10 nm, since a third of 70 um put the PCell's shapes off the 5 nm grid
-    length = round(size["l"] / count, 2)
-    bottom = top - length
-    cell.claim("front", device, (x - 0.2, bottom - 0.6, x + count * (size["w"] + 1) - 0.8, top + 0.6))
-    params = dict(w=f"{size['w']}u", l=f"{length}u", b=0, NumberOfSegments=int(count),
-                  SegmentConnection="Serial", SegmentSpacing=f"{size['w'] + 1}u")
-    if heads_up:
-        cell.pcell("rppd", params, x, top, mirror=True)
-        near, far = top + 0.28, bottom - 0.28
-    else:
-        cell.pcell("rppd", params, x, bottom)
-        near, far = bottom - 0.28, top + 0.28
-    last = x + (count - 1) * (size["w"] + 1) + size["w"] / 2
-    return (x + size["w"] / 2, near), (last, near if count % 2 == 0 else far)
+    length = round(device["l"] / count, 2)
+    cell.pcell("rppd", dict(w=f"{device['w']}u", l=f"{length}u", b=0, NumberOfSegments=count, SegmentConnection="Serial",
+                            SegmentSpacing=f"{device['w'] + 1}u"), x, bottom)
+    last = x + (count - 1) * (device["w"] + 1) + device["w"] / 2
+    return (x + device["w"] / 2, bottom - 0.28), (last, bottom - 0.28 if count % 2 == 0 else bottom + length + 0.28)
 
 
-def capacitor(cell, device, x, y):
+def capacitor(cell, name, x, y):
     """A MIM with its lower left corner at (x, y); returns the MIM box."""
-    size = SIZES[device]
-    cell.pcell("cmim", dict(w=f"{size['w']}u", l=f"{size['l']}u"), x, y)
-    mim = (x, y, x + size["w"], y + size["l"])
-    cell.claim("mim", device, (mim[0] - 0.6, mim[1] - 0.6, mim[2] + 0.6, mim[3] + 0.6))
-    return mim
+    device = cell.devices[name]
+    cell.drawn.add(name)
+    cell.pcell("cmim", dict(w=f"{device['w']}u", l=f"{device['l']}u"), x, y)
+    return (x, y, x + device["w"], y + device["l"])
 
 
-def ntap(cell, x, y, width, height):
-    cell.pcell("ntap1", dict(w=f"{width}u", l=f"{height}u"), x, y)
-    cell.claim("front", "ntap", (x, y, x + width, y + height))
+def trunk(cell, y, xs, width=0.8, layer="Metal3"):
+    return cell.box(layer, min(xs) - 0.5, y - width / 2, max(xs) + 0.5, y + width / 2)
 
 
-def ptap(cell, x, y, width, height):
-    cell.pcell("ptap1", dict(w=f"{width}u", l=f"{height}u"), x, y)
-    cell.claim("front", "ptap", (x, y, x + width, y + height))
+def folds(device):
+    return 2 * math.ceil(device["l"] / (2 * RESISTOR_SEGMENT))
+
+
+def terminals(cell, name, y):
+    """The slot width of a bias device, and each terminal as (net, x in the slot, y)."""
+    device = cell.devices[name]
+    nets = device["nets"]
+    if device["model"].endswith("mos"):
+        width, length = finger(cell, name)
+        slot = max(device["ng"] * (length + 0.38) + 1.3, 4.8)
+        return slot, [(nets[2], 0.8, y + 0.3 * width), (nets[1], slot / 2, y - 0.4), (nets[0], slot - 0.8, y + 0.7 * width)]
+    if device["model"] == "rppd":
+        pitch = device["w"] + 1
+        return folds(device) * pitch + 0.6, [(nets[0], 0.3 + device["w"] / 2, y - 0.28),
+                                             (nets[1], 0.3 + (folds(device) - 1) * pitch + device["w"] / 2, y - 0.28)]
+    middle = 0.6 + device["w"] / 2
+    return device["w"] + 1.2, [(nets[0], middle + 1.5, y), (nets[1], middle - 1.5, y + 1.2)]
+
+
+def bias(cell, tracks, y, x):
+    """The devices of BIAS left to right from x, each terminal dropped straight to its bias line."""
+    groups = []
+    for name in BIAS:
+        device = cell.devices[name]
+        body = device["nets"][3] if device["model"].endswith("mos") else None
+        if not groups or groups[-1][0] != body:
+            groups.append((body, []))
+        groups[-1][1].append(name)
+    for body, names in groups:
+        start = x
+        if body:
+            x += 1.6
+        height = 0
+        for name in names:
+            device = cell.devices[name]
+            slot, places = terminals(cell, name, y)
+            # the slot moves right until its drops clear the risers that come up from the core
+            while not all(cell.free(net, x + offset, tracks[net] - 0.35, level + 0.35) for net, offset, level in places):
+                x += 0.5
+            places = [(net, x + offset, level) for net, offset, level in places]
+            kind = device["model"].split("_")[-1]
+            if kind in ("nmos", "pmos"):
+                width, length = finger(cell, name)
+                (source_net, _, source_y), (gate_net, gate_x, _), (drain_net, _, drain_y) = places
+                span = device["ng"] * (length + 0.38) + 0.3
+                row = mos_row(cell, kind, x + (slot - span) / 2, y, width, length, [piece(cell, name, device["ng"], "bottom")],
+                              [(source_net + "+", source_y - y - 0.15, source_y - y + 0.15),
+                               (drain_net + "+", drain_y - y - 0.15, drain_y - y + 0.15)])
+                strap = row["gates"][gate_net][0]
+                cell.box("Metal1", min(strap[0], gate_x - 0.4), strap[1], max(strap[2], gate_x + 0.4), strap[3])
+                for net, place, _ in (places[0], places[2]):
+                    band = row["runs"][net][0]
+                    cell.box("Metal2", min(band[0], place - 0.4), band[1], max(band[2], place + 0.4), band[3])
+                for net, place, level in places:
+                    cell.riser(net, place, [(tracks[net], "Metal3"), (level, "Metal1" if level < y else "Metal2")])
+                height = max(height, width)
+            elif kind == "rppd":
+                resistor(cell, name, x + 0.3, y, folds(device))
+                for net, place, level in places:
+                    cell.riser(net, place, [(tracks[net], "Metal3"), (level, "Metal1")])
+            else:
+                capacitor(cell, name, x + 0.6, y + 1.5)
+                (top_net, top_x, top_y), (bottom_net, bottom_x, bottom_y) = places
+                cell.riser(bottom_net, bottom_x, [(tracks[bottom_net], "Metal3"), (bottom_y, "Metal5")])
+                cell.riser(top_net, top_x, [(tracks[top_net], "Metal3"), (top_y, "TopMetal1")])
+                cell.box("TopMetal1", top_x - 0.82, top_y, top_x + 0.82, y + 2.5)
+            x += slot
+
+        # well or substrate strip over the group, tied to the body line from its left end
+        if body:
+            kind = cell.devices[names[0]]["model"].split("_")[-1]
+            strip = y + height + 0.4
+            tap(cell, kind, start, strip, x - start)
+            cell.riser(body, start + 0.8, [(tracks[body], "Metal3"), (strip + 0.5, "Metal1")])
+            if kind == "pmos":
+                cell.box("NWell", start - 0.31, y - 0.31, x + 0.31, strip + 1.24)
+        x += GROUP_GAP
+    return x
 
 
 def cmfb(layout):
-    cell = Cell(layout, "corr_mult_cmfb")
-    width, length = fingers("XMfa")
-    piece = halves("XMfa")
-    tail, sink, load = thirds(width)
+    cell = Cell(layout, "corr_mult_cmfb", read_devices("corr_mult_cmfb"))
+    width, length = finger(cell, "XMfa")
+    count = cell.devices["XMfa"]["ng"] // 2
+    if count % 2 or cell.devices["XMfb"]["ng"] != 2 * count:
+        raise ValueError("XMfa and XMfb need equal finger counts in two pieces each with sources outside")
+    tail, sink, load = [(width * k / 3 + 0.2, width * (k + 1) / 3 - 0.2) for k in range(3)]
 
-    # input pair, interdigitated between dummies
+    # input pair, common centroid between dummies
     pair = mos_row(cell, "pmos", 0, 0, width, length, [
-        ("dummy", 1, "tail", "tail", "tail", "top"),
-        ("XMfa", piece, "tail", "vss", "cms", "bottom"),
-        ("XMfb", piece, "tail", "vgl", "vcmi", "top"),
-        ("XMfb", piece, "tail", "vgl", "vcmi", "top"),
-        ("XMfa", piece, "tail", "vss", "cms", "bottom"),
-        ("dummy", 1, "tail", "tail", "tail", "top"),
+        ("dummy", 1, "tail", "tail", "tail", False, "top"),
+        piece(cell, "XMfa", count, "bottom"),
+        piece(cell, "XMfb", count, "top"),
+        piece(cell, "XMfb", count, "top"),
+        piece(cell, "XMfa", count, "bottom"),
+        ("dummy", 1, "tail", "tail", "tail", False, "top"),
     ], [("tail", *tail), ("vss+", *sink), ("vgl", *load)])
     left, _, right, top = pair["box"]
     cms = pair["gates"]["cms"]
@@ -296,19 +450,17 @@ def cmfb(layout):
     cell.label("Metal1", (vcmi[0] + vcmi[2]) / 2, (vcmi[1] + vcmi[3]) / 2, "vcmi")
 
     # tail source
-    tail_width, tail_length = single("XMt")
-    source = mos_row(cell, "pmos", left - 3.5, 0, tail_width, tail_length, [
-        ("XMt", 1, "vdd", "tail", "ib", "top"),
-    ], [("tail", *tail)])
-    cell.box("Metal2", source["bands"]["tail"][0][0], tail[0], left + 1, tail[1])
+    tail_width, tail_length = finger(cell, "XMt")
+    source = mos_row(cell, "pmos", left - 3.5, 0, tail_width, tail_length,
+                     [piece(cell, "XMt", cell.devices["XMt"]["ng"], "top")], [("tail", *tail)])
+    cell.box("Metal2", source["runs"]["tail"][0][0], tail[0], left + 1, tail[1])
     ib = source["gates"]["ib"][0]
     cell.label("Metal1", (ib[0] + ib[2]) / 2, (ib[1] + ib[3]) / 2, "ib")
 
     # well ties and the vdd rail below
-    ntap(cell, left - 5.5, -1.6, 1, top + 1.6)
-    ntap(cell, right + 0.8, -1.6, 1, top + 1.6)
-    vdd_stripe = source["stripes"][0][0]
-    cell.box("Metal1", left - 5.0, 0.6, vdd_stripe, 1.0)
+    for x in (left - 5.5, right + 0.8):
+        cell.pcell("ntap1", dict(w="1u", l=f"{round(top + 1.6, 3)}u"), x, -1.6)
+    cell.box("Metal1", left - 5.0, 0.6, source["stripes"][0][0], 1.0)
     cell.box("Metal2", left - 5.5, -1.6, right + 1.8, -1.0)
     for x in (left - 5.0, right + 1.3):
         cell.via(x, -1.3, "Metal1", "Metal2")
@@ -316,443 +468,222 @@ def cmfb(layout):
     cell.box("NWell", left - 5.84, -1.94, right + 2.14, top + 0.9)
 
     # load diode and substrate tie
-    diode_width, diode_length = single("XMld")
-    x = right + 4
-    diode = mos_row(cell, "nmos", x, sink[0], diode_width, diode_length, [
-        ("XMld", 1, "vss", "vgl", "vgl", "top"),
-    ], [("vss", 0, min(diode_width, sink[1] - sink[0]))])
-    drain = diode["stripes"][1][0]
-    cell.box("Metal1", drain - 0.13, min(sink[0] + diode_width - 0.1, load[0]), drain + 0.08,
+    diode_width, diode_length = finger(cell, "XMld")
+    diode = mos_row(cell, "nmos", right + 4, sink[0], diode_width, diode_length,
+                    [piece(cell, "XMld", cell.devices["XMld"]["ng"], "top")], [("vss", 0, min(diode_width, sink[1] - sink[0]))])
+    drain_x = diode["stripes"][1][0]
+    cell.box("Metal1", drain_x - 0.13, min(sink[0] + diode_width - 0.1, load[0]), drain_x + 0.08,
              max(load[1], sink[0] + diode_width + 0.6))
-    cell.via(drain, (load[0] + load[1]) / 2, "Metal1", "Metal2")
-    cell.box("Metal2", pair["bands"]["vgl"][-1][2], load[0], drain + 0.15, load[1])
-    ptap(cell, drain + 1, sink[0], 1, 1)
-    cell.via(drain + 1.5, sink[0] + 0.5, "Metal1", "Metal2")
-    cell.box("Metal2", pair["bands"]["vss"][-1][2], sink[0], drain + 2, sink[1])
-    cell.label("Metal2", drain + 1.5, sink[0] + 0.5, "vss")
+    cell.via(drain_x, (load[0] + load[1]) / 2, "Metal1", "Metal2")
+    cell.box("Metal2", pair["runs"]["vgl"][-1][2], load[0], drain_x + 0.15, load[1])
+    tap(cell, "nmos", drain_x + 1, sink[0], 1)
+    cell.via(drain_x + 1.5, sink[0] + 0.5, "Metal1", "Metal2")
+    cell.box("Metal2", pair["runs"]["vss"][-1][2], sink[0], drain_x + 2, sink[1])
+    cell.label("Metal2", drain_x + 1.5, sink[0] + 0.5, "vss")
     cell.label("Metal2", right - 1, (load[0] + load[1]) / 2, "vgl")
     return cell
 
 
-def riser(cell, x, bottom, top, drops, width=1.0, layer="Metal4"):
-    """A vertical wire with a via stack to each (y, lower layer) in drops."""
-    cell.box(layer, x - width / 2, bottom, x + width / 2, top)
-    for y, lower in drops:
-        if lower.startswith("Metal1"):
-            # one row across a strap or a resistor head, one column up a stripe
-            columns, rows = (1, 2) if lower == "Metal1 stripe" else (2, 1)
-            cell.via(x, y, "Metal1", "Metal2", columns=columns, rows=rows)
-            lower = "Metal2"
-        bottom_layer, top_layer = sorted((lower, layer), key=STACK.index)
-        cell.via(x, y, bottom_layer, top_layer, columns=2, rows=2)
-
-
-def trunk(cell, y, left, right, width=1.0, layer="Metal3"):
-    return cell.box(layer, left, y - width / 2, right, y + width / 2)
-
-
 def core(layout):
-    cell = Cell(layout, "corr_mult_core")
+    cell = Cell(layout, "corr_mult_core", read_devices("corr_mult_core"))
 
-    # quad, two wells a row, each well tied to its own sources
-    quad_width, quad_length = fingers("XQa1")
-    step = pitch(quad_length)
-    piece = halves("XQa1")
-    well = (2 * piece + 2) * step + 0.3
-    gap = 2.8
-    lower, upper = 0.0, quad_width + 3.4
-    half = quad_width / 2
-    near, far = (0.25, half - 0.2), (half + 0.2, quad_width - 0.25)
+    # quad: each pair in its own well, tied to its sources; the wells cross over, so that every
+    # device has pieces on both sides of the centre and in both rows
+    quad_width, quad_length = finger(cell, "XQa1")
+    upper = quad_width + 3.4
+    near, far = (0.25, quad_width / 2 - 0.2), (quad_width / 2 + 0.2, quad_width - 0.25)
+    rows = {"lower": (0.0, "top", near, far, -1.4), "upper": (upper, "bottom", far, near, upper + quad_width + 0.4)}
+    wells = {("lower", -1): ("XQb1", "XQb2"), ("lower", 1): ("XQa1", "XQa2"),
+             ("upper", -1): ("XQa2", "XQa1"), ("upper", 1): ("XQb2", "XQb1")}
+    well = row_width(pattern(cell, WELL, "XQa1", "XQa2", 4, "top"), quad_length)
     quad = {}
-    for y0, side, wells in [
-        (lower, "top", [("qb", "XQb2", "out_n", "gn", "XQb1", "out_p", "gp"), ("qa", "XQa2", "out_n", "gp", "XQa1", "out_p", "gn")]),
-        (upper, "bottom", [("qa", "XQa1", "out_p", "gn", "XQa2", "out_n", "gp"), ("qb", "XQb1", "out_p", "gp", "XQb2", "out_n", "gn")]),
-    ]:
-        for x0, (source, first, first_drain, first_gate, second, second_drain, second_gate) in zip((-gap / 2 - well, gap / 2), wells):
-            sources, drains = (near, far) if side == "top" else (far, near)
-            row = mos_row(cell, "pmos", x0, y0, quad_width, quad_length, [
-                ("dummy", 1, source, source, source, side),
-                (first, piece, source, first_drain, first_gate, side),
-                (second, piece, source, second_drain, second_gate, side),
-                ("dummy", 1, source, source, source, side),
-            ], [(source, *sources), (first_drain, *drains), (second_drain, *drains)])
-            # the tap stops short of the gap between wells, whose nBuLay must lie 3.2 um apart
-            tap = y0 - 1.4 if side == "top" else y0 + quad_width + 0.4
-            tap_left, tap_right = (x0, x0 + well - 0.5) if x0 < 0 else (x0 + 0.5, x0 + well)
-            ntap(cell, tap_left, tap, round(tap_right - tap_left, 3), 1)
-            tie(cell, row, source, tap, "below" if side == "top" else "above", tap_left, tap_right)
-            cell.box("NWell", x0 - 0.31, min(tap - 0.24, y0 - 0.31), x0 + well + 0.31, max(tap + 1.24, y0 + quad_width + 0.31))
-            quad[(y0, x0 > 0)] = row
+    for (row, sign), (first, second) in wells.items():
+        y0, side, sources, drains, strip = rows[row]
+        x0 = -WELL_GAP / 2 - well if sign < 0 else WELL_GAP / 2
+        pieces = pattern(cell, WELL, first, second, 4, side)
+        source = pieces[1][2]
+        quad[row, sign] = mos_row(cell, "pmos", x0, y0, quad_width, quad_length, pieces,
+                                  [(source + "+", *sources)] + [(net, *drains) for net in sorted({pieces[1][3], pieces[2][3]})])
+        # the tap stops short of the gap between the wells
+        left, right = (x0, x0 + well - 0.5) if sign < 0 else (x0 + 0.5, x0 + well)
+        tap(cell, "pmos", left, strip, right - left)
+        tie(cell, quad[row, sign], source, strip, left, right)
+        cell.box("NWell", x0 - 0.31, min(strip - 0.24, y0 - 0.31), x0 + well + 0.31, max(strip + 1.24, y0 + quad_width + 0.31))
 
+    # gate channel: each gate strap of the lower row runs up to the same gate's strap above it,
+    # and a Metal2 line for each gate joins them
+    lines = {"gp": quad_width + 1.3, "gn": quad_width + 2.1}
+    links = {"gp": [], "gn": []}
+    for sign in (-1, 1):
+        for net in links:
+            for strap in quad["lower", sign]["gates"][net]:
+                x = (strap[0] + strap[2]) / 2
+                cell.box("Metal1", x - 0.15, quad_width + 0.2, x + 0.15, upper - 0.2)
+                cell.via(x, lines[net], "Metal1", "Metal2")
+                links[net].append(x)
 
-    # common-gate pair, common centroid, drains outside
-    cg_width, cg_length = fingers("XMgp")
-    cg = halves("XMgp")
+    # rows above: common-gate pair and current sources, one piece above the other
+    cg_width, cg_length = finger(cell, "XMgp")
+    cs_width, cs_length = finger(cell, "XMcp")
     cg_y = upper + quad_width + 4.8
-    cg_span = 4 * cg * pitch(cg_length) + 2 * 1.3 + 0.3
-    gate_row = mos_row(cell, "pmos", -cg_span / 2, cg_y, cg_width, cg_length, [
-        ("XMgp", cg, "qa", "echo_p", "vgcg", "bottom"), 1.0,
-        ("XMgn", cg, "qb", "echo_n", "vgcg", "bottom"),
-        ("XMgn", cg, "qb", "echo_n", "vgcg", "bottom"), 1.0,
-        ("XMgp", cg, "qa", "echo_p", "vgcg", "bottom"),
-    ], [("qa", 0.25, cg_width / 2 - 0.2), ("qb", 0.25, cg_width / 2 - 0.2),
-        ("echo_p", cg_width / 2 + 0.2, cg_width - 0.25), ("echo_n", cg_width / 2 + 0.2, cg_width - 0.25)])
-    vgcg = gate_row["gates"]["vgcg"]
-    cell.box("Metal1", vgcg[0][0], vgcg[0][1], vgcg[-1][2], vgcg[-1][3])
+    cs_y = cg_y + cg_width + 3.6
+    cg_pieces = pattern(cell, CENTROID, "XMgp", "XMgn", 4, "bottom")
+    cs_pieces = pattern(cell, CENTROID, "XMcp", "XMcn", 4, "bottom")
+    places = shared_places([(cg_pieces, cg_length), (cs_pieces, cs_length)])
+    cg_pieces, cg_left = fitted(cg_pieces, cg_length, places)
+    cs_pieces, cs_left = fitted(cs_pieces, cs_length, places)
+    cg = mos_row(cell, "pmos", cg_left, cg_y, cg_width, cg_length, cg_pieces,
+                 [("qa", *near), ("qb", *near), ("echo_p", *far), ("echo_n", *far)])
+    cs = mos_row(cell, "pmos", cs_left, cs_y, cs_width, cs_length, cs_pieces,
+                 [("echo_p", *near), ("echo_n", *near), ("vdd+", *far)])
+    span = max(cg["box"][2], cs["box"][2])
+    for row, net in ((cg, "vgcg"), (cs, "ib")):
+        straps = row["gates"][net]
+        cell.box("Metal1", straps[0][0], straps[0][1], straps[-1][2], straps[-1][3])
+    strip = cs_y + cs_width + 0.4
+    tap(cell, "pmos", -span, strip, 2 * span)
+    tie(cell, cs, "vdd", strip, -span, span)
+    cell.box("NWell", -span - 0.31, cg_y - 0.31, span + 0.31, strip + 1.24)
 
-    # current sources, common centroid between dummies, tied to vdd on top
-    cs_width, cs_length = fingers("XMcp")
-    cs = halves("XMcp")
-    cs_y = cg_y + cg_width + 1.2
-    cs_span = (4 * cs + 2) * pitch(cs_length) + 0.3
-    source_row = mos_row(cell, "pmos", -cs_span / 2, cs_y, cs_width, cs_length, [
-        ("dummy", 1, "vdd", "vdd", "vdd", "bottom"),
-        ("XMcp", cs, "vdd", "echo_p", "ib", "bottom"),
-        ("XMcn", cs, "vdd", "echo_n", "ib", "bottom"),
-        ("XMcn", cs, "vdd", "echo_n", "ib", "bottom"),
-        ("XMcp", cs, "vdd", "echo_p", "ib", "bottom"),
-        ("dummy", 1, "vdd", "vdd", "vdd", "bottom"),
-    ], [("echo_p", 0.25, cs_width / 2 - 0.2), ("echo_n", 0.25, cs_width / 2 - 0.2), ("vdd+", cs_width / 2 + 0.2, cs_width - 0.25)])
-    vdd_tap = cs_y + cs_width + 0.4
-    ntap(cell, -cg_span / 2, vdd_tap, round(cg_span, 3), 1)
-    tie(cell, source_row, "vdd", vdd_tap, "above", -cg_span / 2, cg_span / 2)
-    cell.box("NWell", -cg_span / 2 - 0.31, cg_y - 0.31, cg_span / 2 + 0.31, vdd_tap + 1.24)
+    # echo pins: one riser a piece from the current source's drain to the common-gate source,
+    # each on its own line between the rows
+    echo = {"echo_p": cg_y + cg_width + 1.1, "echo_n": cg_y + cg_width + 2.3}
+    q_lines = {"qa": upper + quad_width + 2.1, "qb": upper + quad_width + 3.3}
+    reach = {net: [] for net in ("echo_p", "echo_n", "qa", "qb", "out_p", "out_n", "gp", "gn")}
+    for index, x in enumerate(places):
+        net = drain(cs, index)
+        reach[net].append(cell.riser(net, x, [(cs_y + sum(near) / 2, "Metal2"), (echo[net], "Metal3"),
+                                              (cg_y + sum(far) / 2, "Metal2")]))
+        q = drain(cg, index)
+        reach[q].append(cell.riser(q, x, [(cg_y + sum(near) / 2, "Metal2"), (q_lines[q], "Metal3")]))
 
-    # echo pins: each half joins its current source to its common-gate source
-    echo_y = (cs_y + cs_width / 2 + 0.2 + cs_y + cs_width - 0.25) / 2
-    cg_echo = cg_y + (cg_width / 2 + 0.2 + cg_width - 0.25) / 2
-    cs_echo = cs_y + (0.25 + cs_width / 2 - 0.2) / 2
-    sides = []
-    for band, upper_band in zip(gate_row["bands"]["echo_p"], source_row["bands"]["echo_p"][::len(source_row["bands"]["echo_p"]) - 1]):
-        x = (band[0] + band[2]) / 2
-        cell.box("Metal2", min(x - 0.5, upper_band[0]), upper_band[1], max(x + 0.5, upper_band[2]), upper_band[3])
-        riser(cell, x, cg_echo - 0.5, echo_y + 0.5, [(cg_echo, "Metal2"), (cs_echo, "Metal2")])
-        cell.via(x, echo_y, "Metal4", "Metal5", columns=2, rows=2)
-        sides.append(x)
-    cell.box("Metal5", sides[0] - 0.5, echo_y - 0.5, sides[1] + 0.5, echo_y + 0.5)
-    cell.label("Metal5", 0, echo_y, "echo_p")
-    riser(cell, 0, cg_echo - 0.5, cs_echo + 0.5, [(cg_echo, "Metal2"), (cs_echo, "Metal2")])
-    cell.label("Metal4", 0, (cg_echo + cs_echo) / 2, "echo_n")
+    # quad sources up to their lines, drains down to the output lines
+    out = {"out_p": -2.6, "out_n": -3.9}
+    for sign in (-1, 1):
+        real = [owner[1:3] for owner in quad["lower", sign]["pieces"] if owner[0] != "dummy"]
+        edges = [real[0][0] + 0.15] + [right - 0.15 for _, right in real]
+        # the outer stripes are drains, so the outer source risers step inside
+        edges[0] += 0.6
+        edges[-1] -= 0.6
+        for row, places_source, offset in (("lower", edges[1::2], -1.0), ("upper", edges[0::2], 1.0)):
+            y0, _, sources, drains, _ = rows[row]
+            source = cell.devices[wells[row, sign][0]]["nets"][2]
+            for x in places_source:
+                ys = (y0 + sum(sources) / 2, q_lines[source])
+                x = cell.nearest(source, x, min(ys), max(ys), sign)
+                reach[source].append(cell.riser(source, x, [(ys[0], "Metal2"), (ys[1], "Metal3")]))
+            for index, centre in enumerate(centres(quad[row, sign])):
+                net = drain(quad[row, sign], index)
+                ys = (y0 + sum(drains) / 2, out[net])
+                x = cell.nearest(net, centre + sign * offset, min(ys), max(ys), sign)
+                reach[net].append(cell.riser(net, x, [(ys[0], "Metal2"), (ys[1], "Metal3")]))
 
-    # loads, common centroid between dummies, sources tied to a substrate strip above
-    load_width, load_length = fingers("XMlp")
-    load = halves("XMlp")
-    load_span = (4 * load + 2) * pitch(load_length) + 0.3
-    substrate = lower - 1.64 - 3.0 - 1.0
+    # loads, interleaved between dummies, sources tied to a substrate strip above
+    load_width, load_length = finger(cell, "XMlp")
+    load_pieces = pattern(cell, INTERLEAVED, "XMlp", "XMln", 4, "bottom")
+    load_span = row_width(load_pieces, load_length)
+    substrate = -5.64
     load_y = substrate - 0.4 - load_width
-    load_row = mos_row(cell, "nmos", -load_span / 2, load_y, load_width, load_length, [
-        ("dummy", 1, "vss", "vss", "vss", "bottom"),
-        ("XMlp", load, "vss", "out_p", "vgl", "bottom"),
-        ("XMln", load, "vss", "out_n", "vgl", "bottom"),
-        ("XMln", load, "vss", "out_n", "vgl", "bottom"),
-        ("XMlp", load, "vss", "out_p", "vgl", "bottom"),
-        ("dummy", 1, "vss", "vss", "vss", "bottom"),
-    ], [("vss+", 0.25, load_width / 2 - 0.2), ("out_p", load_width / 2 + 0.2, load_width - 0.25),
-        ("out_n", load_width / 2 + 0.2, load_width - 0.25)])
-    ptap(cell, -load_span / 2, substrate, round(load_span, 3), 1)
-    tie(cell, load_row, "vss", substrate, "above", -load_span / 2, load_span / 2)
-    vgl = load_row["gates"]["vgl"][0]
+    loads = mos_row(cell, "nmos", -load_span / 2, load_y, load_width, load_length, load_pieces,
+                    [("vss+", 0.25, load_width / 2 - 0.2), ("out_p", load_width / 2 + 0.2, load_width - 0.25),
+                     ("out_n", load_width / 2 + 0.2, load_width - 0.25)])
+    tap(cell, "nmos", -load_span / 2, substrate, load_span)
+    tie(cell, loads, "vss", substrate, -load_span / 2, load_span / 2)
+    vgl = loads["gates"]["vgl"][0]
     cell.label("Metal1", (vgl[0] + vgl[2]) / 2, (vgl[1] + vgl[3]) / 2, "vgl")
+    drain_y = load_y + (load_width / 2 + 0.2 + load_width - 0.25) / 2
+    for index, centre in enumerate(centres(loads)):
+        net = drain(loads, index)
+        x = cell.nearest(net, centre, drain_y, out[net], 1 if centre > 0 else -1)
+        reach[net].append(cell.riser(net, x, [(drain_y, "Metal2"), (out[net], "Metal3")]))
 
-    # quad sources from the common-gate drains
-    cg_drain = cg_y + (0.25 + cg_width / 2 - 0.2) / 2
-    upper_source = upper + (far[0] + far[1]) / 2
-    upper_drain = upper + (near[0] + near[1]) / 2
-    lower_source = lower + (near[0] + near[1]) / 2
-    lower_drain = lower + (far[0] + far[1]) / 2
-    link = (upper + quad_width + 1.4 + cg_y - 0.6) / 2
-    qa = [(band[0] + band[2]) / 2 for band in gate_row["bands"]["qa"]]
-    qb_band = gate_row["bands"]["qb"][0]
-    qb = [(3 * qb_band[0] + qb_band[2]) / 4, (qb_band[0] + 3 * qb_band[2]) / 4]
-    riser(cell, qa[0], upper_source - 0.5, cg_drain + 0.5, [(cg_drain, "Metal2"), (link, "Metal3"), (upper_source, "Metal2")])
-    riser(cell, qa[1], lower_source - 0.5, cg_drain + 0.5, [(cg_drain, "Metal2"), (link, "Metal3"), (lower_source, "Metal2")])
-    trunk(cell, link, qa[0] - 0.5, qa[1] + 0.5)
-    riser(cell, qb[0], lower_source - 0.5, cg_drain + 0.5, [(cg_drain, "Metal2"), (lower_source, "Metal2")])
-    riser(cell, qb[1], upper_source - 0.5, cg_drain + 0.5, [(cg_drain, "Metal2"), (upper_source, "Metal2")])
-
-    # quad drains down to the output trunks; the right wells mirror the left ones with out_p
-    # and out_n exchanged
-    out_y = {"out_p": lower - 2.6, "out_n": lower - 3.9}
-    other = {"out_p": "out_n", "out_n": "out_p"}
-    drains = []
-    for y0, drop, share in [(upper, upper_drain, 0.3), (lower, lower_drain, 0.7)]:
-        for net in ("out_p", "out_n"):
-            box = quad[(y0, False)]["bands"][net][0]
-            x = box[0] + share * (box[2] - box[0])
-            riser(cell, x, out_y[net] - 0.5, drop + 0.5, [(drop, "Metal2"), (out_y[net], "Metal3")])
-            riser(cell, -x, out_y[other[net]] - 0.5, drop + 0.5, [(drop, "Metal2"), (out_y[other[net]], "Metal3")])
-            drains += [x, -x]
-
-
-    # load resistors side by side under the loads, their common-mode ends joined on Metal1
+    # load resistors under the loads, their common-mode ends joined on Metal1
     rl_top = load_y - 1.6
     ends = {}
-    for sign, device, net in ((-1, "XRlp", "out_p"), (1, "XRln", "out_n")):
-        width = SIZES[device]["w"]
-        (xa, ya), (xb, yb) = resistor(cell, device, -0.5 - width if sign < 0 else 0.5, rl_top, heads_up=False)
-        riser(cell, xb, yb - 0.3, out_y[net] + 0.5, [(yb, "Metal1"), (out_y[net], "Metal3")], width=0.8)
-        drains.append(xb)
-        ends[net] = (xa, ya, width)
-    cms_y = ends["out_p"][1]
-    cell.box("Metal1", ends["out_p"][0] - ends["out_p"][2] / 2 + 0.02, cms_y - 0.15,
-             ends["out_n"][0] + ends["out_n"][2] / 2 - 0.02, cms_y + 0.15)
+    for sign, name in ((-1, "XRlp"), (1, "XRln")):
+        width = cell.devices[name]["w"]
+        low, high = resistor(cell, name, -0.5 - width if sign < 0 else 0.5, rl_top - cell.devices[name]["l"], 1)
+        net = cell.devices[name]["nets"][0]
+        reach[net].append(cell.riser(net, high[0], [(high[1], "Metal1"), (out[net], "Metal3")]))
+        ends[sign] = (low, width)
+    cms_y = ends[-1][0][1]
+    cell.box("Metal1", ends[-1][0][0] - ends[-1][1] / 2 + 0.02, cms_y - 0.15, ends[1][0][0] + ends[1][1] / 2 - 0.02, cms_y + 0.15)
     cell.label("Metal1", 0, cms_y, "cms")
 
-    # common-mode capacitor, with its top plate lifted to the joined resistor ends
+    # common-mode capacitor, its top plate lifted to the joined resistor ends, its bottom plate up
+    # to the substrate line between the load risers
     plates = cms_y - 1.8
-    sense = capacitor(cell, "XCs", -SIZES["XCs"]["w"] / 2, plates - SIZES["XCs"]["l"])
+    sense = capacitor(cell, "XCs", -cell.devices["XCs"]["w"] / 2, plates - cell.devices["XCs"]["l"])
     cell.box("TopMetal1", -0.82, plates - 1.0, 0.82, cms_y + 0.82)
     cell.via(0, cms_y, "Metal1", "TopMetal1", columns=2, rows=2)
-    vss_band = load_row["bands"]["vss"][0]
-    crossings = list(drains)
-    for x in (-sense[2] / 2, sense[2] / 2):
-        y = (vss_band[1] + vss_band[3]) / 2
-        riser(cell, x, plates + 0.3 - 0.5, y + 0.5, [(y, "Metal2"), (plates + 0.3, "Metal5")])
-        crossings.append(x)
+    boundary = (centres(loads)[2] + centres(loads)[3]) / 2
+    vss_low = substrate + 0.5
+    for x in (boundary, -boundary):
+        cell.riser("vss", x, [(plates + 0.3, "Metal5"), (vss_low, "Metal3")])
 
-    # gate channel: gp in the middle of both quad rows, gn at their ends
-    lower_strap = lower + quad_width + 0.4
-    upper_strap = upper - 0.4
-    for y0, y in ((lower, lower_strap), (upper, upper_strap)):
-        centres = []
-        for right in (False, True):
-            strap = quad[(y0, right)]["gates"]["gp"][0]
-            centres.append((strap[0] + strap[2]) / 2)
-            cell.via(centres[-1], y, "Metal1", "Metal2", columns=3)
-        cell.box("Metal2", centres[0] - 0.5, y - 0.2, centres[1] + 0.5, y + 0.2)
-    cell.box("Metal2", -0.3, lower_strap, 0.3, upper_strap)
-    gn_y = lower_strap + 0.75
-    gp_y = upper_strap - 0.75
-    gn_x = []
-    for right in (False, True):
-        strap = quad[(lower, right)]["gates"]["gn"][0]
-        x = (strap[0] + strap[2]) / 2
-        for y in (lower_strap, upper_strap):
-            cell.via(x, y, "Metal1", "Metal2", columns=3)
-        cell.box("Metal2", x - 0.3, lower_strap, x + 0.3, upper_strap)
-        cell.via(x, gn_y, "Metal2", "Metal3")
-        gn_x.append(x)
-    cell.via(0, gp_y, "Metal2", "Metal3")
-
-    # inner net names, for the extracted netlist's pair capacitance
-    for net in ("gp", "gn"):
-        strap = quad[(lower, False)]["gates"][net][0]
-        cell.label("Metal1", (strap[0] + strap[2]) / 2, (strap[1] + strap[3]) / 2, net)
-    for net in ("qa", "qb"):
-        band = gate_row["bands"][net][0]
-        cell.label("Metal2", (band[0] + band[2]) / 2, (band[1] + band[3]) / 2, net)
-
-    # resistor columns beside the quad, heads up to the bias lines
-    bus = vdd_tap + 0.5
-    tracks = {net: bus + 1.4 * k for k, net in enumerate(["vdd", "ib", "vgcg", "nb", "nbx", "na", "vgq", "nq", "top"])}
-    column = gap / 2 + well + 0.31 + 2.0
-    res_top = bus - 1.8
-    # the columns fold to end level with the quad's lower tap, because the loads below may be wider
-    # than the quad
-    room = res_top - (lower - 1.4) - 0.6
-    heads = []
-    x = -column - 1
-    for device, nets in (("XRgp", ("vgq", "gp")), ("XRx", ("nbx", "nb")), ("XRa", ("vdd", "na"))):
-        x -= (segments(device, room) - 1) * (SIZES[device]["w"] + 1)
-        first, last = resistor(cell, device, x, res_top, heads_up=True, room=room)
-        heads.append((device, nets, first, last))
-        x -= SIZES[device]["w"] + 1
-    resistor_left = x
-    x = column
-    for device, nets in (("XRgn", ("vgq", "gn")), ("XRb", ("top", "nq"))):
-        first, last = resistor(cell, device, x, res_top, heads_up=True, room=room)
-        heads.append((device, nets, first, last))
-        x += segments(device, room) * (SIZES[device]["w"] + 1)
-    reach = {}
-    spans = []
-
-    def attach(net, places, width=0.6):
-        """A riser from the first of places, (x, y, layer), that clears the others, up or down to
-        the bias line of net."""
-        track = tracks[net]
-        for x, y, lower_layer in places:
-            bottom, top = min(y, track) - 0.3, max(y, track) + 0.3
-            # risers from above and below share the band of bias lines, so each one, with its 0.9 um
-            # via stacks, must keep 0.25 um from those of other nets
-            shapes = [(x - width / 2 - 0.125, bottom, x + width / 2 + 0.125, top)]
-            shapes += [(x - 0.575, end - 0.575, x + 0.575, end + 0.575) for end in (y, track)]
-            if not any(other != net and overlap(shape, area) for other, taken in spans for shape in shapes for area in taken):
-                spans.append((net, shapes))
-                riser(cell, x, bottom, top, [(y, lower_layer), (track, "Metal3")], width=width)
-                reach.setdefault(net, []).append(x)
-                return
-        raise ValueError(f"every riser of {net} would run into the riser of another net")
-
-    for device, nets, first, last in heads:
-        for net, (hx, hy) in zip(nets, (first, last)):
-            if net in tracks:
-                attach(net, [(hx, hy, "Metal1")])
-
-    # gp and gn out to their resistors and coupling capacitors
-    for net, device, sign in (("gp", "XCcp", -1), ("gn", "XCcn", 1)):
-        head = [last for _, nets, first, last in heads if nets[1] == net][0]
-        x = head[0]
-        y = gp_y if net == "gp" else gn_y
-        trunk(cell, y, min(x, 0 if net == "gp" else gn_x[0]) - 0.4, max(x, 0 if net == "gp" else gn_x[0]) + 0.4,
-              width=0.6)
-        width = SIZES[device]["w"]
-        inner = sense[2] + 2.4
-        left = min(-inner - width, x - width / 2) if sign < 0 else max(inner, x - width / 2)
-        if not left + 1 < x < left + width - 1:
-            raise ValueError(f"{device} does not reach under the {net} riser")
-        mim = capacitor(cell, device, left, plates - SIZES[device]["l"])
-        riser(cell, x, plates + 0.3 - 0.5, max(y, head[1]) + 0.3,
-              [(y, "Metal3"), (head[1], "Metal1"), (plates + 0.3, "Metal5")])
-        crossings.append(x)
-        cell.label("TopMetal1", (mim[0] + mim[2]) / 2, (mim[1] + mim[3]) / 2, "rep_p" if net == "gp" else "rep_n")
-
-    # load drains up to the trunks, each riser nearest the middle that clears the risers crossing the loads
-    for net, boxes in (("out_p", load_row["bands"]["out_p"]), ("out_n", [load_row["bands"]["out_n"][0]] * 2)):
-        for index, box in enumerate(boxes):
-            left, right = box[0] + 0.5, box[2] - 0.5
-            if net == "out_n":
-                middle = (box[0] + box[2]) / 2
-                left, right = (left, middle - 0.5) if index == 0 else (middle + 0.5, right)
-            clear = [x for x in (left + (right - left) * k / 100 for k in range(101))
-                     if min(abs(x - t) for t in crossings) >= 1.3]
-            if not clear:
-                raise ValueError(f"no room in the {net} band of the loads for a riser clear of the others")
-            x = min(clear, key=abs)
-            y = (box[1] + box[3]) / 2
-            riser(cell, x, y - 0.5, out_y[net] + 0.5, [(y, "Metal2"), (out_y[net], "Metal3")])
-            crossings.append(x)
-            drains.append(x)
-    span = max(abs(x) for x in drains) + 0.5
-    for net, y in out_y.items():
-        trunk(cell, y, -span, span)
-        cell.label("Metal3", 0, y, net)
-
-    # bias devices above the bias lines, gates down, left to right from the common-gate bias riser
-    top = bus + 1.4 * (len(tracks) - 1) + 1.6
-    gate_riser = -cg_span / 2 - 3.0
-    tap_left = gate_riser + 2.0
-    x = tap_left + 1.4
-    pieces = {}
-    for device, source, drain, gate, lifted in (("XMda", "na", "vgcg", "vgcg", "na"), ("XMb1", "vdd", "nbx", "ib", "nbx"),
-                                                ("XMb0", "vdd", "ib", "ib", None), ("XMsw", "vdd", "top", "ib", "top")):
-        width, length = fingers(device)
-        bands = [(lifted, width / 2 - 0.3, width / 2 + 0.3)] if lifted else []
-        pieces[device] = mos_row(cell, "pmos", x, top, width, length,
-                                 [(device, SIZES[device]["ng"], source, drain, gate, "bottom")], bands)
-        if lifted:
-            attach(lifted, [(centre, top + width / 2, "Metal2") for centre, net in pieces[device]["stripes"] if net == lifted])
-        if gate == drain:
-            # diode: drain stripes down into the strap, strap out to its riser
-            stripes = pieces[device]["stripes"]
-            for centre, net in stripes:
-                if net == drain:
-                    cell.box("Metal1", centre - 0.16, top - 0.5, centre + 0.08, top + 0.2)
-            strap = pieces[device]["gates"][gate][0]
-            cell.box("Metal1", strap[0], strap[1], stripes[-1][0] + 1.3, strap[3])
-            attach(gate, [(stripes[-1][0] + 0.7, top - 0.4, "Metal1")])
-        x = pieces[device]["box"][2] + 2.2
-    tap_right = x - 1.8
-    mirror_tap = top + max(fingers(device)[0] for device in pieces) + 0.45
-    ntap(cell, tap_left, mirror_tap, round(tap_right - tap_left, 3), 1)
-    for device in ("XMb1", "XMb0", "XMsw"):
-        tie(cell, pieces[device], "vdd", mirror_tap, "above", tap_left, tap_right)
-    cell.box("NWell", tap_left - 0.24, top - 0.4, tap_right + 0.24, mirror_tap + 1.24)
-    attach("vdd", [(tap_left + 0.5, mirror_tap + 0.5, "Metal1")])
-    cell.box("Metal1", pieces["XMb1"]["gates"]["ib"][0][0], top - 0.6, pieces["XMsw"]["gates"]["ib"][0][2], top - 0.2)
-
-    # chain sinks, sharing sources, under one gate strap
-    width, length = fingers("XMn0")
-    chain = (("XMn0", "nb"), ("XMsa", "vgcg"), ("XMsb", "vgq"))
-    for device, _ in chain:
-        if fingers(device) != (width, length):
-            raise ValueError(f"{device} needs the fingers of XMn0 to share its row")
-    sink_left = tap_right + 2.5
-    sinks = mos_row(cell, "nmos", sink_left, top, width, length,
-                    [(device, SIZES[device]["ng"], "vss", drain, "nb", "bottom") for device, drain in chain],
-                    [("vgcg", width / 2 - 0.3, width / 2 + 0.3), ("vgq", width / 2 - 0.3, width / 2 + 0.3)])
-    sink_span = sinks["box"][2] - sink_left
-    nb = [centre for centre, net in sinks["stripes"] if net == "nb"]
-    for centre in nb:
-        cell.box("Metal1", centre - 0.08, top - 0.3, centre + 0.08, top + 0.05)
-    attach("nb", [(centre, top - 0.4, "Metal1") for centre in nb])
-    for net in ("vgcg", "vgq"):
-        attach(net, [(centre, top + width / 2, "Metal2") for centre, stripe in sinks["stripes"] if stripe == net])
-    ground = top + width + 0.4
-    ptap(cell, sink_left - 0.5, ground, round(sink_span + 1, 3), 1)
-    tie(cell, sinks, "vss", ground, "above", sink_left - 0.5, sink_left + sink_span + 0.5)
-
-    # quad-gate diode in its own well, tied to its source
-    width, length = fingers("XMdb")
-    x = sink_left + sink_span + 5.0
-    diode = mos_row(cell, "pmos", x, top, width, length, [("XMdb", SIZES["XMdb"]["ng"], "nq", "vgq", "vgq", "bottom")],
-                    [("nq", width / 2 - 0.3, width / 2 + 0.3)])
-    stripes = diode["stripes"]
-    for centre, net in stripes:
-        if net == "vgq":
-            cell.box("Metal1", centre - 0.16, top - 0.5, centre + 0.08, top + 0.2)
-    strap = diode["gates"]["vgq"][0]
-    cell.box("Metal1", strap[0], strap[1], stripes[-1][0] + 1.3, strap[3])
-    attach("vgq", [(stripes[-1][0] + 0.7, top - 0.4, "Metal1")])
-    ntap(cell, x - 2.0, top, 1, round(width, 3))
-    cell.box("Metal1", x - 1.5, top + width / 2 - 0.3, stripes[0][0] + 0.08, top + width / 2 + 0.3)
-    cell.box("NWell", x - 2.3, top - 0.4, diode["box"][2] + 0.4, top + width + 0.4)
-    attach("nq", [(x - 1.5, top + 1.0, "Metal1")] + [(centre, top + width / 2, "Metal2") for centre, net in stripes if net == "nq"])
-
-    # current-source gates and common-gate gates to their bias lines
-    attach("ib", [(sides[0] / 2, cs_y - 0.4, "Metal1")])
-    cell.box("Metal1", gate_riser - 0.5, cg_y - 0.6, vgcg[0][0] + 0.1, cg_y - 0.2)
-    attach("vgcg", [(gate_riser, cg_y - 0.4, "Metal1")])
-
-    # vdd from the current-source tap strip
-    for x in range(int(-cg_span / 2) + 2, int(cg_span / 2) - 1, 4):
-        cell.via(x, tracks["vdd"], "Metal1", "Metal3", columns=2, rows=2)
-    reach["vdd"] += [-cg_span / 2, cg_span / 2]
-
-    # bypass capacitors above the resistor columns, each moved outward until its drop to vdd
-    # clears the risers below, with its via to the bias line stepped inward the same way
-    bypass = {}
-    for device, net, sign in (("XCa", "vgcg", -1), ("XCb", "vgq", 1)):
-        size = SIZES[device]
-        taken = [x for xs in reach.values() for x in xs]
-        inner = -column - 0.4 if sign < 0 else column
-        shift = next((0.5 * k for k in range(100)
-                      if min(abs(inner + sign * (size["w"] + 0.3 + 0.5 * k) - x) for x in taken) >= 1.4), None)
-        if shift is None:
-            raise ValueError(f"no room beside {device} for the drop to vdd")
-        mim = capacitor(cell, device, inner - size["w"] - shift if sign < 0 else inner + shift, bus + 0.35)
-        bypass[device] = mim
-        inner = mim[2] if sign < 0 else mim[0]
-        places = [inner - sign * (1.6 + 0.5 * k) for k in range(40)]
-        via_x = next((x for x in places if min(abs(x - other) for other in taken) >= 1.4), None)
-        if via_x is None:
-            raise ValueError(f"no room beside {device} for the via to the {net} line")
-        cell.box("TopMetal1", min(inner + 1.0 * sign, via_x), tracks[net] - 0.82, max(inner + 1.0 * sign, via_x), tracks[net] + 0.82)
-        cell.via(via_x, tracks[net], "Metal3", "TopMetal1", columns=2, rows=2)
+    # gate resistors and replica capacitors beside the quad, mirror images
+    edge = WELL_GAP / 2 + well + 0.31 + 2.0
+    heads = {}
+    outer = 0
+    for sign, resistor_name, capacitor_name, net in ((-1, "XRgp", "XCcp", "gp"), (1, "XRgn", "XCcn", "gn")):
+        device = cell.devices[resistor_name]
+        count = math.ceil(device["l"] / RESISTOR_SEGMENT)
+        count += 1 - count % 2
+        width = count * (device["w"] + 1) - 1
+        low, high = resistor(cell, resistor_name, -edge - width if sign < 0 else edge, lines[net] + 0.28, count)
+        cell.via(low[0], lines[net], "Metal1", "Metal2", columns=2)
+        reach[net] += [low[0]]
+        mim = cell.devices[capacitor_name]
+        inner = edge + width + 3.0
+        plate = capacitor(cell, capacitor_name, -inner - mim["w"] if sign < 0 else inner, -3.0)
+        via_x = sign * (inner - 0.3)
+        cell.via(via_x, lines[net], "Metal2", "Metal5", columns=2, rows=2)
         reach[net].append(via_x)
-        # the bottom plate drops to vdd from its outer margin
-        x = (mim[0] if sign < 0 else mim[2]) + 0.3 * sign
-        cell.via(x, bus, "Metal3", "Metal5", columns=2, rows=2)
-        reach["vdd"].append(x)
+        cell.label("TopMetal1", (plate[0] + plate[2]) / 2, (plate[1] + plate[3]) / 2, cell.devices[capacitor_name]["nets"][0])
+        heads[net] = high
+        outer = max(outer, inner + mim["w"] + 2.0)
+    mim_top = -3.0 + max(cell.devices[name]["l"] for name in ("XCcp", "XCcn"))
 
-    # substrate line from the chain sinks round the left side to the loads
-    edge = min(bypass["XCa"][0], resistor_left, -load_span / 2) - 2.0
-    # the line passes above the mirror tap strip, whose vdd via reaches Metal3
-    rail = max(ground + 1.7, mirror_tap + 1.6)
-    for k in range(1, int(sink_span / 3) + 1):
-        x = sink_left + k * sink_span / (int(sink_span / 3) + 1)
-        riser(cell, x, ground + 0.2, rail + 0.4, [(ground + 0.5, "Metal1"), (rail, "Metal3")], width=0.8)
-    trunk(cell, rail, edge - 0.4, x + 0.4, width=0.8)
-    cell.label("Metal3", sink_left, rail, "vss")
-    low = load_y + 1.9
-    riser(cell, edge, low - 0.4, rail + 0.4, [(rail, "Metal3"), (low, "Metal3")], width=0.8)
-    trunk(cell, low, edge - 0.4, vss_band[0] + 0.6, width=0.8)
-    cell.via(vss_band[0] + 0.3, low, "Metal2", "Metal3", columns=2)
+    # lines of the differential nets, and their labels
+    for net, y in list(out.items()) + list(echo.items()) + list(q_lines.items()) + list(lines.items()):
+        layer = "Metal2" if net in lines else "Metal3"
+        trunk(cell, y, reach[net] + links.get(net, []), width=0.5 if net in lines else 0.6, layer=layer)
+        cell.label(layer, sum(reach[net]) / len(reach[net]), y, net)
 
-    # bias lines
-    for net, xs in reach.items():
-        trunk(cell, tracks[net], min(xs) - 0.4, max(xs) + 0.4, width=0.8)
+    # bias lines above the replica capacitors; the core's nets first
+    nets = ["vdd", "ib", "vgcg", "vgq"]
+    for name in BIAS:
+        nets += [net for net in cell.devices[name]["nets"][:3] if net not in nets and net != "vss"]
+    nets.append("vss")
+    base = max(strip + 1.9, mim_top + 1.6)
+    tracks = {net: base + TRACK_PITCH * index for index, net in enumerate(nets)}
+    for x in (-span + 0.5, span - 0.5):
+        cell.riser("vdd", x, [(strip + 0.5, "Metal1"), (tracks["vdd"], "Metal3")])
+    cell.riser("vgcg", 0, [(cg_y - 0.4, "Metal1"), (tracks["vgcg"], "Metal3")])
+    for x in ((places[1] + places[2]) / 2, (places[5] + places[6]) / 2):
+        cell.riser("ib", x, [(cs_y - 0.4, "Metal1"), (tracks["ib"], "Metal3")])
+    for net in ("gp", "gn"):
+        cell.riser("vgq", heads[net][0], [(heads[net][1], "Metal1"), (tracks["vgq"], "Metal3")])
+    # substrate rails down both sides, so that the replica capacitors see the same surroundings
+    rail = outer + 1.0
+    for x in (-rail, rail):
+        cell.riser("vss", x, [(vss_low, "Metal3"), (tracks["vss"], "Metal3")])
+    trunk(cell, vss_low, [-rail, rail])
+    for x in [-load_span / 2 + 0.5, load_span / 2 - 0.5]:
+        cell.via(x, vss_low, "Metal1", "Metal3", columns=2, rows=2)
+    cell.label("Metal3", 1 - rail, vss_low, "vss")
+
+    right = bias(cell, tracks, tracks["vss"] + 2.0, -outer + 2.0)
+    if right > rail:
+        raise ValueError(f"the bias devices reach x = {right:.1f}, beyond the substrate rail")
+    for net, y in tracks.items():
+        trunk(cell, y, [-rail, rail])
     cell.label("Metal3", 0, tracks["vdd"], "vdd")
-    cell.label("Metal3", sides[0] / 2, tracks["ib"], "ib")
+    cell.label("Metal3", 0, tracks["ib"], "ib")
+
+    missing = sorted(set(cell.devices) - cell.drawn)
+    if missing:
+        raise ValueError(f"the layout has no place for {' '.join(missing)}; add it to BIAS")
     return cell
 
 

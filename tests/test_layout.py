@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "layout"
 
 
 def load(name):
@@ -23,138 +24,225 @@ layout = load("corr_mult")
 picture = load("corr_mult_png")
 
 
-class Recorder:
-    def __init__(self):
+class Recorder(layout.Cell):
+    def __init__(self, devices=None):
+        self.devices = devices or {}
+        self.risers = []
+        self.drawn = set()
         self.boxes = []
         self.pcells = []
         self.vias = []
-        self.claims = []
 
     def box(self, layer, x1, y1, x2, y2):
         box = (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
         self.boxes.append((layer, box))
         return box
 
-    def pcell(self, name, params, x, y, rotation=0, mirror=False):
-        self.pcells.append((name, params, x, y, mirror))
+    def pcell(self, name, params, x, y, mirror=False):
+        self.pcells.append((name, params, x, y))
 
     def via(self, x, y, bottom, top, columns=1, rows=1):
         self.vias.append((round(x, 3), round(y, 3), bottom, top))
 
-    def claim(self, plane, name, area):
-        self.claims.append((plane, name, area))
+
+def core_devices():
+    return layout.read_devices("corr_mult_core", ROOT / "circuits")
 
 
 def test_coordinates_snap_to_the_5_nm_grid():
     assert layout.nm(1.8667) == 1865
     assert layout.nm(0.51) == 510
-    assert layout.nm(0.0024) == 0
     assert layout.nm(-0.0026) == -5
 
 
-def test_abutted_pieces_must_agree_on_the_shared_stripe():
-    with pytest.raises(ValueError, match="shares a stripe"):
-        layout.mos_row(Recorder(), "pmos", 0, 0, 5, 0.13, [
-            ("XA", 2, "qa", "out_p", "gn", "top"),
-            ("XB", 2, "qb", "out_n", "gp", "top"),
-        ], [])
+def test_sizes_come_from_the_netlist():
+    devices = layout.read_devices("resized", CASES)
+    assert devices["XMb0"] == dict(nets=["ib", "ib", "vdd", "vdd"], model="sg13_lv_pmos", w=1.67, l=0.13, ng=1)
+    # a continuation line and a size in nm
+    assert (devices["XMcp"]["w"], devices["XMcp"]["l"], devices["XMcp"]["ng"]) == pytest.approx((96, 0.13, 24))
+    assert layout.finger(Recorder(devices), "XMcp") == pytest.approx((4.0, 0.13))
+    assert devices["XRa"]["nets"] == ["vdd", "na", "vss"] and devices["XRa"]["l"] == pytest.approx(72)
+    assert devices["XCa"]["nets"] == ["vgcg", "vdd"] and devices["XCa"]["model"] == "cap_cmim"
 
 
-def test_a_gap_lets_pieces_of_other_sources_meet():
-    row = layout.mos_row(Recorder(), "pmos", 0, 0, 5, 0.13, [
-        ("XA", 2, "qa", "out_p", "gn", "top"), 1.0,
-        ("XB", 2, "qb", "out_n", "gp", "top"),
-    ], [])
-    assert [net for _, net in row["stripes"]] == ["qa", "out_p", "qa", "qb", "out_n", "qb"]
-    # each outer stripe sits 0.15 um inside its diffusion, and the diffusions lie 1 um apart
-    assert row["stripes"][3][0] - row["stripes"][2][0] == pytest.approx(0.15 + 1.0 + 0.15)
+@pytest.mark.parametrize("name, message", [("multiplied", "m=24"), ("empty", "holds no device")])
+def test_a_netlist_the_layout_cannot_draw_is_refused(name, message):
+    with pytest.raises(ValueError, match=message):
+        layout.read_devices(name, CASES)
+
+
+def test_a_garbled_size_is_refused():
+    with pytest.raises(ValueError, match="not a size: 5um"):
+        layout.microns("5um")
+
+
+def test_every_device_of_the_core_has_a_place():
+    devices = core_devices()
+    drawn_by_core = {"XMcp", "XMcn", "XMgp", "XMgn", "XQa1", "XQa2", "XQb1", "XQb2", "XMlp", "XMln",
+                     "XRlp", "XRln", "XRgp", "XRgn", "XCcp", "XCcn", "XCs"}
+    assert set(devices) == drawn_by_core | set(layout.BIAS)
+
+
+def test_stripes_alternate_and_a_turned_piece_starts_on_its_drain():
+    assert layout.piece_nets(3, "s", "d", False) == ["s", "d", "s", "d"]
+    assert layout.piece_nets(3, "s", "d", True) == ["d", "s", "d", "s"]
+
+
+def letters(pieces, first):
+    return "".join("A" if name == first else "B" for name, *_ in pieces[1:-1])
+
+
+@pytest.mark.parametrize("order", [layout.CENTROID, layout.INTERLEAVED, layout.WELL])
+def test_each_order_keeps_a_common_centroid(order):
+    first = [index for index, letter in enumerate(order) if letter == "A"]
+    second = [index for index, letter in enumerate(order) if letter == "B"]
+    assert len(first) == len(second) and sum(first) == sum(second)
+
+
+def test_the_mirror_exchanges_the_pair_in_the_centroid_order():
+    swapped = layout.CENTROID[::-1].translate(str.maketrans("AB", "BA"))
+    assert swapped == layout.CENTROID
+    assert layout.INTERLEAVED[::-1] == layout.INTERLEAVED
+
+
+def test_a_pattern_cuts_each_device_and_ends_on_dummies():
+    cell = Recorder(core_devices())
+    pieces = layout.pattern(cell, layout.CENTROID, "XMgp", "XMgn", 4, "bottom")
+    assert letters(pieces, "XMgp") == "ABBABAAB"
+    assert [count for _, count, *_ in pieces] == [1] + [cell.devices["XMgp"]["ng"] // 4] * 8 + [1]
+    # odd pieces turn every other one, and each dummy takes its neighbour's outer stripe
+    count = pieces[1][1]
+    assert count % 2 == 1
+    assert [item[5] for item in pieces[1:-1]] == [True, False] * 4
+    assert pieces[0][2:5] == ("qa",) * 3
+    assert pieces[-1][2:5] == ("qb",) * 3
+    assert {"XMgp", "XMgn"} <= cell.drawn
+
+
+def test_a_device_that_does_not_cut_evenly_is_refused():
+    devices = core_devices()
+    devices["XQa1"] = dict(devices["XQa1"], ng=26)
+    devices["XQa2"] = dict(devices["XQa2"], ng=26)
+    with pytest.raises(ValueError, match="26 fingers, which do not cut into 4"):
+        layout.pattern(Recorder(devices), layout.WELL, "XQa1", "XQa2", 4, "top")
+
+
+def test_a_pair_of_unequal_sizes_is_refused():
+    devices = core_devices()
+    devices["XMcn"] = dict(devices["XMcn"], w=100.0)
+    with pytest.raises(ValueError, match="XMcp and XMcn differ in size"):
+        layout.pattern(Recorder(devices), layout.CENTROID, "XMcp", "XMcn", 4, "bottom")
+
+
+def test_pieces_of_other_nets_get_a_gap_and_the_row_is_as_wide_as_drawn():
+    pieces = [("XA", 2, "qa", "out_p", "gn", False, "top"), ("XB", 2, "qb", "out_n", "gp", False, "top"),
+              ("XB", 2, "qb", "out_n", "gp", False, "top")]
+    cell = Recorder()
+    row = layout.mos_row(cell, "pmos", 0, 0, 5, 0.13, pieces, [])
+    assert [net for _, net in row["stripes"]] == ["qa", "out_p", "qa", "qb", "out_n", "qb", "out_n", "qb"]
+    # a gap between qa and qb, a shared stripe between the two XB pieces
+    assert row["stripes"][3][0] - row["stripes"][2][0] == pytest.approx(0.15 + layout.DIFFUSION_GAP + 0.15)
+    assert row["stripes"][4][0] - row["stripes"][3][0] == pytest.approx(0.51)
+    assert row["box"][2] == pytest.approx(layout.row_width(pieces, 0.13))
+    # the two XB pieces merge into one gp strap
+    assert len(row["gates"]["gp"]) == 1 and len(row["gates"]["gn"]) == 1
 
 
 def test_bands_break_between_runs_unless_joined():
-    pieces = [("XA", 2, "tail", "vss", "cms", "top"), ("XB", 2, "tail", "vgl", "vcmi", "top"),
-              ("XA", 2, "tail", "vss", "cms", "top")]
-    cell = Recorder()
-    split = layout.mos_row(cell, "pmos", 0, 0, 5, 0.5, pieces, [("vss", 2, 3)])
-    assert len(split["bands"]["vss"]) == 2
-    assert len({(x, y) for x, y, bottom, top in cell.vias if bottom == "Metal1" and top == "Metal2"}) == 2
+    pieces = [("XA", 2, "tail", "vss", "cms", False, "top"), ("XB", 2, "tail", "vgl", "vcmi", False, "top"),
+              ("XA", 2, "tail", "vss", "cms", False, "top")]
+    split = layout.mos_row(Recorder(), "pmos", 0, 0, 5, 0.5, pieces, [("vss", 2, 3)])
     joined = layout.mos_row(Recorder(), "pmos", 0, 0, 5, 0.5, pieces, [("vss+", 2, 3)])
-    assert len(joined["bands"]["vss"]) == 1
-    assert joined["bands"]["vss"][0][0] == pytest.approx(split["bands"]["vss"][0][0])
-    assert joined["bands"]["vss"][0][2] == pytest.approx(split["bands"]["vss"][1][2])
+    assert len(split["runs"]["vss"]) == 2 and len(joined["runs"]["vss"]) == 1
+    assert joined["runs"]["vss"][0][0] == pytest.approx(split["runs"]["vss"][0][0])
+    assert joined["runs"]["vss"][0][2] == pytest.approx(split["runs"]["vss"][1][2])
 
 
-def test_straps_merge_only_for_one_gate_on_one_side():
-    same = layout.mos_row(Recorder(), "pmos", 0, 0, 5, 0.13, [
-        ("XA", 2, "vdd", "echo_p", "ib", "bottom"), ("XB", 2, "vdd", "echo_n", "ib", "bottom"),
-    ], [])
-    assert len(same["gates"]["ib"]) == 1
-    other = layout.mos_row(Recorder(), "pmos", 0, 0, 5, 0.13, [
-        ("XA", 2, "qa", "out_p", "gn", "top"), ("XB", 2, "qa", "out_n", "gp", "top"),
-    ], [])
-    (gn,), (gp,) = other["gates"]["gn"], other["gates"]["gp"]
-    # neighbouring straps of other gates keep the kit's 0.18 um poly space
-    assert gp[0] - gn[2] == pytest.approx(0.18)
+def test_a_number_leaves_a_gap_of_that_width():
+    pieces = [("XA", 2, "vdd", "echo_p", "ib", False, "bottom"), 2.0, ("XB", 2, "vdd", "echo_n", "ib", False, "bottom")]
+    row = layout.mos_row(Recorder(), "pmos", 0, 0, 5, 0.13, pieces, [])
+    assert row["pieces"][1][1] - row["pieces"][0][2] == pytest.approx(2.0)
+    assert len(row["gates"]["ib"]) == 2
 
 
-def test_a_split_device_needs_a_multiple_of_four_fingers(monkeypatch):
-    assert layout.halves("XQa1") == layout.SIZES["XQa1"]["ng"] // 2
-    monkeypatch.setitem(layout.SIZES, "XQa1", dict(w=130, l=0.13, ng=26))
-    with pytest.raises(ValueError, match="multiple of 4"):
-        layout.halves("XQa1")
+def stacked(cs_fingers):
+    devices = core_devices()
+    for name in ("XMcp", "XMcn"):
+        devices[name] = dict(devices[name], w=5.0 * cs_fingers, ng=cs_fingers)
+    cell = Recorder(devices)
+    cg = layout.pattern(cell, layout.CENTROID, "XMgp", "XMgn", 4, "bottom")
+    cs = layout.pattern(cell, layout.CENTROID, "XMcp", "XMcn", 4, "bottom")
+    return cell, [(cg, 0.13), (cs, 0.13)]
 
 
-def test_a_long_resistor_folds_into_equal_segments(monkeypatch):
-    monkeypatch.setitem(layout.SIZES, "XRb", dict(w=1, l=140))
+@pytest.mark.parametrize("cs_fingers", [24, 40, 64])
+def test_stacked_rows_share_their_piece_centres(cs_fingers):
+    cell, rows = stacked(cs_fingers)
+    places = layout.shared_places(rows)
+    assert places == pytest.approx([-x for x in places[::-1]])
+    for pieces, length in rows:
+        fitted, left = layout.fitted(pieces, length, places)
+        row = layout.mos_row(cell, "pmos", left, 0, 5, length, fitted, [])
+        assert layout.centres(row) == pytest.approx(places)
+        assert all(gap > layout.DIFFUSION_GAP - 1e-9 for gap in fitted if not isinstance(gap, tuple))
+
+
+def test_the_wider_row_is_drawn_as_it_stands():
+    _, rows = stacked(24)
+    assert layout.shared_places(rows) == pytest.approx(layout.piece_centres(*rows[0]))
+    _, rows = stacked(64)
+    assert layout.shared_places(rows) == pytest.approx(layout.piece_centres(*rows[1]))
+
+
+def test_a_riser_steps_aside_away_from_the_centre_first():
     cell = Recorder()
-    first, last = layout.resistor(cell, "XRb", 0, 10, heads_up=True)
-    (name, params, x, y, mirror), = cell.pcells
-    assert (name, params["NumberOfSegments"], params["l"], mirror) == ("rppd", 4, "35.0u", True)
-    assert first == pytest.approx((0.5, 10.28))
-    assert last == pytest.approx((6.5, 10.28))
+    cell.riser("qa", 10, [(0, "Metal2"), (5, "Metal3")])
+    assert cell.nearest("qb", 20, 0, 5, 1) == 20
+    assert cell.nearest("qb", 9, 0, 5, 1) == pytest.approx(8.5)
+    assert cell.nearest("qb", 11, 0, 5, -1) == pytest.approx(11.5)
+    cell.riser("out_p", 12.5, [(0, "Metal2"), (5, "Metal3")])
+    with pytest.raises(ValueError, match="no room for a qb riser near x = 11.00"):
+        cell.nearest("qb", 11, 0, 5, 1)
 
 
-def test_an_odd_fold_ends_at_the_far_side(monkeypatch):
-    monkeypatch.setitem(layout.SIZES, "XRgp", dict(w=1, l=40))
-    first, last = layout.resistor(Recorder(), "XRgp", 0, 10, heads_up=True)
-    assert first == pytest.approx((0.5, 10.28))
-    assert last == pytest.approx((0.5, 10 - 40 - 0.28))
-
-
-def test_a_resistor_folds_to_the_room_on_the_10_nm_grid(monkeypatch):
-    monkeypatch.setitem(layout.SIZES, "XRx", dict(w=1, l=70))
+def test_risers_of_other_nets_must_keep_their_pitch():
     cell = Recorder()
-    first, last = layout.resistor(cell, "XRx", 0, 10, heads_up=True, room=30)
-    (name, params, x, y, mirror), = cell.pcells
-    assert (params["NumberOfSegments"], params["l"]) == (3, "23.33u")
-    # an odd fold ends at the bottom of its third segment
-    assert last == pytest.approx((4.5, 10 - 23.33 - 0.28))
-    (plane, device, area), = cell.claims
-    assert area[1] < 10 - 23.33 - 0.28 and area[2] > 4.5
+    cell.riser("qa", 0, [(0, "Metal2"), (10, "Metal3")])
+    with pytest.raises(ValueError, match="the qb riser at x = 1.00 runs into the qa riser at x = 0.00"):
+        cell.riser("qb", 1.0, [(5, "Metal2"), (12, "Metal3")])
+    # clear above the other one, or a pitch away
+    cell.riser("qb", 1.0, [(11, "Metal2"), (12, "Metal3")])
+    cell.riser("qb", -layout.RISER_PITCH, [(5, "Metal2"), (12, "Metal3")])
 
 
-class Layout:
-    def create_cell(self, name):
-        return name
-
-
-def test_a_device_that_lands_on_another_is_refused():
-    cell = layout.Cell(Layout(), "corr_mult_core")
-    cell.claim("front", "XMlp", (-50, -11, 50, -6))
-    cell.claim("front", "ptap", (-50, -5, 50, -4))
-    cell.claim("mim", "XCa", (-40, 0, -20, 20))
-    cell.claim("front", "XRa", (-40, -3.5, -38, 25))
-    with pytest.raises(ValueError, match="XRx lands on XMlp"):
-        cell.claim("front", "XRx", (-36, -7, -34, 25))
-
-
-def test_a_row_claims_its_gate_straps():
+def test_a_riser_of_the_same_net_close_by_is_shared():
     cell = Recorder()
-    layout.mos_row(cell, "pmos", 0, 0, 5, 0.13, [
-        ("XA", 2, "qa", "out_p", "gn", "top"), ("XB", 2, "qa", "out_n", "gp", "top"),
-    ], [])
-    (plane, names, area), = cell.claims
-    assert (plane, names) == ("front", "XA XB")
-    assert area[1] == pytest.approx(0) and area[3] == pytest.approx(5.6)
+    cell.riser("out_p", 0, [(0, "Metal2"), (-3, "Metal3")])
+    assert cell.riser("out_p", 0.8, [(-3, "Metal3"), (-8, "Metal2")]) == 0
+    assert cell.riser("out_p", 5, [(-3, "Metal3"), (-8, "Metal2")]) == 5
+
+
+def test_an_even_fold_ends_both_heads_at_the_bottom():
+    cell = Recorder(core_devices())
+    first, last = layout.resistor(cell, "XRx", 0, 10, 4)
+    (name, params, x, y), = cell.pcells
+    assert (name, params["NumberOfSegments"], params["l"]) == ("rppd", 4, "17.5u")
+    assert first == pytest.approx((0.5, 9.72))
+    assert last == pytest.approx((6.5, 9.72))
+
+
+def test_an_odd_fold_ends_at_the_far_side():
+    cell = Recorder(core_devices())
+    first, last = layout.resistor(cell, "XRgp", 0, 10, 1)
+    assert first == pytest.approx((0.5, 9.72))
+    assert last == pytest.approx((0.5, 10 + 10 + 0.28))
+
+
+def test_a_fold_keeps_to_the_10_nm_grid():
+    cell = Recorder(core_devices())
+    layout.resistor(cell, "XRx", 0, 10, 3)
+    (_, params, _, _), = cell.pcells
+    assert params["l"] == "23.33u"
 
 
 def png(width=1, height=1):

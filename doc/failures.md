@@ -102,6 +102,16 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **Layout faults failed to build at random in CI.** The build of quad_gate_on_wrong_phase stopped with a FileNotFoundError for rfnmos_code_pre.py and then "the kit has no PCell pmos". The kit's PCell library writes each preprocessed module to the temporary folder under a fixed name and deletes it after loading, .ci/run points TMPDIR at /tmp, and signoff builds the two layout faults side by side, so one run deleted the other's files. Every KLayout run of the Makefile (layout, layout-png) and the extraction now gets its own folder under build/tmp, removed when the run ends.
 
+**Differential nets of the first drawing 8.4% apart in capacitance.** Extracted, echo_p carried 50.83 fF against echo_n's 46.71 fF and gp 64.62 fF against gn's 62.73 fF (pair_caps bench on commit 0fec140). The common-gate pair stood ABBA without end dummies, each quad pair stood side by side in its well, echo_p ran through the middle on Metal5 while echo_n took a Metal4 riser, and gp ran through the middle of the gate channel while gn ran at its ends. The core was redrawn with every pair about a common centroid between dummies and the differential nets as mirror images about the cell's axis.
+
+**pSD too close between pieces of the common-gate row.** Pieces of other nets were first drawn 0.6 um apart, and the PCells' pSD, 0.18 um beyond each diffusion, left 0.24 um where 0.31 um is needed (pSD.b). The gap is now 0.7 um.
+
+**Metal2 notches at the ends of the quad's source bands.** The outer pieces of a well start on a drain stripe, so a source riser placed on the well's outer stripe put its via stack half beyond the source band (M2.b). Those risers now sit one stripe inside.
+
+**Via3 of the wrong size where two risers of one net met.** A load riser and a quad drain riser of the same net lay 0.3 um apart, and their via stacks on the output line merged into cuts of no legal size (V3.a, V3.b). A riser that comes within the riser pitch of another of its net now takes that one's place.
+
+**gp 1.3% above gn after the redraw.** The substrate rail ran down the left side only, beside the gp replica capacitor. A second rail down the right side brought the pair to 0.14%.
+
 **Extracted echo capacitance 43 fF high.** The first merged netlist left out pre_layout=0 on the transistors, so the kit added its own estimate of the junctions on top of the extracted ones. The flag is now set, as signoff sets it.
 
 **The extracted core had 473 transistors.** Magic writes one device a finger, and the macro benches would have run about three times slower. layout/corr_mult_extract.py extracts the same GDS with parallel fingers merged (18 transistors), keeps every capacitor (722.4 fF, as in Magic's own netlist) and gives the same S11.

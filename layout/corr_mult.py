@@ -562,7 +562,7 @@ def core(layout):
     for sign in (-1, 1):
         real = [owner[1:3] for owner in quad["lower", sign]["pieces"] if owner[0] != "dummy"]
         edges = [real[0][0] + 0.15] + [right - 0.15 for _, right in real]
-        # the outer stripes are drains, so the outer source risers step inside
+        # an odd piece ends on a drain stripe, so the outer source risers step inside
         edges[0] += 0.6
         edges[-1] -= 0.6
         for row, places_source, offset in (("lower", edges[1::2], -1.0), ("upper", edges[0::2], 1.0)):
@@ -613,7 +613,7 @@ def core(layout):
     # common-mode capacitor, its top plate lifted to the joined resistor ends, its bottom plate up
     # to the substrate line between the load risers
     plates = cms_y - 1.8
-    sense = capacitor(cell, "XCs", -cell.devices["XCs"]["w"] / 2, plates - cell.devices["XCs"]["l"])
+    capacitor(cell, "XCs", -cell.devices["XCs"]["w"] / 2, plates - cell.devices["XCs"]["l"])
     cell.box("TopMetal1", -0.82, plates - 1.0, 0.82, cms_y + 0.82)
     cell.via(0, cms_y, "Metal1", "TopMetal1", columns=2, rows=2)
     boundary = (centres(loads)[2] + centres(loads)[3]) / 2
@@ -632,7 +632,7 @@ def core(layout):
         width = count * (device["w"] + 1) - 1
         low, high = resistor(cell, resistor_name, -edge - width if sign < 0 else edge, lines[net] + 0.28, count)
         cell.via(low[0], lines[net], "Metal1", "Metal2", columns=2)
-        reach[net] += [low[0]]
+        reach[net].append(low[0])
         mim = cell.devices[capacitor_name]
         inner = edge + width + 3.0
         plate = capacitor(cell, capacitor_name, -inner - mim["w"] if sign < 0 else inner, -3.0)
@@ -664,6 +664,7 @@ def core(layout):
         cell.riser("ib", x, [(cs_y - 0.4, "Metal1"), (tracks["ib"], "Metal3")])
     for net in ("gp", "gn"):
         cell.riser("vgq", heads[net][0], [(heads[net][1], "Metal1"), (tracks["vgq"], "Metal3")])
+
     # substrate rails down both sides, so that the replica capacitors see the same surroundings
     rail = outer + 1.0
     for x in (-rail, rail):
@@ -676,7 +677,7 @@ def core(layout):
     right = bias(cell, tracks, tracks["vss"] + 2.0, -outer + 2.0)
     if right > rail:
         raise ValueError(f"the bias devices reach x = {right:.1f}, beyond the substrate rail")
-    for net, y in tracks.items():
+    for y in tracks.values():
         trunk(cell, y, [-rail, rail])
     cell.label("Metal3", 0, tracks["vdd"], "vdd")
     cell.label("Metal3", 0, tracks["ib"], "ib")

@@ -106,11 +106,13 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **pSD too close between pieces of the common-gate row.** Pieces of other nets were first drawn 0.6 um apart, and the PCells' pSD, 0.18 um beyond each diffusion, left 0.24 um where 0.31 um is needed (pSD.b). The gap is now 0.7 um.
 
-**Metal2 notches at the ends of the quad's source bands.** The outer pieces of a well start on a drain stripe, so a source riser placed on the well's outer stripe put its via stack half beyond the source band (M2.b). Those risers now sit one stripe inside.
+**Metal2 notches at the ends of the quad's source bands.** The outer pieces of a well start on a drain stripe, so a source riser placed on the well's outer stripe put its via stack half beyond the source band (M2.b). Those risers now sit 0.6 um inside.
 
 **Via3 of the wrong size where two risers of one net met.** A load riser and a quad drain riser of the same net lay 0.3 um apart, and their via stacks on the output line merged into cuts of no legal size (V3.a, V3.b). A riser that comes within the riser pitch of another of its net now takes that one's place.
 
-**gp 1.3% above gn after the redraw.** The substrate rail ran down the left side only, beside the gp replica capacitor. A second rail down the right side brought the pair to 0.14%.
+**gp 1.3% above gn after the redraw.** The substrate rail ran down the left side only, beside the gp replica capacitor. A second rail down the right side brought the pair to 0.15%.
+
+**Trial resize stopped the build.** With current sources of 40 fingers, quad devices of 48 and a pMOS added under the mirror diode (a trial netlist, not the design), the current-source pieces no longer fitted between the common-gate pieces, and a quad source riser ran into a common-gate riser. The two rows now share piece centres at one pitch when neither fits the other, and a riser steps up to 1.5 um aside to clear another net's. The trial then passed DRC and LVS with its worst pair at 0.79%.
 
 **Extracted echo capacitance 43 fF high.** The first merged netlist left out pre_layout=0 on the transistors, so the kit added its own estimate of the junctions on top of the extracted ones. The flag is now set, as signoff sets it.
 

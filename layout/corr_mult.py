@@ -4,7 +4,7 @@ import re
 
 import pya
 
-CIRCUITS = os.environ.get("CIRCUITS_DIR", "circuits")
+CIRCUITS = "circuits"
 OUTPUT = os.environ.get("LAYOUT_DIR", "build/gds")
 
 LAYERS = {

@@ -29,7 +29,8 @@ GROUP_GAP = 4.0
 # closest pitch of two risers of other nets, via stacks included
 RISER_PITCH = 1.5
 TRACK_PITCH = 1.4
-RESISTOR_SEGMENT = 18.0
+# every fold of a rppd adds two heads of 35 ohm um to the simulated resistance, so folds are long
+RESISTOR_SEGMENT = 25.0
 
 # bias devices left to right above the bias lines; a device whose body differs from its left
 # neighbour's opens a well or a substrate strip of its own
@@ -74,6 +75,17 @@ def nm(value):
     return 5 * int(round(value * 200))
 
 
+def footprint(drops, layer):
+    """What a riser takes on each layer, as (layer, bottom, top): its wire, and the pads of the
+    via stack at each of its drops."""
+    ys = [y for y, _ in drops]
+    shapes = [(layer, min(ys) - 0.35, max(ys) + 0.35)]
+    for y, lower in drops:
+        low, high = sorted((lower, layer), key=STACK.index)
+        shapes += [(name, y - 0.35, y + 0.35) for name in STACK[STACK.index(low):STACK.index(high) + 1]]
+    return shapes
+
+
 class Cell:
     def __init__(self, layout, name, devices):
         self.layout = layout
@@ -100,30 +112,37 @@ class Cell:
     def label(self, layer, x, y, text):
         self.cell.shapes(self.layout.layer(LAYERS[layer][0], LABEL_PURPOSE)).insert(pya.Text(text, pya.Trans(nm(x), nm(y))))
 
-    def free(self, net, x, bottom, top):
+    def clashes(self, net, x, shapes):
         # risers of one net may share a place, but their via stacks must not half overlap
-        return all(abs(place - x) >= RISER_PITCH or min(top, high) <= max(bottom, low)
-                   or (other == net and abs(place - x) < 1e-6) for other, place, low, high in self.risers)
+        return [(other, place) for other, place, taken in self.risers
+                if abs(place - x) < RISER_PITCH and not (other == net and abs(place - x) < 1e-6)
+                and any(mine[0] == theirs[0] and min(mine[2], theirs[2]) > max(mine[1], theirs[1])
+                        for mine in shapes for theirs in taken)]
 
-    def nearest(self, net, x, low, high, sign=1):
-        """The place nearest x, within 1.5 um and stepping first away from the centre on the
-        right half, where a riser of net from low to high clears the others."""
-        for step in (0, 0.5, -0.5, 1.0, -1.0, 1.5, -1.5):
-            if self.free(net, x + sign * step, low - 0.35, high + 0.35):
-                return x + sign * step
+    def free(self, net, x, shapes):
+        return not self.clashes(net, x, shapes)
+
+    def nearest(self, net, x, drops, layer="Metal4", sign=1, room=1.5, within=None):
+        """The place nearest x, within room (and the span within) and stepping first away from
+        the centre on the right half, where a riser of net through drops clears the others."""
+        for step in [0.25 * k * side for k in range(int(room / 0.25) + 1) for side in (1, -1)]:
+            place = x + sign * step
+            if within and not within[0] <= place <= within[1]:
+                continue
+            if self.free(net, place, footprint(drops, layer)):
+                return place
         raise ValueError(f"no room for a {net} riser near x = {x:.2f}")
 
     def riser(self, net, x, drops, width=1.0, layer="Metal4"):
         """A vertical wire through each (y, lower layer) of drops, with a via stack at each."""
-        bottom = min(y for y, _ in drops) - 0.35
-        top = max(y for y, _ in drops) + 0.35
+        shapes = footprint(drops, layer)
         # a riser of the same net close by takes this one's drops instead
-        x = next((place for other, place, low, high in self.risers if other == net and abs(place - x) < RISER_PITCH
-                  and min(top, high) > max(bottom, low)), x)
-        for other, place, low, high in self.risers:
-            if not self.free(net, x, bottom, top) and abs(place - x) < RISER_PITCH and min(top, high) > max(bottom, low):
-                raise ValueError(f"the {net} riser at x = {x:.2f} runs into the {other} riser at x = {place:.2f}")
-        self.risers.append((net, x, bottom, top))
+        x = next((place for other, place in self.clashes(net, x, shapes) if other == net and self.free(net, place, shapes)), x)
+        clash = self.clashes(net, x, shapes)
+        if clash:
+            raise ValueError(f"the {net} riser at x = {x:.2f} runs into the {clash[0][0]} riser at x = {clash[0][1]:.2f}")
+        self.risers.append((net, x, shapes))
+        bottom, top = shapes[0][1:]
         self.box(layer, x - width / 2, bottom, x + width / 2, top)
         for y, lower in drops:
             if lower == "Metal1":
@@ -210,7 +229,9 @@ def fitted(pieces, length, places):
     row = pieces[:2]
     for index, item in enumerate(pieces[2:-1]):
         row += [places[index + 1] - places[index] - width, item]
-    return row + pieces[-1:], places[0] - width / 2 - (length + 0.38)
+    row += pieces[-1:]
+    first, x, _, _ = next(entry for entry in placements(row, 0.0, length) if entry[0][0] != "dummy")
+    return row, places[0] - (x + first[1] * (length + 0.38) / 2 + 0.15)
 
 
 def mos_row(cell, kind, x0, y0, width, length, pieces, bands=()):
@@ -223,15 +244,19 @@ def mos_row(cell, kind, x0, y0, width, length, pieces, bands=()):
     """
     step = length + 0.38
     stripes, owners, straps, ties = [], [], [], []
-    for index, (item, x, nets, shared) in enumerate(placements(pieces, x0, length)):
+    placed = list(placements(pieces, x0, length))
+    for index, (item, x, nets, shared) in enumerate(placed):
         name, count, source, drain, gate, flipped, side = item
         cell.pcell(kind, dict(model=f"sg13_lv_{kind}", w=f"{round(width * count, 3)}u", l=f"{length}u", ng=count), x, y0)
         centres = [x + k * step + 0.15 for k in range(count + 1)]
         owners.append((name, x, x + count * step + 0.3, list(zip(centres, nets)), drain))
         stripes += list(zip(centres, nets))[1 if shared else 0:]
         if gate == source == drain:
-            # the dummy's gate reaches over to its outer stripe
-            ties.append(((x + 0.07, x + 0.34) if index == 0 else (x + count * step - 0.04, x + count * step + 0.23), side))
+            # the dummy's gate reaches over to each of its stripes that no neighbour shares
+            alone = index + 1 == len(placed) or not placed[index + 1][3]
+            left = x + 0.07 if not shared else x + count * step - 0.04
+            right = x + count * step + 0.23 if alone else x + 0.34
+            ties.append(((left, right), side))
         first, end = x + 0.34, x + (count - 1) * step + 0.34 + length
         if straps and straps[-1][:2] == [gate, side] and abs(straps[-1][3] - (first - step + length)) < 1e-6:
             straps[-1][3] = end
@@ -281,7 +306,9 @@ def pattern(cell, order, first, second, cuts, side):
     """The pieces of two matched devices in order, A for first and B for second, between dummies.
 
     Each device is cut into cuts equal pieces. Pieces of an odd finger count alternate in direction,
-    so that neighbours meet on a shared stripe where their nets allow it.
+    so that neighbours meet on a shared stripe where their nets allow it. The dummies sit on the
+    body net where the sources are on it, and on the gate net elsewhere, so that they load no
+    signal net.
     """
     sizes = {(cell.devices[name]["w"], cell.devices[name]["l"], cell.devices[name]["ng"]) for name in (first, second)}
     if len(sizes) > 1:
@@ -292,9 +319,9 @@ def pattern(cell, order, first, second, cuts, side):
     count = fingers // cuts
     pieces = [piece(cell, first if letter == "A" else second, count, side, flipped=count % 2 == 1 and index % 2 == 0)
               for index, letter in enumerate(order)]
-    left = piece_nets(*pieces[0][1:4], pieces[0][5])[0]
-    right = piece_nets(*pieces[-1][1:4], pieces[-1][5])[-1]
-    return [("dummy", 1, left, left, left, False, side)] + pieces + [("dummy", 1, right, right, right, False, side)]
+    drain, gate, source, body = cell.devices[first]["nets"]
+    net = body if source == body else gate
+    return [("dummy", 1, net, net, net, False, side)] + pieces + [("dummy", 1, net, net, net, False, side)]
 
 
 def centres(row):
@@ -320,16 +347,18 @@ def tap(cell, kind, x, y, width):
     cell.pcell("ntap1" if kind == "pmos" else "ptap1", dict(w=f"{round(width, 3)}u", l="1u"), x, y)
 
 
-def resistor(cell, name, x, bottom, count):
-    """A rppd of count serial segments standing on bottom; returns its heads, first segment first."""
+def resistor(cell, name, x, bottom, count, width=None):
+    """A rppd of count serial segments standing on bottom, by default as wide as the netlist's;
+    returns its heads, first segment first."""
     device = cell.devices[name]
     cell.drawn.add(name)
+    width = width or device["w"]
     # segments are whole 10 nm, since a third of 70 um put the PCell's shapes off the 5 nm grid
     length = round(device["l"] / count, 2)
-    cell.pcell("rppd", dict(w=f"{device['w']}u", l=f"{length}u", b=0, NumberOfSegments=count, SegmentConnection="Serial",
-                            SegmentSpacing=f"{device['w'] + 1}u"), x, bottom)
-    last = x + (count - 1) * (device["w"] + 1) + device["w"] / 2
-    return (x + device["w"] / 2, bottom - 0.28), (last, bottom - 0.28 if count % 2 == 0 else bottom + length + 0.28)
+    cell.pcell("rppd", dict(w=f"{width}u", l=f"{length}u", b=0, NumberOfSegments=count, SegmentConnection="Serial",
+                            SegmentSpacing=f"{width + 1}u"), x, bottom)
+    last = x + (count - 1) * (width + 1) + width / 2
+    return (x + width / 2, bottom - 0.28), (last, bottom - 0.28 if count % 2 == 0 else bottom + length + 0.28)
 
 
 def capacitor(cell, name, x, y):
@@ -345,7 +374,7 @@ def trunk(cell, y, xs, width=0.8, layer="Metal3"):
 
 
 def folds(device):
-    return 2 * math.ceil(device["l"] / (2 * RESISTOR_SEGMENT))
+    return math.ceil(device["l"] / RESISTOR_SEGMENT)
 
 
 def terminals(cell, name, y):
@@ -355,13 +384,16 @@ def terminals(cell, name, y):
     if device["model"].endswith("mos"):
         width, length = finger(cell, name)
         slot = max(device["ng"] * (length + 0.38) + 1.3, 4.8)
-        return slot, [(nets[2], 0.8, y + 0.3 * width), (nets[1], slot / 2, y - 0.4), (nets[0], slot - 0.8, y + 0.7 * width)]
+        return slot, [(nets[2], 0.8, y + 0.3 * width, "Metal2"), (nets[1], slot / 2, y - 0.4, "Metal1"),
+                      (nets[0], slot - 0.8, y + 0.7 * width, "Metal2")]
     if device["model"] == "rppd":
         pitch = device["w"] + 1
-        return folds(device) * pitch + 0.6, [(nets[0], 0.3 + device["w"] / 2, y - 0.28),
-                                             (nets[1], 0.3 + (folds(device) - 1) * pitch + device["w"] / 2, y - 0.28)]
+        count = folds(device)
+        far = y - 0.28 if count % 2 == 0 else y + round(device["l"] / count, 2) + 0.28
+        return count * pitch + 0.6, [(nets[0], 0.3 + device["w"] / 2, y - 0.28, "Metal1"),
+                                     (nets[1], 0.3 + (count - 1) * pitch + device["w"] / 2, far, "Metal1")]
     middle = 0.6 + device["w"] / 2
-    return device["w"] + 1.2, [(nets[0], middle + 1.5, y), (nets[1], middle - 1.5, y + 1.2)]
+    return device["w"] + 1.2, [(nets[0], middle + 1.5, y, "TopMetal1"), (nets[1], middle - 1.5, y + 1.2, "Metal5")]
 
 
 def bias(cell, tracks, y, x):
@@ -382,35 +414,32 @@ def bias(cell, tracks, y, x):
             device = cell.devices[name]
             slot, places = terminals(cell, name, y)
             # the slot moves right until its drops clear the risers that come up from the core
-            while not all(cell.free(net, x + offset, tracks[net] - 0.35, level + 0.35) for net, offset, level in places):
+            while not all(cell.free(net, x + offset, footprint([(tracks[net], "Metal3"), (level, lower)], "Metal4"))
+                          for net, offset, level, lower in places):
                 x += 0.5
-            places = [(net, x + offset, level) for net, offset, level in places]
+            places = [(net, x + offset, level, lower) for net, offset, level, lower in places]
             kind = device["model"].split("_")[-1]
             if kind in ("nmos", "pmos"):
                 width, length = finger(cell, name)
-                (source_net, _, source_y), (gate_net, gate_x, _), (drain_net, _, drain_y) = places
+                (source_net, _, source_y, _), (gate_net, gate_x, _, _), (drain_net, _, drain_y, _) = places
                 span = device["ng"] * (length + 0.38) + 0.3
                 row = mos_row(cell, kind, x + (slot - span) / 2, y, width, length, [piece(cell, name, device["ng"], "bottom")],
                               [(source_net + "+", source_y - y - 0.15, source_y - y + 0.15),
                                (drain_net + "+", drain_y - y - 0.15, drain_y - y + 0.15)])
                 strap = row["gates"][gate_net][0]
                 cell.box("Metal1", min(strap[0], gate_x - 0.4), strap[1], max(strap[2], gate_x + 0.4), strap[3])
-                for net, place, _ in (places[0], places[2]):
+                for net, place, _, _ in (places[0], places[2]):
                     band = row["runs"][net][0]
                     cell.box("Metal2", min(band[0], place - 0.4), band[1], max(band[2], place + 0.4), band[3])
-                for net, place, level in places:
-                    cell.riser(net, place, [(tracks[net], "Metal3"), (level, "Metal1" if level < y else "Metal2")])
                 height = max(height, width)
             elif kind == "rppd":
                 resistor(cell, name, x + 0.3, y, folds(device))
-                for net, place, level in places:
-                    cell.riser(net, place, [(tracks[net], "Metal3"), (level, "Metal1")])
             else:
                 capacitor(cell, name, x + 0.6, y + 1.5)
-                (top_net, top_x, top_y), (bottom_net, bottom_x, bottom_y) = places
-                cell.riser(bottom_net, bottom_x, [(tracks[bottom_net], "Metal3"), (bottom_y, "Metal5")])
-                cell.riser(top_net, top_x, [(tracks[top_net], "Metal3"), (top_y, "TopMetal1")])
+                _, top_x, top_y, _ = places[0]
                 cell.box("TopMetal1", top_x - 0.82, top_y, top_x + 0.82, y + 2.5)
+            for net, place, level, lower in places:
+                cell.riser(net, place, [(tracks[net], "Metal3"), (level, lower)])
             x += slot
 
         # well or substrate strip over the group, tied to the body line from its left end
@@ -557,28 +586,8 @@ def core(layout):
         q = drain(cg, index)
         reach[q].append(cell.riser(q, x, [(cg_y + sum(near) / 2, "Metal2"), (q_lines[q], "Metal3")]))
 
-    # quad sources up to their lines, drains down to the output lines
-    out = {"out_p": -2.6, "out_n": -3.9}
-    for sign in (-1, 1):
-        real = [owner[1:3] for owner in quad["lower", sign]["pieces"] if owner[0] != "dummy"]
-        edges = [real[0][0] + 0.15] + [right - 0.15 for _, right in real]
-        # an odd piece ends on a drain stripe, so the outer source risers step inside
-        edges[0] += 0.6
-        edges[-1] -= 0.6
-        for row, places_source, offset in (("lower", edges[1::2], -1.0), ("upper", edges[0::2], 1.0)):
-            y0, _, sources, drains, _ = rows[row]
-            source = cell.devices[wells[row, sign][0]]["nets"][2]
-            for x in places_source:
-                ys = (y0 + sum(sources) / 2, q_lines[source])
-                x = cell.nearest(source, x, min(ys), max(ys), sign)
-                reach[source].append(cell.riser(source, x, [(ys[0], "Metal2"), (ys[1], "Metal3")]))
-            for index, centre in enumerate(centres(quad[row, sign])):
-                net = drain(quad[row, sign], index)
-                ys = (y0 + sum(drains) / 2, out[net])
-                x = cell.nearest(net, centre + sign * offset, min(ys), max(ys), sign)
-                reach[net].append(cell.riser(net, x, [(ys[0], "Metal2"), (ys[1], "Metal3")]))
-
     # loads, interleaved between dummies, sources tied to a substrate strip above
+    out = {"out_p": -2.6, "out_n": -3.9}
     load_width, load_length = finger(cell, "XMlp")
     load_pieces = pattern(cell, INTERLEAVED, "XMlp", "XMln", 4, "bottom")
     load_span = row_width(load_pieces, load_length)
@@ -591,24 +600,59 @@ def core(layout):
     tie(cell, loads, "vss", substrate, -load_span / 2, load_span / 2)
     vgl = loads["gates"]["vgl"][0]
     cell.label("Metal1", (vgl[0] + vgl[2]) / 2, (vgl[1] + vgl[3]) / 2, "vgl")
+
+    # load resistors under the loads, each in two halves of its width about the centre, between
+    # dummies shorted to cms; their common-mode ends joined on Metal1
+    if {(cell.devices[name]["w"], cell.devices[name]["l"]) for name in ("XRlp", "XRln")} != {(cell.devices["XRlp"]["w"], cell.devices["XRlp"]["l"])}:
+        raise ValueError("XRlp and XRln differ in size")
+    width = cell.devices["XRlp"]["w"] / 2
+    bottom = load_y - 1.6 - cell.devices["XRlp"]["l"]
+    pitch = width + 1.0
+    for index, name in enumerate(["XRlp", "XRln", "XRln", "XRlp"]):
+        x = (index - 2) * pitch + 0.5
+        low, high = resistor(cell, name, x, bottom, 1, width)
+        net = cell.devices[name]["nets"][0]
+        reach[net].append(cell.riser(net, high[0], [(high[1], "Metal1"), (out[net], "Metal3")]))
+    for x in (-3 * pitch + 0.5, 2 * pitch + 0.5):
+        low, high = resistor(cell, "XRlp", x, bottom, 1, width)
+        side = x - 0.6 if x < 0 else x + width + 0.3
+        cell.box("Metal1", side, low[1] - 0.15, side + 0.3, high[1] + 0.15)
+        cell.box("Metal1", min(side, x + 0.5), high[1] - 0.15, max(side + 0.3, x + width - 0.5), high[1] + 0.15)
+    cms_y = low[1]
+    cell.box("Metal1", -3 * pitch - 0.1, cms_y - 0.15, 3 * pitch + 0.1, cms_y + 0.15)
+    cell.label("Metal1", 0, cms_y, "cms")
+
+    # quad drains down to the output lines, then sources up to theirs on Metal5, over the risers
+    # that come down from the common-gate pair
+    for row, offset in (("lower", -RISER_PITCH / 2), ("upper", RISER_PITCH / 2)):
+        y0, _, sources, drains, _ = rows[row]
+        for sign in (-1, 1):
+            for index, centre in enumerate(centres(quad[row, sign])):
+                net = drain(quad[row, sign], index)
+                drops = [(y0 + sum(drains) / 2, "Metal2"), (out[net], "Metal3")]
+                x = cell.nearest(net, centre + sign * offset, drops, sign=sign)
+                reach[net].append(cell.riser(net, x, drops))
+    for sign in (-1, 1):
+        real = [owner[1:3] for owner in quad["lower", sign]["pieces"] if owner[0] != "dummy"]
+        edges = [real[0][0] + 0.15] + [right - 0.15 for _, right in real]
+        # an odd piece ends on a drain stripe, so the outer source risers step inside
+        edges[0] += 0.6
+        edges[-1] -= 0.6
+        for row, places_source in (("lower", edges[1::2]), ("upper", edges[0::2])):
+            y0, _, sources, drains, _ = rows[row]
+            source = cell.devices[wells[row, sign][0]]["nets"][2]
+            for x in places_source:
+                drops = [(y0 + sum(sources) / 2, "Metal2"), (q_lines[source], "Metal3")]
+                x = cell.nearest(source, x, drops, "Metal5", sign, room=edges[-1] - edges[0], within=(edges[0], edges[-1]))
+                reach[source].append(cell.riser(source, x, drops, layer="Metal5"))
+
+    # load drains up to the output lines, clear of the risers above them
     drain_y = load_y + (load_width / 2 + 0.2 + load_width - 0.25) / 2
     for index, centre in enumerate(centres(loads)):
         net = drain(loads, index)
-        x = cell.nearest(net, centre, drain_y, out[net], 1 if centre > 0 else -1)
-        reach[net].append(cell.riser(net, x, [(drain_y, "Metal2"), (out[net], "Metal3")]))
-
-    # load resistors under the loads, their common-mode ends joined on Metal1
-    rl_top = load_y - 1.6
-    ends = {}
-    for sign, name in ((-1, "XRlp"), (1, "XRln")):
-        width = cell.devices[name]["w"]
-        low, high = resistor(cell, name, -0.5 - width if sign < 0 else 0.5, rl_top - cell.devices[name]["l"], 1)
-        net = cell.devices[name]["nets"][0]
-        reach[net].append(cell.riser(net, high[0], [(high[1], "Metal1"), (out[net], "Metal3")]))
-        ends[sign] = (low, width)
-    cms_y = ends[-1][0][1]
-    cell.box("Metal1", ends[-1][0][0] - ends[-1][1] / 2 + 0.02, cms_y - 0.15, ends[1][0][0] + ends[1][1] / 2 - 0.02, cms_y + 0.15)
-    cell.label("Metal1", 0, cms_y, "cms")
+        drops = [(drain_y, "Metal2"), (out[net], "Metal3")]
+        x = cell.nearest(net, centre, drops, sign=1 if centre > 0 else -1, room=4.5)
+        reach[net].append(cell.riser(net, x, drops))
 
     # common-mode capacitor, its top plate lifted to the joined resistor ends, its bottom plate up
     # to the substrate line between the load risers

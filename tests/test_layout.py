@@ -114,9 +114,12 @@ def test_a_pattern_cuts_each_device_and_ends_on_dummies():
     count = pieces[1][1]
     assert count % 2 == 1
     assert [item[5] for item in pieces[1:-1]] == [True, False] * 4
-    assert pieces[0][2:5] == ("qa",) * 3
-    assert pieces[-1][2:5] == ("qb",) * 3
+    # the sources are the echo pins, so the dummies sit on the gate line, clear of every signal net
+    assert pieces[0][2:5] == pieces[-1][2:5] == ("vgcg",) * 3
     assert {"XMgp", "XMgn"} <= cell.drawn
+    # the quad's sources are its well, which takes the dummies
+    quad = layout.pattern(cell, layout.WELL, "XQa1", "XQa2", 4, "top")
+    assert quad[0][2:5] == quad[-1][2:5] == ("qa",) * 3
 
 
 def test_a_device_that_does_not_cut_evenly_is_refused():
@@ -146,6 +149,20 @@ def test_pieces_of_other_nets_get_a_gap_and_the_row_is_as_wide_as_drawn():
     assert row["box"][2] == pytest.approx(layout.row_width(pieces, 0.13))
     # the two XB pieces merge into one gp strap
     assert len(row["gates"]["gp"]) == 1 and len(row["gates"]["gn"]) == 1
+
+
+def test_a_dummy_apart_from_its_neighbour_ties_both_stripes():
+    cell = Recorder()
+    pieces = [("dummy", 1, "vgcg", "vgcg", "vgcg", False, "bottom"), ("XA", 2, "echo_p", "qa", "vgcg", False, "bottom")]
+    row = layout.mos_row(cell, "pmos", 0, 0, 5, 0.13, pieces, [])
+    assert [net for _, net in row["stripes"]][:2] == ["vgcg", "vgcg"]
+    ties = [box for layer, box in cell.boxes if layer == "Metal1" and box[1] == pytest.approx(-0.6) and box[3] == pytest.approx(0.02)]
+    assert ties == [pytest.approx((0.07, -0.6, 0.51 + 0.23, 0.02))]
+    shared = Recorder()
+    layout.mos_row(shared, "pmos", 0, 0, 5, 0.13, [("dummy", 1, "qa", "qa", "qa", False, "bottom"),
+                                                   ("XA", 2, "qa", "out_p", "gn", False, "bottom")], [])
+    ties = [box for layer, box in shared.boxes if layer == "Metal1" and box[3] == pytest.approx(0.02)]
+    assert ties == [pytest.approx((0.07, -0.6, 0.34, 0.02))]
 
 
 def test_bands_break_between_runs_unless_joined():
@@ -196,13 +213,26 @@ def test_the_wider_row_is_drawn_as_it_stands():
 
 def test_a_riser_steps_aside_away_from_the_centre_first():
     cell = Recorder()
-    cell.riser("qa", 10, [(0, "Metal2"), (5, "Metal3")])
-    assert cell.nearest("qb", 20, 0, 5, 1) == 20
-    assert cell.nearest("qb", 9, 0, 5, 1) == pytest.approx(8.5)
-    assert cell.nearest("qb", 11, 0, 5, -1) == pytest.approx(11.5)
-    cell.riser("out_p", 12.5, [(0, "Metal2"), (5, "Metal3")])
+    drops = [(0, "Metal2"), (5, "Metal3")]
+    cell.riser("qa", 10, drops)
+    assert cell.nearest("qb", 20, drops) == 20
+    assert cell.nearest("qb", 9, drops, sign=1) == pytest.approx(8.5)
+    assert cell.nearest("qb", 11, drops, sign=-1) == pytest.approx(11.5)
+    assert cell.nearest("qb", 11, drops, sign=1, within=(11, 13)) == pytest.approx(11.5)
+    cell.riser("out_p", 12.5, drops)
     with pytest.raises(ValueError, match="no room for a qb riser near x = 11.00"):
-        cell.nearest("qb", 11, 0, 5, 1)
+        cell.nearest("qb", 11, drops)
+
+
+def test_a_riser_on_metal5_crosses_metal4_risers_away_from_its_via_stacks():
+    cell = Recorder()
+    cell.riser("qa", 0, [(15, "Metal3"), (20, "Metal2")])
+    # a Metal5 riser from 1 to 10 passes beside it; one whose stack lands at 16 does not
+    assert cell.free("qb", 0.5, layout.footprint([(1, "Metal2"), (10, "Metal3")], "Metal5"))
+    assert not cell.free("qb", 0.5, layout.footprint([(1, "Metal2"), (16, "Metal3")], "Metal5"))
+    # on Metal4 the two wires themselves would meet
+    assert not cell.free("qb", 0.5, layout.footprint([(1, "Metal2"), (17, "Metal3")], "Metal4"))
+    assert cell.free("qb", 0.5, layout.footprint([(1, "Metal2"), (17, "Metal3")], "Metal5")) is False
 
 
 def test_risers_of_other_nets_must_keep_their_pitch():
@@ -243,6 +273,27 @@ def test_a_fold_keeps_to_the_10_nm_grid():
     layout.resistor(cell, "XRx", 0, 10, 3)
     (_, params, _, _), = cell.pcells
     assert params["l"] == "23.33u"
+
+
+def test_a_bias_resistor_folds_as_little_as_its_height_allows():
+    cell = Recorder(core_devices())
+    slot, ((first_net, first_x, first_y, _), (last_net, last_x, last_y, _)) = layout.terminals(cell, "XRx", 50)
+    # 70 um in three folds of 23.33 um; an odd fold ends at the top
+    assert (first_net, last_net) == ("nbx", "nb")
+    assert (first_x, first_y) == pytest.approx((0.8, 49.72))
+    assert (last_x, last_y) == pytest.approx((4.8, 50 + 23.33 + 0.28))
+    assert slot == pytest.approx(6.6)
+    _, ((_, _, low, _), (_, _, high, _)) = layout.terminals(cell, "XRb", 50)
+    assert low == high == pytest.approx(49.72)
+
+
+def test_a_bias_transistor_drops_source_gate_and_drain_apart():
+    cell = Recorder(core_devices())
+    slot, places = layout.terminals(cell, "XMsb", 50)
+    assert [(net, lower) for net, _, _, lower in places] == [("vss", "Metal2"), ("nb", "Metal1"), ("vgq", "Metal2")]
+    offsets = [x for _, x, _, _ in places]
+    assert offsets[1] - offsets[0] >= layout.RISER_PITCH and offsets[2] - offsets[1] >= layout.RISER_PITCH
+    assert slot == pytest.approx(8 * 2.38 + 1.3)
 
 
 def png(width=1, height=1):

@@ -112,7 +112,7 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **gp 1.3% above gn after the redraw.** The substrate rail ran down the left side only, beside the gp replica capacitor. A second rail down the right side brought the pair to 0.15%.
 
-**Dummies on signal nets cost a fifth of the conversion at slow_cold.** In the first redraw each row's dummies took the net of their neighbour's outer stripe, so the quad's dummies sat on out_p and out_n (with their gates) and the common-gate dummies on qa and qb. The headroom bench at slow_cold read an aligned output of 26.1 mV ns and a margin of 7.9 mV, against 33.6 mV ns and 10.1 mV on the first drawing (`signoff sim signoff/correlator.toml headroom --corner slow_cold --samples 0`). The dummies now sit on the body net where the sources are on it (the quad's wells, vdd, vss) and on the gate line vgcg in the common-gate row, across a gap where their stripes differ from the neighbour's, and the bench reads 32.7 mV ns and 9.68 mV. The remaining 0.4 mV is not recovered. The bias resistors were folded into four segments at first, one more than before, and were put back to three; that alone changed nothing measurable.
+**Dummies on signal nets cost a fifth of the conversion at slow_cold.** In the first redraw each row's dummies took the net of their neighbour's outer stripe, so the quad's dummies sat on out_p and out_n (with their gates) and the common-gate dummies on qa and qb. The headroom bench at slow_cold read an aligned output of 26.1 mV ns and a margin of 7.9 mV, against 33.6 mV ns and 10.1 mV on the first drawing (`signoff sim signoff/correlator.toml headroom --corner slow_cold --samples 0`). The dummies now sit on the body net where the sources are on it (the quad's wells, vdd, vss) and on the gate line vgcg in the common-gate row, across a gap where their stripes differ from the neighbour's, and the bench reads 32.7 mV ns and 9.68 mV. The remaining 0.4 mV is not recovered. The bias resistors were folded into four segments at first, one more than before, and were put back to three, which moved the margin by 0.04 mV only.
 
 **Trial resizes stopped the build.** With current sources of 40 fingers, quad devices of 48, XMsb of 10 and a pMOS added under the mirror diode (trial netlists, not the design), the current-source pieces no longer fitted between the common-gate pieces, and the quad's source risers found no place clear of the drain risers and of the common-gate risers coming down to the other source line. The two rows now share piece centres at one pitch when neither fits the other, the quad's drain risers are placed first and half a pitch either side of each piece's centre, and the source risers run on Metal5, where only the via stacks of other nets' risers can meet them, at the first clear place along the well. Those trials and one with only wider fingers (150u current sources, 300u quad devices) then passed DRC and LVS.
 

@@ -37,21 +37,27 @@ class ParameterError(ValueError):
     pass
 
 
-def write(path, values, dac_ua, header=()):
-    """Write a parameter file; dac_ua maps (code, half) to uA for every code and both halves."""
+def value_lines(values):
+    """The named parameters as lines of a parameter file, without the DAC table."""
     missing = [name for name in PARAMETERS if name not in values]
     unknown = [name for name in values if name not in PARAMETERS]
     if missing or unknown:
         raise ParameterError(f"missing {missing}, unknown {unknown}")
-    table = [(code, half) for code in range(CODES) for half in (0, 1)]
-    if sorted(dac_ua) != table:
-        raise ParameterError("the DAC table must hold codes 0 to 63 with half 0 and 1")
-    lines = [f"# {text}" for text in header]
+    lines = []
     for name, about in PARAMETERS.items():
         value = float(values[name])
         if not math.isfinite(value):
             raise ParameterError(f"{name} is {value}")
         lines.append(f"{name} {value:.9g}  # {about}")
+    return lines
+
+
+def write(path, values, dac_ua, header=()):
+    """Write a parameter file; dac_ua maps (code, half) to uA for every code and both halves."""
+    table = [(code, half) for code in range(CODES) for half in (0, 1)]
+    if sorted(dac_ua) != table:
+        raise ParameterError("the DAC table must hold codes 0 to 63 with half 0 and 1")
+    lines = [f"# {text}" for text in header] + value_lines(values)
     for code, half in table:
         value = float(dac_ua[(code, half)])
         if not math.isfinite(value):

@@ -6,6 +6,8 @@ import pytest
 from measure import sar
 from measure.sar import BenchError, Case, Result
 
+PARAMETERS = sar.ROOT / "tests/cases/sar_model_params.txt"
+
 LSB_UA = 3.0
 
 
@@ -232,7 +234,7 @@ def test_bench_runs_the_model_on_a_swept_table(signoff_run, capsys):
     table = tools / "table.txt"
     table.write_text(table_text(linear_table(4.0)))
     fake_ngspice(tools, f"cat {table}\n")
-    assert sar.main(["--cases", str(cases)]) == 0
+    assert sar.main(["--cases", str(cases), "--parameters", str(PARAMETERS)]) == 0
     out = capsys.readouterr().out
     assert "case low (search, target -9): code 0, sweep 0, error 0" in out
     assert "case edge (search, target 10.95): code 11, sweep 11, error 0" in out
@@ -244,7 +246,7 @@ def test_bench_runs_the_model_on_a_swept_table(signoff_run, capsys):
 def test_bench_fails_when_the_sweep_fails(signoff_run, capsys, body):
     tools, run, cases = signoff_run
     fake_ngspice(tools, body)
-    assert sar.main(["--cases", str(cases)]) == 1
+    assert sar.main(["--cases", str(cases), "--parameters", str(PARAMETERS)]) == 1
     assert "failures =" not in capsys.readouterr().out
 
 
@@ -254,6 +256,6 @@ def test_bench_fails_when_the_model_stops(signoff_run, tmp_path, capsys):
     table.write_text(table_text(linear_table(4.0)))
     fake_ngspice(tools, f"cat {table}\n")
     parameters = tmp_path / "params.txt"
-    parameters.write_text(sar.PARAMETERS.read_text() + "unknown_parameter_mv 1\n")
+    parameters.write_text(PARAMETERS.read_text() + "unknown_parameter_mv 1\n")
     assert sar.main(["--cases", str(cases), "--parameters", str(parameters)]) == 1
     assert "failures =" not in capsys.readouterr().out

@@ -1,8 +1,8 @@
-supply headroom of corr_mult from its conversion of one aligned echo pulse
+supply and quad headroom of corr_mult from its conversion of one aligned echo pulse
 .include ../circuits/corr_mult.spice
 .include ../circuits/corr_intg.spice
 
-.param t0=110n delay=1.5n
+.param t0=110n
 
 * newton stalls at the default 1 uv on nodes that only leakage holds, and 10 uv is well under
 * reltol on every node a figure reads. trtol 1 lets the truncation error set steps of a few ps
@@ -25,20 +25,18 @@ xdrive_en en vdig vdig 0 sg13g2_buf_1
 xbias vdd 0 en ib_mult ib_ota ib_dac vcmi vcmo corr_bias
 vsense_mult mult_bias ib_mult 0
 
+* the multiplier's common-mode reference, raised by vshift for the quad's own margin
+vshift mult_vcmi vcmi 0
+
 * trim code 32 with half set, as the search starts
 xdrive_high code_high vdig vdig 0 sg13g2_buf_1
 xdrive_low code_low 0 vdig 0 sg13g2_buf_1
 
-* replica aligned or 1.5 ns late, as these levels select
-vselect_aligned aligned 0 1
-vselect_delayed delayed 0 0
-
-* dump released, then a 2 ns window that moves with the replica
+* dump released, then a 2 ns window on the pulse
 vdump_level dump_level 0 pwl(0 1 100n 1 100.05n 0)
-vwin_aligned win_aligned 0 pwl(0 0 109n 0 109.05n 1 111n 1 111.05n 0)
-vwin_delayed win_delayed 0 pwl(0 0 110.5n 0 110.55n 1 112.5n 1 112.55n 0)
+vwin_level win_level 0 pwl(0 0 109n 0 109.05n 1 111n 1 111.05n 0)
 bdump dump_src 0 v = v(vdig)*v(dump_level)
-bwin win_src 0 v = v(vdig)*(v(aligned)*v(win_aligned) + v(delayed)*v(win_delayed))
+bwin win_src 0 v = v(vdig)*v(win_level)
 xdrive_dump dump dump_src vdig 0 sg13g2_buf_1
 xdrive_win win win_src vdig 0 sg13g2_buf_1
 xdrive_strobe strobe 0 vdig 0 sg13g2_buf_1
@@ -57,15 +55,15 @@ ren echo_src_n block_n 50
 cbp block_p echo_p 100p
 cbn block_n echo_n 100p
 
-* replica, 650 mvpp differential
-brp rep_src_p 0 v = 0.1625*v(gate)*(v(aligned)*exp(-(time-t0)^2/two_sigma_squared)*cos(omega*(time-t0))
-+ + v(delayed)*exp(-(time-t0-delay)^2/two_sigma_squared)*cos(omega*(time-t0-delay)))
+* replica, 650 mvpp differential times the level of vreplica
+vreplica replica_level 0 1
+brp rep_src_p 0 v = 0.1625*v(replica_level)*v(gate)*exp(-(time-t0)^2/two_sigma_squared)*cos(omega*(time-t0))
 erep_n rep_src_n 0 rep_src_p 0 -1
 rrp rep_src_p rep_p 50
 rrn rep_src_n rep_n 50
 
 * analog chain of corr_top
-xmult mult_vdd 0 mult_bias echo_p echo_n rep_p rep_n vcmi mult_p mult_n corr_mult
+xmult mult_vdd 0 mult_bias echo_p echo_n rep_p rep_n mult_vcmi mult_p mult_n corr_mult
 xdac vdd 0 ib_dac code_high code_low code_low code_low code_low code_low code_high mult_p mult_n corr_dac
 xintg vdd 0 ib_ota mult_p mult_n win dump vcmi vcmo out_p out_n corr_intg
 xcomp vdd 0 ib_dac strobe out_p out_n cmp cmp_b corr_comp
@@ -91,11 +89,21 @@ xwire_strobe strobe 0 cparasitic c=20f
 .save v(mult_p) v(mult_n) v(vdd) v(vcmi) i(vsense_supply) i(vsense_mult)
 
 .control
-let conversion = 0
-let nominal = 0
-let reference = 0
+* every variable starts in the const plot, so the transient plots can be destroyed
 let valid = 1
-let largest_drop = 0.2
+let conversion = 0
+let reference = 0
+let step = 0
+let held = 0
+let held_conversion = 0
+let failed = 0
+let failed_conversion = 0
+let halvings = 0
+let runs = 0
+let share = 0
+let margin = 0
+let margin_mv = 0
+let largest_step = 0.2
 let coarse_step = 0.04
 
 op
@@ -110,96 +118,93 @@ set tp = $curplot
 setplot const
 destroy $tp
 
-* delayed replica
-* the conversion is taken against the output 1 ns before the pulses, which holds the offset of
-* the dac's half lsb
-alter vselect_aligned dc = 0
-alter vselect_delayed dc = 1
-tran 1n 113n
-let conversion = 0
-if time[length(time) - 1] gt 112.9n
-  let output = v(mult_p) - v(mult_n)
-  meas tran base find output at=108n
-  let signal = output - base
-  meas tran delayed_integral integ signal from=110.5n to=112.5n
-  let conversion = delayed_integral*1e12
-else
-  let valid = 0
-end
-set tp = $curplot
-setplot const
-destroy $tp
-echo "delayed_mvns = $&conversion"
-alter vselect_aligned dc = 1
-alter vselect_delayed dc = 0
-
-* supply search
-* steps of 40 mv down from the corner's supply until the aligned conversion falls 1%, then two
-* halvings and a straight line between the last drop that held and the first that did not
-let drop = 0
-let held = 0
-let held_conversion = 0
-let failed = 0
-let failed_conversion = 0
-let halvings = 0
-let runs = 0
-while runs < 16
-  alter vdrop dc = $&drop
-  tran 1n 113n
-  let conversion = 0
-  if time[length(time) - 1] gt 112.9n
-    let output = v(mult_p) - v(mult_n)
-    meas tran base find output at=108n
-    let signal = output - base
-    meas tran aligned_integral integ signal from=109n to=111n
-    let conversion = aligned_integral*1e12
+* two searches for the step at which the aligned conversion falls 1%: search 0 lowers the
+* supply, with the benches' replica, and search 1 raises the multiplier's output common mode,
+* with the replica 10% high. each goes in steps of 40 mv until the conversion falls 1%, then two halvings and a
+* straight line between the last step that held and the first that did not. the conversion is
+* taken against the output 1 ns before the pulses, which holds the offset of the dac's half lsb.
+foreach search 0 1
+  if $search eq 0
+    alter vreplica dc = 1
   else
-    let valid = 0
+    alter vreplica dc = 1.1
   end
-  set tp = $curplot
-  setplot const
-  destroy $tp
-  let runs = runs + 1
-  let supply = nominal - drop
-  echo "supply search: $&supply V, $&conversion mV ns"
+  let step = 0
+  let held = 0
+  let failed = 0
+  let halvings = 0
+  let runs = 0
+  while runs < 12
+    if $search eq 0
+      alter vdrop dc = $&step
+    else
+      alter vshift dc = $&step
+    end
+    tran 1n 113n
+    let conversion = 0
+    if time[length(time) - 1] gt 112.9n
+      let output = v(mult_p) - v(mult_n)
+      meas tran base find output at=108n
+      let signal = output - base
+      meas tran aligned_integral integ signal from=109n to=111n
+      let conversion = aligned_integral*1e12
+    else
+      let valid = 0
+    end
+    set tp = $curplot
+    setplot const
+    destroy $tp
+    let runs = runs + 1
+    echo "search $search: step $&step V, $&conversion mV ns"
 
-  if runs eq 1
-    let reference = conversion
-    echo "aligned_mvns = $&reference"
-  end
-  if conversion ge 0.99*reference
-    let held = drop
-    let held_conversion = conversion
-  else
-    let failed = drop
-    let failed_conversion = conversion
+    if runs eq 1
+      let reference = conversion
+      if $search eq 0
+        echo "aligned_mvns = $&reference"
+      else
+        echo "replica_high_mvns = $&reference"
+      end
+    end
+    if conversion ge 0.99*reference
+      let held = step
+      let held_conversion = conversion
+    else
+      let failed = step
+      let failed_conversion = conversion
+    end
+
+    if failed eq 0
+      if step ge largest_step - 1e-6
+        break
+      end
+      let step = step + coarse_step
+    else
+      if halvings ge 2
+        break
+      end
+      let step = (held + failed)/2
+      let halvings = halvings + 1
+    end
   end
 
+  * a conversion that holds over the whole search gives its span, a lower bound. a run that
+  * stopped short leaves the margin unprinted.
   if failed eq 0
-    if drop ge largest_drop - 1e-6
-      break
-    end
-    let drop = drop + coarse_step
+    let margin = held
   else
-    if halvings ge 2
-      break
-    end
-    let drop = (held + failed)/2
-    let halvings = halvings + 1
+    let share = (held_conversion - 0.99*reference)/(held_conversion - failed_conversion)
+    let margin = held + share*(failed - held)
   end
-end
-
-* a conversion that holds over the whole search gives its span, a lower bound. a run that
-* stopped short leaves the margin unprinted.
-if failed eq 0
-  let margin = held
-else
-  let share = (held_conversion - 0.99*reference)/(held_conversion - failed_conversion)
-  let margin = held + share*(failed - held)
-end
-let margin_mv = margin*1e3
-if valid eq 1
-  echo "margin_mv = $&margin_mv"
+  let margin_mv = margin*1e3
+  if valid eq 1
+    if $search eq 0
+      echo "margin_mv = $&margin_mv"
+    else
+      echo "quad_margin_mv = $&margin_mv"
+    end
+  end
+  alter vdrop dc = 0
+  alter vshift dc = 0
 end
 .endc
 

@@ -1,32 +1,35 @@
 .subckt corr_mult_core vdd vss ib echo_p echo_n rep_p rep_n out_p out_n cms vgl
 
 * bias mirror
-XMb0 ib ib vdd vdd sg13_lv_pmos w=1.67u l=0.13u ng=1 m=1 ; 20 ua diode, 1/72 of a current source
-XMb1 nbx ib vdd vdd sg13_lv_pmos w=1.67u l=0.13u ng=1 m=1
-* keeps the vsd of mb1 near that of mb0, so the chain currents move less over corners
-XRx nbx nb vss rppd w=1u l=70u b=0 m=1 ; 18 kohm
-XMn0 nb nb vss vss sg13_lv_nmos w=10u l=2u ng=2 m=1 ; long for the sinks at low vds
+* the diode drains through a replica of the common-gate device, so it sits at the vsd of the
+* current sources and their ratio holds as the supply moves
+XMb0 ibr ib vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1 ; 1/50 of a current source
+XMbr ib vgcg ibr vdd sg13_lv_pmos w=3.6u l=0.13u ng=1 m=1 ; 1/50 of the cg device
+XMb1 nb ib vdd vdd sg13_lv_pmos w=1.67u l=0.13u ng=1 m=1
+XMn0 nb nb vss vss sg13_lv_nmos w=20u l=2u ng=2 m=1 ; long, so the sinks hold their current at low vds
 
-* cg gate
-XRa vdd na vss rppd w=1u l=72u b=0 m=1 ; 19 kohm, echo pins 0.25 to 0.37 v below vdd
-XMda vgcg vgcg na vdd sg13_lv_pmos w=3.13u l=0.13u ng=1 m=1 ; cg density at 20 uA, same body bias
-XMsa vgcg nb vss vss sg13_lv_nmos w=10u l=2u ng=2 m=1
+* echo level
+* a wide follower on the mirror gate puts the echo pins an overdrive of the current sources and
+* about 60 mv below vdd at every corner, rather than a resistor drop that spread 2:1 with the bias
+XMse na ib vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1
+XMfe vss ib na na sg13_lv_pmos w=96u l=0.4u ng=12 m=1 ; l sets how the margin moves over corners
+XMda vgcg vgcg na vdd sg13_lv_pmos w=3.13u l=0.13u ng=1 m=1 ; cg density, same body bias
+XMsa vgcg nb vss vss sg13_lv_nmos w=20u l=2u ng=2 m=1
 XCa vgcg vdd cap_cmim w=20u l=20u
 
-* quad gate
-* the chain hangs from a switch that the pulled-up ib line opens in power-down, so its long sink
-* does not hold vdd across it in sleep
-XMsw top ib vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 m=1 ; 7 x mb0 passes the 90 ua chain
-XRb top nq vss rppd w=1u l=32.5u b=0 m=1 ; 8.5 kohm, with the switch puts the quad sources 0.45 to 0.7 v below vdd
-XMdb vgq vgq nq nq sg13_lv_pmos w=36.16u l=0.13u ng=4 m=1 ; quad density at 90 ua
-* vgq sits below the vdsat of this sink at typ and slow_cold (0.14 and 0.08 v), so its current falls
-* there and the quad sources stay up, which leaves headroom for the quad at the cost of the cg pair
-XMsb vgq nb vss vss sg13_lv_nmos w=40u l=2u ng=8 m=1 ; 4 x mn0, the quad gates settle through this chain
+* quad source level
+* a second follower, on the cg gate, puts the quad sources an overdrive of the cg pair and
+* about 45 mv below the echo pins, which leaves the quad the rest of the stack at every corner
+XMsw nq ib vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 m=1
+XMfq vss vgcg nq nq sg13_lv_pmos w=192u l=0.5u ng=16 m=1 ; flat margin over corners at this l
+XMdb vgq vgq nq nq sg13_lv_pmos w=36.16u l=0.13u ng=4 m=1 ; quad density
+* vgq sits near vss at slow_cold, where this sink runs in triode; the follower holds nq regardless
+XMsb vgq nb vss vss sg13_lv_nmos w=80u l=2u ng=8 m=1
 XCb vgq vdd cap_cmim w=10u l=10u
 
 * echo input
-XMcp echo_p ib vdd vdd sg13_lv_pmos w=120u l=0.13u ng=24 m=1 ; 1.2 ma, 72 times mb0 to cover its lower vsd
-XMcn echo_n ib vdd vdd sg13_lv_pmos w=120u l=0.13u ng=24 m=1 ; 1.2 ma, 72 times mb0 to cover its lower vsd
+XMcp echo_p ib vdd vdd sg13_lv_pmos w=120u l=0.13u ng=24 m=1 ; 1.2 ma at typ, 50 times mb0
+XMcn echo_n ib vdd vdd sg13_lv_pmos w=120u l=0.13u ng=24 m=1 ; 1.2 ma at typ, 50 times mb0
 XMgp qa vgcg echo_p vdd sg13_lv_pmos w=180u l=0.13u ng=36 m=1 ; gm + gmb 17 ms at 1.15 ma
 XMgn qb vgcg echo_n vdd sg13_lv_pmos w=180u l=0.13u ng=36 m=1 ; gm + gmb 17 ms at 1.15 ma
 

@@ -34,7 +34,7 @@ RESISTOR_SEGMENT = 25.0
 
 # bias devices left to right above the bias lines; a device whose body differs from its left
 # neighbour's opens a well or a substrate strip of its own
-BIAS = ["XMb0", "XMb1", "XMsw", "XMda", "XMdb", "XMn0", "XMsa", "XMsb", "XRx", "XRa", "XRb", "XCa", "XCb"]
+BIAS = ["XMb0", "XMbr", "XMb1", "XMse", "XMsw", "XMda", "XMfq", "XMdb", "XMfe", "XMn0", "XMsa", "XMsb", "XCa", "XCb"]
 
 
 def microns(text):

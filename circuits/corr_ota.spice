@@ -20,8 +20,8 @@ XMPA fn gp tail tail sg13_lv_pmos w=120u l=1u ng=24 m=1 ; weak inversion keeps 0
 XMPB fp gn tail tail sg13_lv_pmos w=120u l=1u ng=24 m=1
 
 * folded cascode
-XMSCP fp y vss vss sg13_lv_nmos w=50u l=1.4u ng=10 m=1 ; whole sink under common-mode control, area for offset
-XMSCN fn y vss vss sg13_lv_nmos w=50u l=1.4u ng=10 m=1
+XMSCP fp y vss vss sg13_lv_nmos w=48u l=1.4u ng=12 m=1 ; whole sink under common-mode control, area for offset
+XMSCN fn y vss vss sg13_lv_nmos w=48u l=1.4u ng=12 m=1
 XMNCP outp vbnc fp vss sg13_lv_nmos w=16u l=1u ng=2 m=1
 XMNCN outn vbnc fn vss sg13_lv_nmos w=16u l=1u ng=2 m=1
 XMPCP outp vbpc tp vdd sg13_lv_pmos w=9u l=0.5u ng=2 m=1
@@ -32,7 +32,9 @@ XMPSN tn ib vdd vdd sg13_lv_pmos w=24u l=1u ng=4 m=1
 * common-mode sense
 * a resistive average, divided by 2/3, is used because no pair with a gate at
 * 0.5 v keeps its tail in saturation at 1.08 v and -20 c. the resistors cost
-* some dc gain, and the caps across them keep the divider flat.
+* some dc gain. the error amplifier's gate loads cm as much again as the caps
+* across the divider, so above about 5 mhz it divides by 0.36, not 2/3, which
+* lowers the crossover. larger caps flatten it but slow the settling at wake.
 XRCP outp cm vss rppd w=0.5u l=960u b=0 m=1 ; 500 kohm
 XRCN outn cm vss rppd w=0.5u l=960u b=0 m=1
 XRCD cm vss vss rppd w=0.5u l=960u b=0 m=1
@@ -45,9 +47,11 @@ XRRB ref vss vss rppd w=0.5u l=960u b=0 m=1
 XCRF ref vss cap_cmim w=10u l=10u
 
 * error amplifier
-XMET eat ib vdd vdd sg13_lv_pmos w=32u l=1u ng=4 m=1 ; 20 ua
-XMEA x cms eat eat sg13_lv_pmos w=40u l=0.5u ng=8 m=1
-XMEB y ref eat eat sg13_lv_pmos w=40u l=0.5u ng=8 m=1
-XMEX x x vss vss sg13_lv_nmos w=11u l=1.4u ng=1 m=1
-XMEY y y vss vss sg13_lv_nmos w=11u l=1.4u ng=1 m=1 ; 1:4.5 into the sinks
+XMET eat ib vdd vdd sg13_lv_pmos w=96u l=1u ng=12 m=1 ; 60 ua, for a diode pole well above crossover
+XREA eat ea vss rppd w=2u l=7.5u b=0 m=1 ; 1 kohm, halves the pair's gm, which puts the hold crossover near 20 mhz
+XREB eat eb vss rppd w=2u l=7.5u b=0 m=1
+XMEA x cms ea eat sg13_lv_pmos w=40u l=0.5u ng=8 m=1
+XMEB y ref eb eat sg13_lv_pmos w=40u l=0.5u ng=8 m=1
+XMEX x x vss vss sg13_lv_nmos w=32u l=1.4u ng=8 m=1
+XMEY y y vss vss sg13_lv_nmos w=32u l=1.4u ng=8 m=1 ; 1:1.5 into the sinks, same 4 um fingers
 .ends

@@ -69,6 +69,12 @@ iinjn 0 xintg.sum_n dc 0 ac 0 180
 vinjc xintg.xota.cms xintg.xota.cm dc 0 ac 0
 iinjc 0 xintg.xota.cm dc 0 ac 0
 
+* only c_f holds the summing nodes between windows, so a dc solution would let leakage place
+* them (0.65 v at slow_cold in hold, which starves the input pair's tail). the inductors hold them
+* at vcmi for dc only, as the charge on c_f does, and carry no signal above 1 khz
+lholdp xintg.sum_p vcmi 1e6
+lholdn xintg.sum_n vcmi 1e6
+
 .control
 op
 let vdd_now = v(vdd)
@@ -79,10 +85,6 @@ echo "vcmi_mv = $&vcmi_mv"
 set pd = $curplot
 
 * differential, win high
-* the window leaves the integrator without dc feedback, so its output rests where the half-lsb
-* offset of the dac at the multiplier output sends it through the ota's open-loop gain
-let window_out_mv = (v(out_p) - v(out_n))*1e3
-echo "window_out_mv = $&window_out_mv"
 alter vinjp acmag = 1
 alter vinjn acmag = 1
 ac dec 20 1e6 10e9
@@ -130,8 +132,25 @@ let cmfb_integrate_ugf_mhz = f_cmi/1e6
 echo "cmfb_integrate_ugf_mhz = $&cmfb_integrate_ugf_mhz"
 alter iinjc acmag = 0
 
-* common mode, dump high
+* common mode, hold (win and dump low)
 alter vwin dc = 0
+alter vinjc acmag = 1
+ac dec 20 1e3 10e9
+let tv = -v(xintg.xota.cm)/v(xintg.xota.cms)
+set pv = $curplot
+alter vinjc acmag = 0
+alter iinjc acmag = 1
+ac dec 20 1e3 10e9
+let ti = -1/i(vinjc) - 1
+let t = ({$pv}.tv*ti - 1)/({$pv}.tv + ti + 2)
+wrdata cmfb_hold.csv t
+let tm = mag(t)
+meas ac f_cmh when tm=1 cross=last
+let cmfb_hold_ugf_mhz = f_cmh/1e6
+echo "cmfb_hold_ugf_mhz = $&cmfb_hold_ugf_mhz"
+alter iinjc acmag = 0
+
+* common mode, dump high
 alter vdump dc = {$pd}.vdd_now
 alter vinjc acmag = 1
 ac dec 20 1e3 10e9

@@ -127,11 +127,10 @@ end
 * comparator: the further runs share the time at level 0, which takes the outputs below the span,
 * and differ only in the time at level 126, in which the landing is nearly linear. the first of
 * them takes its line from the first run's slopes and landing, and the others from the last two.
-* the dac takes a few ns to settle after the step, which the line from the first run leaves out.
 let usable = (slope_low lt 0) & (slope_high gt 0)
 let offset = input - start - slope_low*10n - slope_high*16n
-let floor_level = -span - 2n*slope_high
-let lower_length = (floor_level - start)/slope_low
+let lowest = -span - 2n*slope_high
+let lower_length = (lowest - start)/slope_low
 if lower_length lt 2n
   let lower_length = 2n
 end

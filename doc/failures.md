@@ -130,3 +130,21 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **Headroom at slow_cold, split between bias and stack.** With corr_bias held at the corner's supply and only the multiplier, DAC, integrator and comparator lowered, the supply drop for a 1% conversion loss at slow_cold is 16.6 mV, against 10.1 mV with the bias lowered too (headroom bench with the bias on the fixed supply, `signoff sim` at slow_cold on commit 52ef1ff). The bias's supply sensitivity takes about a third of the margin and the multiplier's stack the rest, so a stiffer bias alone cannot reach the 20 mV row. Not fixed: the stack is drawn, and a change there means a new layout.
 
+
+## OTA common-mode loop in hold
+
+**Hold-state loop gain read at a false operating point.** With win and dump low the summing nodes hang on C_f alone, and a DC operating point lets leakage place them: 0.48 V at typ, 0.65 V at slow_cold and 0.84 V at fast_hot. At slow_cold that left the input pair's tail 20 mV, the loop's DC gain fell to 7 dB and the margin read 119 degrees. The loop bench now holds both summing nodes at vcmi through inductors that carry DC only, as the charge on C_f does through a hold. At that operating point the first cut's hold margin was 40.9, 54.8 and 33.7 degrees at typ, slow_cold and fast_hot.
+
+**Error amplifier nearly switched over at slow_cold.** The 11 um single-finger diode mirrored into sinks of 5 um fingers at a ratio of 2.8 instead of 4.5, so at slow_cold the error amplifier ran 11.6 against 2.7 uA, the output common mode sat 76 mV above vcmo and the pMOS cascodes were in triode (100 mV across them against a Vdsat of 146 mV). The diodes now have the sinks' 4 um fingers.
+
+**Diode pole at the sinks' gates near the hold crossover.** By estimate, about 1.5 pF of sink gate on a 10 uA diode put a pole near 15 MHz, under the hold crossover of 26 to 29 MHz. Doubling the diode's current at half the ratio raised the hold margin at typ from 40.9 to 56.7 degrees. The error amplifier now runs at 60 uA into a 1:1.5 mirror, and 1 kohm in each source halves its gm, which brings the hold crossover to 18 to 22 MHz. The margins are now 62.5, 66.3 and 59.6 degrees in the worst state at typ, slow_cold and fast_hot.
+
+**Larger sense capacitors slowed the wake-up.** Capacitors of 12 um and 20 um across the sense divider, with more degeneration, raised the worst margin to about 68 degrees, but the output common mode then took 426 to 560 ns to settle at slow_cold, against the 300 ns row, with a tail of about 140 ns. The first cut's sense capacitors were kept. The wake-up is now 157.6, 201.8 and 142.4 ns at typ, slow_cold and fast_hot, set by the OTA common mode.
+
+## Offsets bench in place
+
+**Strobes on a ramp read an earlier input.** A first version strobed the comparator every 10 ns while the integrator output rose through the threshold. The preamplifier's load settles with a time constant of about 5 ns, so each decision followed the input of several ns before the edge, and the first strobe, 2 ns after a fast fall, decided against 3 mV. The comparator is now strobed once a run, 30 ns after the last window, on a held input.
+
+**The search repeated one landing.** Landing the outputs with the shortest window at level 0 or 126 moved them 0.6 mV, more than the bracket, and a window's charge and the DAC's settling changed with its length, so the search stalled at one input. Every search run now shares the time at level 0 and differs only in the time at level 126, and the landing follows a line drawn through the last two runs.
+
+**A reset put the first run's results out of reach.** ngspice keeps each vector in the plot of the analysis that made it, and a reset leaves the earlier plot unreachable from the next run. The bench copies what the search needs into the const plot.

@@ -114,5 +114,11 @@ let drift_cold = abs($cold - $trimmed)
 let drift_hot = abs($hot - $trimmed)
 let drift_mv_value = (drift_cold + drift_hot + abs(drift_cold - drift_hot))/2*1e3
 echo "drift_mv = $&drift_mv_value"
+
+* worse of the two held outputs
+let held_cold = abs($cold)
+let held_hot = abs($hot)
+let held_mv_value = (held_cold + held_hot + abs(held_cold - held_hot))/2*1e3
+echo "held_mv = $&held_mv_value"
 .endc
 .end

@@ -130,3 +130,19 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **Headroom at slow_cold, split between bias and stack.** With corr_bias held at the corner's supply and only the multiplier, DAC, integrator and comparator lowered, the supply drop for a 1% conversion loss at slow_cold is 16.6 mV, against 10.1 mV with the bias lowered too (headroom bench with the bias on the fixed supply, `signoff sim` at slow_cold on commit 52ef1ff). The bias's supply sensitivity takes about a third of the margin and the multiplier's stack the rest, so a stiffer bias alone cannot reach the 20 mV row. Not fixed: the stack is drawn, and a change there means a new layout.
 
+
+## Trim over temperature
+
+**Trimmed output of up to 23.4 mV at -20 and 85 C, not fixed.** Each die is trimmed once at 27 C, and with that code its output at -20 and 85 C must stay within 10 mV (held_offset). The trim bench's held bursts were repeated die by die in a scratch deck that places the macro first, as benches/harness.inc does, holds the code nearest to zero at 27 C on the trim pins, and uses the trim bench's stimulus and simulator settings. It gave every sample the trim bench's residual (0.17 to 2.52 mV) and sample 15 its drift of 24.4 mV, so the dies and codes are those of the trim bench. The held output read 1.2 to 23.4 mV over the 16 samples at typ, over 10 mV in nine of them, and worst in sample 15 (+20.8 mV at -20 C and -23.4 mV at 85 C after a residual of 1.1 mV).
+
+The drift was split by source:
+
+| source | run | move at the output from 27 C |
+|---|---|---|
+| DAC unit current | dac_steps at -20, 27 and 85 C, 16 samples of its own | within 3.4% |
+| integration gain through R_in | one code step at each temperature (sample 14) | +7% at -20 C, -15% at 85 C |
+| the multiplier's offset and the gain change on the code's share, both through R_in | multiplier outputs integrated over the windows in the held bursts | -17.9 to +17.9 mV |
+| OTA offset | summing-node difference over the windows | -3.4 to +3.8 mV |
+| charge reaching the summing nodes other than through R_in (window gate) | held output less the parts above | -27.2 to +19.2 mV |
+
+At the multiplier outputs, the multiplier's own offset moves by -1.4 to +1.4 mV between 27 C and either end (DC operating points of the macro, 16 samples). In most samples its magnitude grows with temperature, which is the opposite of the expected fall with the loads' transconductance. The window gate's share is the largest part in samples 14 and 15. In sample 15 it stays the same with the replica off, and with the kit's mismatch turned off on the gate's seven switches and dummies (mm_ok=0) the output moves by 9.1 mV from 27 to 85 C instead of 24.4 mV. Note that mm_ok=0 also skips those devices' draws, so the OTA behind them in the netlist becomes another die, whose share moves by a few millivolts at most. No part follows the offset that the code cancels, and sample 1, for example, starts at 15 mV and moves by 17 mV. A temperature slope of the DAC unit moves every die by the same fraction of its cancelled offset, so it cannot remove such a drift. Over the held runs the best slope (a unit 3% lower at -20 C and 1% higher at 85 C) leaves 19.8 and 23.1 mV, a unit that follows the loads' transconductance (+12% at -20 C, -11% at 85 C) 30.9 mV, and one that rises like the core's rsil resistor (-15%, +17%) 30.1 mV. The DAC was left flat. The drift must be removed where it arises, in the multiplier's offset and in the window gate's charge.

@@ -48,6 +48,8 @@ SLOT_NS = 25.0
 FIRST_SLOT_NS = 30.0
 RAMP_WINDOW_NS = 10.0
 DROOP_NS = (20.0, 220.0)
+# the integrator alone, for its pulse gain: fewer ramps, still over 50 mV of output, and no droop
+GAIN_SLOTS = "QP" + "RRRQP" * 3
 
 DAC_START_NS = 40.0
 DAC_STATE_NS = 5.0
@@ -134,10 +136,10 @@ def pulse_expected(cases=PULSE_CASES):
     return [f"{name}_{figure}" for name, *_ in cases for figure in PULSE_FIGURES]
 
 
-def slot_windows():
+def slot_windows(slots=SLOTS):
     """(kind, window start, window end) in ns for each slot."""
     windows = []
-    for k, kind in enumerate(SLOTS):
+    for k, kind in enumerate(slots):
         start = FIRST_SLOT_NS + SLOT_NS * k
         if kind == "R":
             windows.append((kind, start, start + RAMP_WINDOW_NS))
@@ -156,10 +158,10 @@ def logic_pwl(name, node, spans, end, inverted=False):
     return f"{name} {node} 0 pwl(" + "\n+ ".join(points) + ")"
 
 
-def integrator_parts():
-    windows = slot_windows()
+def integrator_parts(slots=SLOTS, droops=DROOP_NS):
+    windows = slot_windows(slots)
     last = windows[-1][2]
-    stop = last + DROOP_NS[1] + 1
+    stop = max(last + max(droops, default=0.0), FIRST_SLOT_NS + SLOT_NS * len(slots)) + 1
     ramps = []
     for k, (kind, _, _) in enumerate(windows):
         if kind == "R":
@@ -202,14 +204,14 @@ def integrator_parts():
             f'echo "fig_after_{k} = $&after_{k}"',
             f'echo "fig_summing_{k} = $&summing_{k}"',
         ]
-    for k, wait in enumerate(DROOP_NS):
+    for k, wait in enumerate(droops):
         lines += [f"meas tran droop_{k} find out at={last + wait}n", f'echo "fig_droop_{k} = $&droop_{k}"']
     return timing, pulse_lines, "\n".join(lines)
 
 
-def integrator_expected():
-    names = [f"{kind}_{k}" for k in range(len(SLOTS)) for kind in ("area", "before", "after", "summing")]
-    return names + [f"droop_{k}" for k in range(len(DROOP_NS))]
+def integrator_expected(slots=SLOTS, droops=DROOP_NS):
+    names = [f"{kind}_{k}" for k in range(len(slots)) for kind in ("area", "before", "after", "summing")]
+    return names + [f"droop_{k}" for k in range(len(droops))]
 
 
 def dac_states():
@@ -269,10 +271,31 @@ def transistor_burst(runner, kind, vdd):
     return runner.ngspice(deck, ["burst_mv"])["burst_mv"]
 
 
+def pulse_gain(integrator, slots=SLOTS):
+    """Integrator step per multiplier output area of a pulse, at zero output, and its drop per volt.
+
+    Each pulse window is paired with the quiet window before it, so what the window passes
+    without a pulse drops out.
+    """
+    pairs = [(k - 1, k) for k, (kind, _, _) in enumerate(slot_windows(slots)) if kind == "P"]
+
+    def step(k):
+        return integrator[f"after_{k}"] - integrator[f"before_{k}"]
+
+    levels = [integrator[f"before_{p}"] for _, p in pairs]
+    gains = [(step(p) - step(q)) / (integrator[f"area_{p}"] - integrator[f"area_{q}"]) for q, p in pairs]
+    return extract.gain_against_level(levels, gains)
+
+
+def integrator_run(runner, slots=SLOTS, droops=DROOP_NS):
+    timing, pulse_lines, control = integrator_parts(slots, droops)
+    return runner.ngspice(runner.deck("integrator.sp", "integrator", TIMING=timing, PULSES=pulse_lines, CONTROL=control),
+                          integrator_expected(slots, droops))
+
+
 def block_runs(runner):
     pulse = runner.ngspice(runner.deck("pulse.sp", "pulse", CONTROL=pulse_control()), pulse_expected())
-    timing, pulse_lines, control = integrator_parts()
-    integrator = runner.ngspice(runner.deck("integrator.sp", "integrator", TIMING=timing, PULSES=pulse_lines, CONTROL=control), integrator_expected())
+    integrator = integrator_run(runner)
     codes, control = dac_parts()
     dac = runner.ngspice(runner.deck("dac.sp", "dac", CODES=codes, CONTROL=control), dac_expected())
     return pulse, integrator, dac
@@ -310,10 +333,7 @@ def parameters(pulse, integrator, dac):
     values["steady_gain_per_ns"], values["edge_loss_per_window"] = extract.window_fit(
         [integrator[f"before_{k}"] for k in steady], [integrator[f"area_{k}"] for k in steady], [step(k) for k in steady],
         [slots[k][2] - slots[k][1] for k in steady], [extract.summing_mv(integrator[f"before_{k}"], values) for k in steady])
-    pairs = [(k - 1, k) for k, (kind, _, _) in enumerate(slots) if kind == "P"]
-    levels = [integrator[f"before_{p}"] for _, p in pairs]
-    gains = [(step(p) - step(q)) / (integrator[f"area_{p}"] - integrator[f"area_{q}"]) for q, p in pairs]
-    values["integrator_gain_per_ns"], values["pulse_gain_drop_per_v"] = extract.gain_against_level(levels, gains)
+    values["integrator_gain_per_ns"], values["pulse_gain_drop_per_v"] = pulse_gain(integrator)
     checks["single_pulse_gain_per_ns"] = (pulse["aligned_step"] - pulse["echo_quiet_step"]) / (pulse["aligned_raw"] - pulse["echo_quiet_raw"])
     values["leak_per_ns"] = extract.leak(integrator["droop_0"], integrator["droop_1"], DROOP_NS[1] - DROOP_NS[0])
 
@@ -356,10 +376,18 @@ def main(arguments):
     parser = argparse.ArgumentParser(prog="python3 -m model.bench")
     parser.add_argument("--accuracy", choices=sorted(OPTIONS), default="normal")
     parser.add_argument("--params-only", action="store_true", help="stop after writing the parameter file")
+    parser.add_argument("--integrator-only", action="store_true", help="run the integrator block alone and print its pulse gain")
     options = parser.parse_args(arguments)
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     runner = Runner(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], options.accuracy)
+
+    if options.integrator_only:
+        gain, drop = pulse_gain(integrator_run(runner, GAIN_SLOTS, ()), GAIN_SLOTS)
+        print(f"integrator_gain_per_ns = {gain:.6g}")
+        print(f"pulse_gain_drop_per_v = {drop:.6g}")
+        report_cpu(runner)
+        return
 
     pulse, integrator, dac = block_runs(runner)
     values, currents, checks = parameters(pulse, integrator, dac)

@@ -5,7 +5,7 @@ SEARCH_BURSTS := quiet quiet quiet quiet quiet quiet
 # en rises at 20 ns and dump is held until 300 ns after it, the specification's wake-up time
 WAKE := --enable-ns 20 --wake-ns 280
 
-CROSSING_BENCHES := s11 headroom mult_cmfb ota_loops dump comp offsets dac_steps startup wake power
+CROSSING_BENCHES := s11 headroom quad_headroom intg_gain mult_cmfb ota_loops dump comp offsets dac_steps startup wake power
 CROSSINGS := signoff sim crossings/crossings.toml $(CROSSING_BENCHES) -j 2 --out build/crossings
 
 STIMULI := build/stim/system.inc build/stim/trim.inc build/stim/power.inc build/stim/wake.inc

@@ -147,6 +147,14 @@ Each entry is a failure met while the first cut was built, with its cause and th
 **Headroom at slow_cold, split between bias and stack.** With corr_bias held at the corner's supply and only the multiplier, DAC, integrator and comparator lowered, the supply drop for a 1% conversion loss at slow_cold is 16.6 mV, against 10.1 mV with the bias lowered too (headroom bench with the bias on the fixed supply, `signoff sim` at slow_cold on commit 52ef1ff). The bias's supply sensitivity takes about a third of the margin and the multiplier's stack the rest, so a stiffer bias alone cannot reach the 20 mV row. Not fixed: the stack is drawn, and a change there means a new layout.
 
 
+## Headroom, second and third attempts
+
+**Supply margin set by the bias line's own supply sensitivity (attempt 2).** A review run of one aligned pulse at slow_cold found the current sources the first devices out of saturation and the multiplier's bias line falling 4.9% for a 40 mV drop, two thirds of it from the constant-gm core (the drain of m2 followed vdd through a switch whose gate was ena, and the DIBL of m2 moved the core's current) and the rest from the ib_mult mirror's drain voltage. The second attempt cascoded m2 and the ib_mult output from gates two diodes above vss, lengthened the core's pMOS mirror to 6 um, drained the multiplier's mirror diode through a replica of the common-gate device, so it sits at the current sources' Vsd, and lowered the echo pins by 6%. ib_mult then fell 0.6% for 40 mV and the supply margin at slow_cold read 40.1 mV, 33.3 to 42.4 mV in the first four mismatch samples (schematic, scratch runs of the headroom bench). Not kept, for two reasons. The new quad figure read 22.2, 10.5 and 3.2 mV at slow_cold, typ and fast_hot: at fast_hot the quad sat in triode before any pulse, because the resistor that set the echo pins dropped twice as much there as at slow_cold while vcmi rose with vdd. And the 6 um mirror and the cascode gates, which waited for the core to start, put the wake-up at slow_cold near 400 ns.
+
+**Headroom levels that spread 2:1 over corners (attempt 3).** The echo pins were set by a resistor from vdd carrying a copy of the bias current, and the quad sources by a second resistor chain. Both drops followed the current, which spreads 1.6:1 over corners, and the resistor corner, so the current sources kept 212 mV at fast_hot and 54 mV at slow_cold while the quad kept -10 and 196 mV. The third attempt sets both levels with wide pMOS followers: one on the mirror gate puts the echo pins an overdrive of the current sources and about 60 mV below vdd, one on the common-gate gate puts the quad sources an overdrive of the common-gate pair and about 45 mV below the echo pins, and the lengths of the followers (0.4 and 0.5 um) were chosen where those margins stay flat over the corners (current sources 60 / 61 / 69 mV, common-gate pair 45 / 41 / 38 mV quiet at slow_cold / typ / fast_hot, schematic operating points). vcmi went from 0.29 vdd to 0.22 vdd, which gives the quad the loads' spare room (the loads keep 95 to 113 mV). The cascode gates of the bias now take a resistor from ena besides their copy of the core current, so they rise with enable, and the core's pMOS mirror stayed at 1 um. ib_mult falls 1.25% for 40 mV at slow_cold, and the wake-up at slow_cold is 234 ns with the OTA of this work. Result on the extracted core: see the headroom rows in signoff/pending and the README. With an ideal ib_mult the supply margin at slow_cold reads 46 mV, and the rest of the loss is the quad's output conductance as its Vsd falls with the supply, so the supply figure and the quad figure now trade against each other through vcmi.
+
+**Stiffer bias against a slower wake.** A cascode on the core's m4, from two pMOS diodes below vdd, took ib_mult to -0.42% for 40 mV and the supply margin at slow_cold to 37.4 mV (schematic), but its gate chain and the cascode gates fed only from the core put the wake-up at 313 to 358 ns at slow_cold, over the 300 ns limit. Not kept.
+
 ## OTA common-mode loop in hold
 
 **Hold-state loop gain read at a false operating point.** With win and dump low the summing nodes hang on C_f alone, and a DC operating point lets leakage place them: 0.48 V at typ, 0.65 V at slow_cold and 0.84 V at fast_hot. At slow_cold that left the input pair's tail 20 mV, the loop's DC gain fell to 7 dB and the margin read 119 degrees. The loop bench now holds both summing nodes at vcmi through inductors that carry DC only, as the charge on C_f does through a hold. At that operating point the first cut's hold margin was 40.9, 54.8 and 33.7 degrees at typ, slow_cold and fast_hot.

@@ -48,9 +48,13 @@ system: $(BUILT) extract
 pytest: $(BUILT)
 	$(PYTHON) -m pytest -q tests
 
-# both configurations run even when the first one fails, and either failing fails the target
+# both configurations run even when the first one fails, and either failing fails the target.
+# signoff records no commit, so the one taken before the run is written into the run's folder after it
+# (signoff empties the folder first), where the noise record and the datasheet plots read it
+SIGNOFF_RUN := build/signoff/correlator
 signoff: $(BUILT) extract
-	status=0; signoff run signoff/correlator.toml || status=$$?; \
+	revision=$$(git describe --always --dirty); status=0; signoff run signoff/correlator.toml || status=$$?; \
+	if [ -d $(SIGNOFF_RUN) ]; then echo "$$revision" > $(SIGNOFF_RUN)/revision; fi; \
 	signoff run signoff/corr_mult.toml || status=$$?; exit $$status
 
 test: pytest signoff
@@ -105,10 +109,11 @@ layout-png: layout
 extract: layout | venv
 	$(call SCRATCH,extract,$(PYTHON) layout/corr_mult_extract.py corr_mult_core corr_mult_cmfb)
 
-# outside ci as well: the noise estimate from .noise at the three corners, and its record
+# outside ci as well: the noise estimate from .noise at the three corners, and its record, which takes
+# the aligned outputs from the system bench of the last make signoff
 NOISE := signoff sim signoff/correlator.toml noise --corner typ,slow_cold,fast_hot -j 2 --out build/signoff/noise
 .PHONY: noise
 noise: extract | venv
 	$(NOISE)
 	$(PYTHON) -m measure.noise_record build/signoff/noise/spec/noise doc/noise.md --command "make noise ($(NOISE))" \
-		--revision "$$(git describe --always --dirty)"
+		--revision "$$(git describe --always --dirty)" --system $(SIGNOFF_RUN)

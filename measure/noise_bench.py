@@ -22,13 +22,7 @@ INTEGRATING_BAND = (2e6, 10e6)
 GAIN_HZ = 5e6
 WINDOW_S = 2e-9
 WINDOWS = pulses.PULSES
-TARGET_RATE = 1e-3
-# residual output offset after trim at the specification's limit, mV, set against the echo
-RESIDUAL_OFFSET_MV = 10.0
 STEER_TEST_A = 20e-6
-
-# aligned output of the system bench at 170 mVpp, mV, read at the strobe 5 ns after the last window
-ALIGNED_MV = {"typ": 199.0, "slow_cold": 190.0, "fast_hot": 124.0}
 
 # kit check bounds: passives and a switch at 4kT Re(Y), and a channel noise factor
 # of the order that long-channel theory gives
@@ -271,36 +265,19 @@ def strobe_figures(frequency, vectors, integrated):
     }
 
 
-def source_figure(corner_temp, aligned_mv):
-    """rms of the echo source's own noise over a burst, uV, from a matched correlator."""
+def source_figure(corner_temp):
+    """rms of the echo source's own noise over a burst from a matched correlator, uV per mV of aligned output.
+
+    The aligned output comes from a system bench run, which this bench can't see, so the noise record
+    scales the figure by it."""
     peak = pulses.ECHO_PORT_VPP / pulses.peak_to_peak()
     t = np.linspace(-pulses.SPAN_S, pulses.SPAN_S, 20001)
     energy = float(np.trapezoid(pulses.envelope_cosine(t) ** 2, t))
-    return 1e3 * noise.matched_source_rms(aligned_mv, peak, energy, SOURCE_OHM, corner_temp, WINDOWS)
-
-
-def decision_figures(aligned, steered, balanced, strobe, source_uv):
-    """Total rms at the strobe, the error rate of a burst at 170 mVpp and the echo for the target rate."""
-    burst = max(steered["burst_uv"], balanced["burst_uv"])
-    per_pulse_mv = aligned / WINDOWS
-    without_source = math.sqrt(burst**2 + strobe["comp_input_uv"] ** 2 + strobe["direct_uv"] ** 2)
-    total_uv = math.sqrt(without_source**2 + source_uv**2)
-    sigma_mv = total_uv * 1e-3
-    echo_mvpp = 1e3 * pulses.ECHO_PORT_VPP
-    return {
-        "total_without_source_uv": without_source,
-        "total_uv": total_uv,
-        "aligned_mv": aligned,
-        "error_rate_log10": noise.log10_error_rate(aligned, sigma_mv),
-        "echo_for_rate_mvpp": echo_mvpp * noise.signal_for_rate(TARGET_RATE, sigma_mv) / aligned,
-        "echo_for_rate_offset_mvpp": echo_mvpp * (RESIDUAL_OFFSET_MV + noise.signal_for_rate(TARGET_RATE, sigma_mv)) / aligned,
-        "window_input_mvpp": echo_mvpp * 1e-3 * burst / math.sqrt(WINDOWS) / per_pulse_mv,
-        "input_noise_mvpp": echo_mvpp * sigma_mv / aligned,
-    }
+    return 1e3 * noise.matched_source_rms(1.0, peak, energy, SOURCE_OHM, corner_temp, WINDOWS)
 
 
 def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"]
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError(f"not run by signoff: {missing} unset")
@@ -325,15 +302,11 @@ def main(arguments):
     for name in CHAIN_EXPECTED:
         print(f"{name} = {operating[name]:.6g}")
 
-    corner = env["SIGNOFF_CORNER"]
-    if corner not in ALIGNED_MV:
-        raise BenchError(f"no aligned output recorded for corner {corner}")
     folder = Path(env["SIGNOFF_DIR"])
     steered, integrated = output_figures(*noise.read_raw(folder / "steered_out.raw"))
     balanced, _ = output_figures(*noise.read_raw(folder / "balanced_out.raw"))
     doubled, _ = output_figures(*noise.read_raw(folder / "doubled_out.raw"))
     strobe = strobe_figures(*noise.read_raw(folder / "steered_comp.raw"), integrated)
-    source_uv = source_figure(kit["kit_temp_c"], ALIGNED_MV[corner])
     print(f"doubled_window_uv = {doubled['window_uv']:.4g}")
     gain = operating["integrator_gain_per_ns"] * 1e9
     print(f"integrator_input_nv = {1e9 * math.sqrt(integrated) / gain:.4g}")
@@ -342,9 +315,7 @@ def main(arguments):
             print(f"{state}_{name} = {value:.4g}")
     for name, value in strobe.items():
         print(f"{name} = {value:.4g}")
-    print(f"source_burst_uv = {source_uv:.4g}")
-    for name, value in decision_figures(ALIGNED_MV[corner], steered, balanced, strobe, source_uv).items():
-        print(f"{name} = {value:.4g}")
+    print(f"source_burst_uv_per_mv = {source_figure(kit['kit_temp_c']):.6g}")
     for name, seconds in runner.cpu.items():
         print(f"{name}_cpu_s = {seconds:.1f}")
 

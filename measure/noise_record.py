@@ -6,9 +6,17 @@ import re
 import sys
 from pathlib import Path
 
+from measure import noise, pulses
+
 CORNERS = ("typ", "slow_cold", "fast_hot")
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 FAILED = re.compile(r"(noise bench failed|Traceback|Error\b)")
+SYSTEM_FAILED = re.compile(r"^(Error\b|Traceback|.*simulation\(s\) aborted)")
+# make signoff writes the commit into the run folder, because signoff records none
+STAMP = "revision"
+TARGET_RATE = 1e-3
+# residual output offset after trim at the specification's limit, mV, set against the echo
+RESIDUAL_OFFSET_MV = 10.0
 
 KIT = [
     ("kit_rppd_thermal_ratio", "rppd 1 by 36 um, noise over 4kT/R at 10 MHz"),
@@ -56,6 +64,9 @@ DECISION = [
     ("echo_for_rate_offset_mvpp", "the same with a 10 mV residual offset against the echo (mVpp)"),
 ]
 CPU = ["kit_cpu_s", "chain_cpu_s"]
+COMPUTED = ["source_burst_uv", "total_without_source_uv", "total_uv"] + [name for name, _ in DECISION]
+LOGGED = [name for rows in (KIT, STATE, OUTPUT, STROBE) for name, _ in rows if name not in COMPUTED] \
+    + ["source_burst_uv_per_mv"] + CPU
 
 
 class RecordError(Exception):
@@ -78,11 +89,76 @@ def read_figures(folder):
             if not math.isfinite(value):
                 raise RecordError(f"{match[1]} is {match[2]} in {log}")
             figures[match[1]] = value
-    wanted = [name for table in (KIT, STATE, OUTPUT, STROBE, DECISION) for name, _ in table] + CPU
-    missing = [name for name in wanted if name not in figures]
+    missing = [name for name in LOGGED if name not in figures]
     if missing:
         raise RecordError(f"{log} lacks {missing}")
     return figures
+
+
+def read_system(run, corners):
+    """Aligned output of the system bench at every corner of a sign-off run, and the commit of that run."""
+    run = Path(run)
+    if not run.is_dir():
+        raise RecordError(f"no sign-off run in {run}, run make signoff first")
+    stamp = run / STAMP
+    if not stamp.is_file():
+        raise RecordError(f"{stamp} is missing, so the commit of the run is unknown")
+    revision = stamp.read_text(errors="replace").strip()
+    if not re.fullmatch(r"[\w.-]+", revision):
+        raise RecordError(f"{stamp} holds {revision!r}, not a commit")
+    aligned = {}
+    for corner in corners:
+        log = run / "spec" / "system" / corner / "run.log"
+        if not log.is_file():
+            raise RecordError(f"no system bench run at {corner}: {log} is missing")
+        values = []
+        for line in log.read_text(errors="replace").splitlines():
+            line = line.strip()
+            if SYSTEM_FAILED.match(line):
+                raise RecordError(f"{log} says {line!r}")
+            name, equals, value = line.partition("=")
+            if equals and name.strip() == "aligned_mv":
+                try:
+                    values.append(float(value))
+                except ValueError:
+                    raise RecordError(f"{log}: aligned_mv is {value.strip()!r}, not a number") from None
+        if len(values) != 1:
+            raise RecordError(f"{log} prints aligned_mv {len(values)} times, expected once")
+        if not math.isfinite(values[0]) or values[0] <= 0:
+            raise RecordError(f"{log}: aligned_mv is {values[0]}, expected a positive output")
+        aligned[corner] = values[0]
+    return aligned, revision
+
+
+def decision_figures(aligned, figures):
+    """Totals at the strobe, the error rate of a burst at 170 mVpp and the echo for the target rate,
+    for an aligned output in mV and the noise bench's figures of one corner."""
+    burst = max(figures["steered_burst_uv"], figures["balanced_burst_uv"])
+    source_uv = aligned * figures["source_burst_uv_per_mv"]
+    without_source = math.sqrt(burst**2 + figures["comp_input_uv"] ** 2 + figures["direct_uv"] ** 2)
+    total_uv = math.sqrt(without_source**2 + source_uv**2)
+    sigma_mv = total_uv * 1e-3
+    echo_mvpp = 1e3 * pulses.ECHO_PORT_VPP
+    per_pulse_mv = aligned / pulses.PULSES
+    for_rate_mv = noise.signal_for_rate(TARGET_RATE, sigma_mv)
+    return {
+        "source_burst_uv": source_uv,
+        "total_without_source_uv": without_source,
+        "total_uv": total_uv,
+        "aligned_mv": aligned,
+        "window_input_mvpp": echo_mvpp * 1e-3 * burst / math.sqrt(pulses.PULSES) / per_pulse_mv,
+        "input_noise_mvpp": echo_mvpp * sigma_mv / aligned,
+        "error_rate_log10": noise.log10_error_rate(aligned, sigma_mv),
+        "echo_for_rate_mvpp": echo_mvpp * for_rate_mv / aligned,
+        "echo_for_rate_offset_mvpp": echo_mvpp * (RESIDUAL_OFFSET_MV + for_rate_mv) / aligned,
+    }
+
+
+def shown(path):
+    path = Path(path)
+    if path.is_absolute() and path.is_relative_to(Path.cwd()):
+        return str(path.relative_to(Path.cwd()))
+    return str(path)
 
 
 def number(value):
@@ -104,13 +180,13 @@ def span(figures, corners, name):
     return low if low == high else f"{low} to {high}"
 
 
-def render(figures, corners, command, revision):
+def render(figures, corners, command, revision, system, system_revision):
     worst_rate = max(figures[c]["error_rate_log10"] for c in corners)
     doubling = max(abs(figures[c]["doubled_window_uv"] / figures[c]["steered_window_uv"] - 1) for c in corners)
     cpu = [figures[c]["kit_cpu_s"] + figures[c]["chain_cpu_s"] for c in corners]
     parts = [
         f"<!-- generated by python3 -m measure.noise_record (measure/noise_record.py) from the runs of {command} "
-        f"at {revision}; do not edit -->",
+        f"at {revision}, with the aligned outputs of the system bench in {system} at {system_revision}; do not edit -->",
         "",
         "# Noise estimate",
         "",
@@ -151,7 +227,7 @@ def render(figures, corners, command, revision):
         "given with and without it.",
         "",
         "The error rate of a burst is Q(aligned/sigma), with sigma the total rms at the strobe and the aligned "
-        "output of the system bench at 170 mVpp, which the noise bench holds as constants for each corner. The "
+        "output of the system bench at 170 mVpp at the same corner, read from the sign-off run named under Runs. The "
         "echo for an error rate of 1e-3 scales 170 mVpp by 3.09 sigma over the aligned output, because the output "
         "is close to linear in the echo (about 2% compression at 170 mVpp). One window is referred to the echo "
         "against a 64th of the aligned output.",
@@ -202,7 +278,8 @@ def render(figures, corners, command, revision):
         "",
         f"Command: {command}, at {revision}. The ngspice runs of one corner took {span(figures, corners, 'kit_cpu_s')} s "
         f"(kit check) and {span(figures, corners, 'chain_cpu_s')} s (chain) of CPU, "
-        f"{number(sum(cpu))} s for the three corners.",
+        f"{number(sum(cpu))} s for the three corners. The aligned outputs come from the system bench of the sign-off "
+        f"run in {system} (make signoff), at {system_revision}.",
         "",
     ]
     return "\n".join(parts)
@@ -214,14 +291,20 @@ def main(arguments):
     parser.add_argument("record")
     parser.add_argument("--command", required=True)
     parser.add_argument("--revision", required=True)
+    parser.add_argument("--system", required=True,
+                        help="a sign-off run that holds the system bench at every corner, such as build/signoff/correlator")
     options = parser.parse_args(arguments)
     figures = {corner: read_figures(Path(options.runs) / corner) for corner in CORNERS}
-    Path(options.record).write_text(render(figures, list(CORNERS), options.command, options.revision))
+    aligned, system_revision = read_system(options.system, CORNERS)
+    for corner in CORNERS:
+        figures[corner].update(decision_figures(aligned[corner], figures[corner]))
+    text = render(figures, list(CORNERS), options.command, options.revision, shown(options.system), system_revision)
+    Path(options.record).write_text(text)
 
 
 if __name__ == "__main__":
     try:
         main(sys.argv[1:])
-    except RecordError as error:
+    except (RecordError, noise.NoiseError) as error:
         print(f"noise record failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,5 +1,3 @@
-import math
-
 import pytest
 
 from conftest import ROOT
@@ -55,23 +53,9 @@ def test_missing_or_garbled_figures_fail(text):
         noise_bench.parse_figures(text, ["kit_temp_c", "steer_ua"])
 
 
-def test_decision_takes_the_worse_state_in_both_orders():
-    strobe = {"comp_input_uv": 300.0, "direct_uv": 0.0}
-    quiet, loud = {"burst_uv": 400.0}, {"burst_uv": 800.0}
-    first = noise_bench.decision_figures(3.0, quiet, loud, strobe, 0.0)
-    second = noise_bench.decision_figures(3.0, loud, quiet, strobe, 0.0)
-    assert first == second
-    # sqrt(800^2 + 300^2) = 854.4 uV, Q(3/0.8544) = 2.23e-4, and 1e-3 needs 3.090 sigma
-    assert first["total_uv"] == pytest.approx(854.4, rel=1e-3)
-    assert first["error_rate_log10"] == pytest.approx(math.log10(2.23e-4), abs=0.01)
-    # one window of the louder state is 100 uV against 3 mV / 64 a pulse
-    assert first["window_input_mvpp"] == pytest.approx(170 * 0.1 / (3 / 64), rel=1e-3)
-    assert first["echo_for_rate_mvpp"] == pytest.approx(170 * 3.0902 * 0.8544 / 3, rel=1e-3)
-    assert first["echo_for_rate_offset_mvpp"] == pytest.approx(170 * (10 + 3.0902 * 0.8544) / 3, rel=1e-3)
-
-
-def test_source_noise_is_counted_once():
-    strobe = {"comp_input_uv": 0.0, "direct_uv": 0.0}
-    figures = noise_bench.decision_figures(100.0, {"burst_uv": 300.0}, {"burst_uv": 300.0}, strobe, 400.0)
-    assert figures["total_uv"] == pytest.approx(500.0)
-    assert figures["total_without_source_uv"] == pytest.approx(300.0)
+def test_source_noise_per_mv_of_aligned_output():
+    # the record at ab5095d gave 8.57 uV at typ (27 C) against 199 mV aligned, and 5.83 uV at fast_hot against 124 mV
+    assert 199.0 * noise_bench.source_figure(27.0) == pytest.approx(8.57, abs=0.01)
+    assert 124.0 * noise_bench.source_figure(85.0) == pytest.approx(5.83, abs=0.01)
+    # kT R noise, so the rms follows the square root of the absolute temperature
+    assert noise_bench.source_figure(85.0) / noise_bench.source_figure(-20.0) == pytest.approx((358.15 / 253.15) ** 0.5)

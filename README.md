@@ -125,11 +125,11 @@ On a fresh machine with the PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under `
 | command | what it does |
 |---|---|
 | `make` | builds the search and the stimulus, and runs the system bench at typ, printing its figures |
-| `make test` | runs the pytest tests (measurement code, search bench, netlist checks, layout helpers), draws and extracts the multiplier, and then runs `signoff run` on signoff/correlator.toml and signoff/corr_mult.toml |
+| `make test` | runs the pytest tests (measurement code, search bench, netlist checks, layout helpers), draws and extracts the multiplier, and then runs `signoff run` on signoff/correlator.toml and signoff/corr_mult.toml, and writes the commit it ran at into build/signoff/correlator/revision |
 | `make layout`, `make extract` | draw the multiplier into build/gds and extract it into build/extracted/merged |
 | `make flow` | routes the logic through the kit's OpenROAD flow at the slow and fast corners into build/flow and prints its violations and worst slack |
 | `make model-records`, `make model-accuracy` | write the model's records and the check of its bench's settings, outside CI |
-| `make noise` | runs the noise bench at the three corners and writes doc/noise.md, an estimate from .noise |
+| `make noise` | runs the noise bench at the three corners and writes doc/noise.md, an estimate from .noise, with the aligned outputs of the system bench from the run that `make signoff` leaves, outside CI |
 | `make datasheet-plots` | draws the datasheet's plots and doc/datasheet_plots.md from the runs that `make signoff` leaves in build/signoff/correlator, outside CI |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.md, outside CI |
 

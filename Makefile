@@ -79,10 +79,11 @@ model-accuracy: extract | venv
 	signoff sim signoff/correlator.toml model --corner slow_cold --out build/signoff/model_accuracy
 	$(PYTHON) -m model.accuracy build/signoff/model_accuracy/spec/model/slow_cold doc/model_accuracy.md --command "make model-accuracy"
 
-# the datasheet's plots, drawn from the runs that make signoff leaves in build/signoff/correlator
+# the datasheet's plots, drawn from the runs that make signoff leaves
 .PHONY: datasheet-plots
 datasheet-plots: | venv
-	$(PYTHON) -m measure.datasheet_plots build/signoff/correlator doc
+	$(PYTHON) -m measure.datasheet_plots $(SIGNOFF_RUN) doc --command "make signoff (signoff run signoff/correlator.toml)" \
+		--revision "$$(cat $(SIGNOFF_RUN)/revision)"
 
 clean:
 	rm -rf build

@@ -7,6 +7,7 @@ from measure.pulses import BURST_S
 from measure.wrdata import DataError
 
 CORNERS = ["typ", "slow_cold", "fast_hot"]
+RUN = ["--command", "make signoff (signoff run signoff/correlator.toml)", "--revision", "1234abc"]
 SAMPLES = 16
 ENABLE_S = 100e-9
 
@@ -245,19 +246,21 @@ def test_missing_corner_fails(tmp_path):
         plots.s11_curves(runs, CORNERS)
 
 
-def test_source_folders(tmp_path):
-    runs = tmp_path / "spec"
-    corners = [runs / "s11" / corner / "s11.csv" for corner in CORNERS]
-    assert plots.source_folders(corners).endswith("spec/s11/{typ,slow_cold,fast_hot}")
-    samples = [runs / "trim" / f"typ_sample_{n}" / "run.log" for n in range(1, 17)]
-    assert plots.source_folders(samples).endswith("spec/trim/typ_sample_{1..16}")
-    assert plots.source_folders(samples[:1]).endswith("spec/trim/typ_sample_1")
+def test_source_folders_are_relative_to_the_run(tmp_path):
+    spec = tmp_path / "spec"
+    corners = [spec / "s11" / corner / "s11.csv" for corner in CORNERS]
+    assert plots.source_folders(corners, tmp_path) == "spec/s11/{typ,slow_cold,fast_hot}"
+    samples = [spec / "trim" / f"typ_sample_{n}" / "run.log" for n in range(1, 17)]
+    assert plots.source_folders(samples, tmp_path) == "spec/trim/typ_sample_{1..16}"
+    assert plots.source_folders(samples[:1], tmp_path) == "spec/trim/typ_sample_1"
+    logs = [spec / "wake" / corner / "run.log" for corner in CORNERS] + [spec / "system/typ/run.log"]
+    assert plots.source_folders(logs, tmp_path) == "spec/wake/{typ,slow_cold,fast_hot} spec/system/typ"
 
 
 def test_whole_run_gives_every_plot(tmp_path, capsys):
     runs = whole_run(tmp_path / "runs")
     out = tmp_path / "doc"
-    plots.main([str(runs), str(out)])
+    plots.main([str(runs), str(out), *RUN])
     for name in ["datasheet_s11.png", "datasheet_bursts.png", "datasheet_trim.png", "datasheet_wake.png"]:
         image = Image.open(out / name)
         assert image.size == (600, 350)
@@ -274,11 +277,32 @@ def test_incomplete_run_writes_nothing(tmp_path):
     (runs / "spec/system/fast_hot/bursts.csv").unlink()
     out = tmp_path / "doc"
     with pytest.raises(SystemExit) as failure:
-        plots.main([str(runs), str(out)])
+        plots.main([str(runs), str(out), *RUN])
     assert "system bench" in str(failure.value) or "bursts.csv" in str(failure.value)
     assert not out.exists() or not any(out.iterdir())
 
 
 def test_missing_run_folder_fails(tmp_path):
     with pytest.raises(SystemExit):
-        plots.main([str(tmp_path / "absent"), str(tmp_path / "doc")])
+        plots.main([str(tmp_path / "absent"), str(tmp_path / "doc"), *RUN])
+
+
+def test_record_names_the_command_and_commit_and_no_absolute_folder(tmp_path):
+    runs = whole_run(tmp_path / "runs")
+    out = tmp_path / "doc"
+    plots.main([str(runs), str(out), *RUN])
+    listing = (out / "datasheet_plots.md").read_text()
+    assert "from the runs of `make signoff (signoff run signoff/correlator.toml)` at commit 1234abc." in listing
+    assert str(tmp_path) not in listing and "/spec/" not in listing
+    assert "| spec/s11/{typ,slow_cold,fast_hot} |" in listing
+    image = Image.open(out / "datasheet_bursts.png")
+    assert image.info["Source"] == "spec/system/{typ,slow_cold,fast_hot}"
+    assert image.info["Comment"] == "commit 1234abc"
+
+
+def test_missing_commit_fails(tmp_path):
+    runs = whole_run(tmp_path / "runs")
+    with pytest.raises(SystemExit, match="commit"):
+        plots.main([str(runs), str(tmp_path / "doc"), "--command", "make signoff", "--revision", " "])
+    with pytest.raises(SystemExit):
+        plots.main([str(runs), str(tmp_path / "doc"), "--command", "make signoff"])

@@ -73,11 +73,12 @@ model-records: extract | venv
 	signoff sim signoff/correlator.toml model --corner typ --out $(MODEL_RECORDS)
 	signoff sim signoff/correlator.toml offsets --corner typ --samples 16 -j 2 --out $(MODEL_RECORDS)_offsets
 	$(PYTHON) -m model.records $(MODEL_RECORDS)/spec/model/typ $(MODEL_RECORDS)_offsets/spec/offsets doc/model_records.md \
-		--command "make model-records"
+		--command "make model-records" --revision "$$(git describe --always --dirty)"
 
 model-accuracy: extract | venv
 	signoff sim signoff/correlator.toml model --corner slow_cold --out build/signoff/model_accuracy
-	$(PYTHON) -m model.accuracy build/signoff/model_accuracy/spec/model/slow_cold doc/model_accuracy.md --command "make model-accuracy"
+	$(PYTHON) -m model.accuracy build/signoff/model_accuracy/spec/model/slow_cold doc/model_accuracy.md --command "make model-accuracy" \
+		--revision "$$(git describe --always --dirty)"
 
 # the datasheet's plots, drawn from the runs that make signoff leaves
 .PHONY: datasheet-plots

@@ -46,7 +46,7 @@ doc/datasheet.md holds the full electrical table over corners and mismatch, the 
 | supply drop at which the conversion falls by 1% (mV) | at least 20 (own row) | 56.8 | 10.1 | 200 (bound) | headroom |
 | search against an exhaustive sweep on the model (LSB) | at most 1 | 1 | | | sar |
 | failed checks of the logic bench, unknown outputs after reset | 0, 0 | 0, 0 | | | sar |
-| routing and DRC violations, worst setup and hold slack (ns) | 0, at least 0 | 0, 13.74, 0.097 | | | flow |
+| routing and DRC violations (DRC without the global density rules, which judge die-level fill), worst setup and hold slack (ns) | 0, at least 0 | 0, 13.74, 0.097 | | | flow |
 
 Mismatch runs use 16 fixed-seed samples.
 

@@ -129,7 +129,7 @@ Figures come from the clean-clone run of `.ci/run` on commit f8b1cab (`signoff r
 | conversion of one aligned pulse at the multiplier output | 170 mVpp echo | 21.6 | 31.8 | 33.6 | mV ns | headroom |
 | supply drop at which that conversion falls 1% | corners | 10.1 | 56.8 | 200 (bound) | mV | headroom |
 | same, over the mismatch run at slow_cold | 16 samples | 7.3 | | 19.2 | mV | headroom |
-| model aligned output against an untrimmed transistor burst | corners | 1.07 | | 5.52 | % | model, model and schematic |
+| model aligned output against an untrimmed transistor burst | corners | 1.07 | | 5.52 | % | model, extracted multiplier with the other blocks as schematics |
 
 ### Offset and trim
 
@@ -172,7 +172,7 @@ Figures come from the clean-clone run of `.ci/run` on commit f8b1cab (`signoff r
 
 | parameter | conditions | value | unit | source |
 |---|---|---|---|---|
-| routing, antenna and DRC violations | routed, slow and fast corners | 0 | | flow |
+| routing, antenna and DRC violations | routed, slow and fast corners, DRC without the global density rules, which judge die-level fill | 0 | | flow |
 | worst setup slack, 25 ns clock, 5% derate | slow corner | 13.74 | ns | flow |
 | worst hold slack, 5% derate | fast corner | 0.097 | ns | flow |
 | outputs unknown after reset, from every reachable input state | Icarus | 0 | | sar |
@@ -198,7 +198,7 @@ doc/datasheet_plots.md lists the runs and the commit behind each plot below (the
 
 ## Noise
 
-Every figure in this section is an estimate from small-signal .noise runs at fixed states (quad steered as at a pulse peak, window open), because ngspice has no periodic noise analysis and its devices are silent in transient. It leaves out the StrongARM latch's own noise behind the preamplifier, the dump switches' sampled noise (near 0.1 mV) and the quad's noise while it switches. The 50 ohm echo source's share is computed by hand, not from .noise. doc/noise.md holds the method and every figure (`make noise`, commit ab5095d).
+Every figure in this section is an estimate from small-signal .noise runs at fixed states (quad steered as at a pulse peak, window open), because ngspice has no periodic noise analysis and its devices are silent in transient. It leaves out the StrongARM latch's own noise behind the preamplifier, the dump switches' sampled noise (near 0.1 mV) and the quad's noise while it switches. The 50 ohm echo source's share does not come from .noise. measure/noise_bench.py computes it as the rms that the matched echo port's kT x 50 ohm noise adds over 64 pulses through a correlator weighted with the pulse shape, per mV of aligned output, and measure/noise_record.py scales it by the system bench's aligned output at the same corner. doc/noise.md holds the method and every figure (`make noise`, commit ab5095d).
 
 | parameter | typ | slow_cold | fast_hot | unit |
 |---|---|---|---|---|

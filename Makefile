@@ -48,9 +48,13 @@ system: $(BUILT) extract
 pytest: $(BUILT)
 	$(PYTHON) -m pytest -q tests
 
-# both configurations run even when the first one fails, and either failing fails the target
+# both configurations run even when the first one fails, and either failing fails the target.
+# signoff records no commit, so the one taken before the run is written into the run's folder after it
+# (signoff empties the folder first), where the noise record and the datasheet plots read it
+SIGNOFF_RUN := build/signoff/correlator
 signoff: $(BUILT) extract
-	status=0; signoff run signoff/correlator.toml || status=$$?; \
+	revision=$$(git describe --always --dirty); status=0; signoff run signoff/correlator.toml || status=$$?; \
+	if [ -d $(SIGNOFF_RUN) ]; then echo "$$revision" > $(SIGNOFF_RUN)/revision; fi; \
 	signoff run signoff/corr_mult.toml || status=$$?; exit $$status
 
 test: pytest signoff
@@ -69,16 +73,18 @@ model-records: extract | venv
 	signoff sim signoff/correlator.toml model --corner typ --out $(MODEL_RECORDS)
 	signoff sim signoff/correlator.toml offsets --corner typ --samples 16 -j 2 --out $(MODEL_RECORDS)_offsets
 	$(PYTHON) -m model.records $(MODEL_RECORDS)/spec/model/typ $(MODEL_RECORDS)_offsets/spec/offsets doc/model_records.md \
-		--command "make model-records"
+		--command "make model-records" --revision "$$(git describe --always --dirty)"
 
 model-accuracy: extract | venv
 	signoff sim signoff/correlator.toml model --corner slow_cold --out build/signoff/model_accuracy
-	$(PYTHON) -m model.accuracy build/signoff/model_accuracy/spec/model/slow_cold doc/model_accuracy.md --command "make model-accuracy"
+	$(PYTHON) -m model.accuracy build/signoff/model_accuracy/spec/model/slow_cold doc/model_accuracy.md --command "make model-accuracy" \
+		--revision "$$(git describe --always --dirty)"
 
-# the datasheet's plots, drawn from the runs that make signoff leaves in build/signoff/correlator
+# the datasheet's plots, drawn from the runs that make signoff leaves
 .PHONY: datasheet-plots
 datasheet-plots: | venv
-	$(PYTHON) -m measure.datasheet_plots build/signoff/correlator doc
+	$(PYTHON) -m measure.datasheet_plots $(SIGNOFF_RUN) doc --command "make signoff (signoff run signoff/correlator.toml)" \
+		--revision "$$(cat $(SIGNOFF_RUN)/revision)"
 
 clean:
 	rm -rf build
@@ -105,10 +111,11 @@ layout-png: layout
 extract: layout | venv
 	$(call SCRATCH,extract,$(PYTHON) layout/corr_mult_extract.py corr_mult_core corr_mult_cmfb)
 
-# outside ci as well: the noise estimate from .noise at the three corners, and its record
+# outside ci as well: the noise estimate from .noise at the three corners, and its record, which takes
+# the aligned outputs from the system bench of the last make signoff
 NOISE := signoff sim signoff/correlator.toml noise --corner typ,slow_cold,fast_hot -j 2 --out build/signoff/noise
 .PHONY: noise
 noise: extract | venv
 	$(NOISE)
 	$(PYTHON) -m measure.noise_record build/signoff/noise/spec/noise doc/noise.md --command "make noise ($(NOISE))" \
-		--revision "$$(git describe --always --dirty)"
+		--revision "$$(git describe --always --dirty)" --system $(SIGNOFF_RUN)

@@ -49,6 +49,10 @@ def core_devices():
     return layout.read_devices("corr_mult_core", ROOT / "circuits")
 
 
+def resistor_bias_devices():
+    return layout.read_devices("corr_mult_core", ROOT / "tests/cases/layout")
+
+
 def test_coordinates_snap_to_the_5_nm_grid():
     assert layout.nm(1.8667) == 1865
     assert layout.nm(0.51) == 510
@@ -253,7 +257,7 @@ def test_a_riser_of_the_same_net_close_by_is_shared():
 
 
 def test_an_even_fold_ends_both_heads_at_the_bottom():
-    cell = Recorder(core_devices())
+    cell = Recorder(resistor_bias_devices())
     first, last = layout.resistor(cell, "XRx", 0, 10, 4)
     (name, params, x, y), = cell.pcells
     assert (name, params["NumberOfSegments"], params["l"]) == ("rppd", 4, "17.5u")
@@ -269,14 +273,14 @@ def test_an_odd_fold_ends_at_the_far_side():
 
 
 def test_a_fold_keeps_to_the_10_nm_grid():
-    cell = Recorder(core_devices())
+    cell = Recorder(resistor_bias_devices())
     layout.resistor(cell, "XRx", 0, 10, 3)
     (_, params, _, _), = cell.pcells
     assert params["l"] == "23.33u"
 
 
 def test_a_bias_resistor_folds_as_little_as_its_height_allows():
-    cell = Recorder(core_devices())
+    cell = Recorder(resistor_bias_devices())
     slot, ((first_net, first_x, first_y, _), (last_net, last_x, last_y, _)) = layout.terminals(cell, "XRx", 50)
     # 70 um in three folds of 23.33 um; an odd fold ends at the top
     assert (first_net, last_net) == ("nbx", "nb")

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "cap_cmim", "cparasitic"}
+KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "rhigh", "cap_cmim", "cparasitic"}
 PORTS = {
     "corr_bias": "vdd vss en ib_mult ib_ota ib_dac vcmi vcmo",
     "corr_mult": "vdd vss ib echo_p echo_n rep_p rep_n vcmi out_p out_n",

@@ -66,12 +66,11 @@ XMPUO ib_ota ena vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XMPUD ib_dac ena vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 
 * common-mode references
-* a 5 kohm ladder from vdd, so vcmi and vcmo scale with vdd (0.26 and 0.50 v at 1.2 v). vcmi
-* sits low to leave the quad its headroom at fast_hot, where vdd and with it vcmi are highest
+* a 5 kohm ladder from vdd, so vcmi and vcmo scale with vdd (0.35 and 0.50 v at 1.2 v)
 XMRS top enb vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8 m=1 ; 1% of the ladder
 XRA top vcmo vss rppd w=4u l=45u b=0 m=1 ; 240 ua through the ladder for about 1 kohm at vcmi
-XRB vcmo vcmi vss rppd w=4u l=15u b=0 m=1
-XRC vcmi vss vss rppd w=4u l=17u b=0 m=1
+XRB vcmo vcmi vss rppd w=4u l=9.6u b=0 m=1
+XRC vcmi vss vss rppd w=4u l=22.4u b=0 m=1
 XCI vcmi vss cap_cmim w=52u l=52u ; 4 pf takes the window and dump charge
 XCO vcmo vss cap_cmim w=26u l=26u
 .ends

@@ -10,18 +10,18 @@ XMn0 nb nb vss vss sg13_lv_nmos w=20u l=2u ng=2 m=1 ; long, so the sinks hold th
 
 * echo level
 * a wide follower on the mirror gate puts the echo pins an overdrive of the current sources and
-* about 60 mv below vdd at every corner, rather than a resistor drop that spread 2:1 with the bias
+* about 40 mv below vdd at every corner, rather than a resistor drop that spread 2:1 with the bias
 XMse na ib vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1
-XMfe vss ib na na sg13_lv_pmos w=96u l=0.4u ng=12 m=1 ; l sets how the margin moves over corners
+XMfe vss ib na na sg13_lv_pmos w=48u l=0.4u ng=6 m=1 ; l sets how the margin moves over corners
 XMda vgcg vgcg na vdd sg13_lv_pmos w=3.13u l=0.13u ng=1 m=1 ; cg density, same body bias
 XMsa vgcg nb vss vss sg13_lv_nmos w=20u l=2u ng=2 m=1
 XCa vgcg vdd cap_cmim w=20u l=20u
 
 * quad source level
 * a second follower, on the cg gate, puts the quad sources an overdrive of the cg pair and
-* about 45 mv below the echo pins, which leaves the quad the rest of the stack at every corner
+* about 15 mv below the echo pins, which leaves the quad the rest of the stack at every corner
 XMsw nq ib vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 m=1
-XMfq vss vgcg nq nq sg13_lv_pmos w=192u l=0.5u ng=16 m=1 ; flat margin over corners at this l
+XMfq vss vgcg nq nq sg13_lv_pmos w=96u l=0.5u ng=8 m=1 ; flat margin over corners at this l
 XMdb vgq vgq nq nq sg13_lv_pmos w=36.16u l=0.13u ng=4 m=1 ; quad density
 * vgq sits near vss at slow_cold, where this sink runs in triode; the follower holds nq regardless
 XMsb vgq nb vss vss sg13_lv_nmos w=80u l=2u ng=8 m=1

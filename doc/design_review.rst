@@ -288,3 +288,117 @@ Findings of the review of the corner, layout and model work
        both the search and the exhaustive sweep. The model's block runs use echoes of 85, 170
        and 340 mVpp.
      - ``sar``, ``model``, doc/model_records.md.
+
+Cases of the margin review
+--------------------------
+
+Cases 1 to 10 come from a review run of the finished correlator, and W1, W4 and W5 from the
+review of the margin and companion work. Figures are from the extracted multiplier with the other
+blocks as schematics, in the sign-off run that the README names, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1
+     - signoff builds the two layout faults side by side, and the kit's PCell library wrote and
+       deleted its preprocessed modules under fixed names in the one temporary folder, so one
+       build removed the other's files and the corr_mult run failed at random.
+     - blocks landing
+     - Every KLayout run of the Makefile and the extraction gets a temporary folder of its own
+       under build/tmp. Four layout builds in four copies ran at once, twice, and all passed.
+     - ``signoff run signoff/corr_mult.toml`` (both faults built).
+   * - 2
+     - The supply drop for a 1% conversion loss was 10.1 mV at slow_cold, 7.3 to 19.2 mV over
+       16 samples: the current sources left saturation first, the bias line fell 4.9% for 40 mV,
+       and the quad held margin it did not need at slow_cold while it sat in triode at fast_hot.
+     - no margin
+     - Attempts 2 and 3 (doc/failures.md): the bias core's m2 and the ib_mult output are
+       cascoded (ib_mult now falls about 1.2% for 40 mV), the mirror diode drains through a
+       replica of the common-gate device, and the echo pins and quad sources are set by
+       followers that track each corner's overdrives. Both headroom rows stay pending at attempt
+       3 with the figures in signoff/pending. The quad's own figure is a new row.
+     - ``headroom`` (rows ``headroom_margin``, ``headroom_mismatch``), ``quad_headroom``
+       (row ``headroom_quad``).
+   * - 3
+     - The OTA common-mode loop was measured in integrate and dump only, 46.8 degrees at
+       fast_hot, and never in hold, in which the comparator strobes.
+     - no margin
+     - The hold state is measured with the summing nodes held at vcmi for DC only. The error
+       amplifier's mirror was matched to the sinks' fingers and runs at 60 uA with source
+       degeneration. Worst state at least 55 degrees at every corner and crossing.
+     - ``ota_loops`` (row ``ota_cmfb_pm``), ``make crossings``.
+   * - 4
+     - A die trimmed at 27 C moved by up to 24.4 mV at -20 or 85 C.
+     - blocks the residual at the range ends
+     - Split by source first (doc/failures.md): the DAC unit is flat within 3.4%, and the
+       drift comes from the window gate's charge and the multiplier's offset, which no DAC
+       slope follows. The trimmed output at -20 and 85 C has its own row.
+     - ``trim`` (row ``held_offset``).
+   * - 5
+     - The common-gate pair had no end dummies, the quad pairs stood side by side, and gp and
+       echo_p were routed apart from their twins: 3% and 8.4% apart in capacitance.
+     - erodes matching
+     - Redrawn with every pair about a common centroid between dummies and the differential
+       nets as mirror images. The script reads every size from the netlists.
+     - ``signoff run signoff/corr_mult.toml`` (row ``pair_capacitance``).
+   * - 6
+     - The offsets bench closed the OTA loop with ideal sources and loaded the DAC with one.
+     - breaks the rule on ideal elements
+     - Both offsets are read in place on the chain of corr_top: the OTA's as the summing-node
+       difference in hold, the comparator's by landing the integrator outputs with windows.
+     - ``offsets`` (rows ``ota_offset_sigma``, ``comp_offset_sigma``).
+   * - 7
+     - The sar bench ran the model on parameters committed from an older circuit.
+     - model out of date
+     - The sar bench runs the model bench's block runs at typ in its own run. The old file is
+       kept as a test input only.
+     - ``sar``.
+   * - 8
+     - The circuit fault that must move a model figure was caught on a phase margin 1.8
+       degrees from its limit, while the model's own figure passed.
+     - weak fault
+     - The model bench's integrator block alone is a short bench, intg_gain, whose row holds
+       the pulse gain between limits set from its spread over the corners and crossings. The
+       half-size integrating capacitor is aimed at that row.
+     - ``intg_gain`` (row ``integrator_gain``, fault ``integrating_cap_half_size``).
+   * - 9
+     - Records held old figures as constants, named a machine's folder, or no commit; the
+       datasheet's noise and model rows named the wrong source, and the flow's DRC figure hid
+       the density rules being off.
+     - records wrong
+     - The noise record takes the aligned outputs from a sign-off run, every generated record
+       names its commit, the plot list names its run, and the datasheet says what was run.
+     - ``make noise``, ``make datasheet-plots``, ``make model-records``,
+       ``make model-accuracy``.
+   * - 10
+     - Two model tests skipped without their tools, one test reran the reset bench that
+       signoff judges, and one asserted the locked limits.
+     - tests hide or repeat checks
+     - The skips are gone, so a missing tool fails, and the two tests are removed.
+     - ``make pytest``.
+   * - W1
+     - A shaper's drive within 20% and a common-mode dip at the replica pins could put the quad
+       in triode at the echo peak, which the supply figure cannot see.
+     - erodes margin
+     - The quad's margin is its own figure, the rise of the output common mode with the replica
+       10% above the benches' drive at which the conversion falls 1%.
+     - ``quad_headroom`` (row ``headroom_quad``).
+   * - W4
+     - The residual and the drift add beyond 10 mV, and the loads' transconductance explains
+       only part of the measured drift.
+     - blocks a target
+     - Residual and drift share one 10 mV budget per sample in the held_offset row, and the
+       drift was split by source, with the DAC unit measured flat.
+     - ``trim`` (row ``held_offset``), ``dac_steps`` at -20, 27 and 85 C.
+   * - W5
+     - The companions add 18 to 40 bursts to a run of 121 to 140.
+     - erodes the CI budget
+     - The correlator's run is costed in bursts in the README, with the benches that cost
+       most.
+     - ``time bash .ci/run`` against one burst.

@@ -151,7 +151,9 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **Supply margin set by the bias line's own supply sensitivity (attempt 2).** A review run of one aligned pulse at slow_cold found the current sources the first devices out of saturation and the multiplier's bias line falling 4.9% for a 40 mV drop, two thirds of it from the constant-gm core (the drain of m2 followed vdd through a switch whose gate was ena, and the DIBL of m2 moved the core's current) and the rest from the ib_mult mirror's drain voltage. The second attempt cascoded m2 and the ib_mult output from gates two diodes above vss, lengthened the core's pMOS mirror to 6 um, drained the multiplier's mirror diode through a replica of the common-gate device, so it sits at the current sources' Vsd, and lowered the echo pins by 6%. ib_mult then fell 0.6% for 40 mV and the supply margin at slow_cold read 40.1 mV, 33.3 to 42.4 mV in the first four mismatch samples (schematic, scratch runs of the headroom bench). Not kept, for two reasons. The new quad figure read 22.2, 10.5 and 3.2 mV at slow_cold, typ and fast_hot: at fast_hot the quad sat in triode before any pulse, because the resistor that set the echo pins dropped twice as much there as at slow_cold while vcmi rose with vdd. And the 6 um mirror and the cascode gates, which waited for the core to start, put the wake-up at slow_cold near 400 ns.
 
-**Headroom levels that spread 2:1 over corners (attempt 3).** The echo pins were set by a resistor from vdd carrying a copy of the bias current, and the quad sources by a second resistor chain. Both drops followed the current, which spreads 1.6:1 over corners, and the resistor corner, so the current sources kept 212 mV at fast_hot and 54 mV at slow_cold while the quad kept -10 and 196 mV. The third attempt sets both levels with wide pMOS followers: one on the mirror gate puts the echo pins an overdrive of the current sources and about 60 mV below vdd, one on the common-gate gate puts the quad sources an overdrive of the common-gate pair and about 45 mV below the echo pins, and the lengths of the followers (0.4 and 0.5 um) were chosen where those margins stay flat over the corners (current sources 60 / 61 / 69 mV, common-gate pair 45 / 41 / 38 mV quiet at slow_cold / typ / fast_hot, schematic operating points). vcmi went from 0.29 vdd to 0.22 vdd, which gives the quad the loads' spare room (the loads keep 95 to 113 mV). The cascode gates of the bias now take a resistor from ena besides their copy of the core current, so they rise with enable, and the core's pMOS mirror stayed at 1 um. ib_mult falls 1.25% for 40 mV at slow_cold, and the wake-up at slow_cold is 234 ns with the OTA of this work. Result on the extracted core: see the headroom rows in signoff/pending and the README. With an ideal ib_mult the supply margin at slow_cold reads 46 mV, and the rest of the loss is the quad's output conductance as its Vsd falls with the supply, so the supply figure and the quad figure now trade against each other through vcmi.
+**Headroom levels that spread 2:1 over corners (attempt 3).** The echo pins were set by a resistor from vdd carrying a copy of the bias current, and the quad sources by a second resistor chain. Both drops followed the current, which spreads 1.6:1 over corners, and the resistor corner, so the current sources kept 212 mV at fast_hot and 54 mV at slow_cold while the quad kept -10 and 196 mV. The third attempt sets both levels with wide pMOS followers: one on the mirror gate puts the echo pins an overdrive of the current sources and some 40 mV below vdd, one on the common-gate gate puts the quad sources an overdrive of the common-gate pair and some 15 mV below the echo pins, and the followers' lengths (0.4 and 0.5 um) were chosen where those margins stay flat over the corners. Quiet margins are now 42 / 41 / 47 mV for the current sources, 24 / 14 / 7 mV for the common-gate pair and 240 / 254 / 244 mV for the quad at slow_cold / typ / fast_hot (schematic operating points), so no device of the stack leaves saturation at any corner before a pulse. The cascode gates of the bias take a resistor from ena besides their copy of the core current, so they rise with enable, and the core's pMOS mirror stayed at 1 um. ib_mult falls about 1.2% for 40 mV at slow_cold. With an ideal ib_mult the supply margin at slow_cold would read about 46 mV; the rest of the loss is the quad's output conductance as its Vsd falls with the supply. The supply figure therefore rose at slow_cold and fell at typ and fast_hot, where the old stack hung from ground and the quad took none of the drop. Results on the extracted core are in signoff/pending and the README.
+
+**vcmi at 0.22 vdd cost a fifth of the integrator's gain.** Lowering vcmi from 0.29 vdd to 0.22 vdd gave the quad the loads' spare room (the loads keep about 185 mV) and brought the quad figure to 47 / 58 / 66 mV, but the integrator's pulse gain fell from 0.098 to 0.077 per ns at typ (intg_gain, 0.089 at 0.26 vdd and 0.083 at 0.24 vdd), and the system bench read 121 mV of aligned output at typ against 201 mV before. A probe of the ramp windows showed the same differential current through R_in at both levels, but the output step 10% smaller and the summing nodes' common mode 19 mV under vcmi between windows; the cause was not found in this work. vcmi went back to 0.29 vdd, and the quad's room was taken from the common-gate pair instead, which leaves the quad figure under 40 mV at slow_cold.
 
 **Stiffer bias against a slower wake.** A cascode on the core's m4, from two pMOS diodes below vdd, took ib_mult to -0.42% for 40 mV and the supply margin at slow_cold to 37.4 mV (schematic), but its gate chain and the cascode gates fed only from the core put the wake-up at 313 to 358 ns at slow_cold, over the 300 ns limit. Not kept.
 

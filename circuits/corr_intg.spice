@@ -15,19 +15,17 @@ XRIP in_p rp vss rppd w=1u l=36u b=0 m=1 ; 9.6 kohm, 70 times r_l, gain set for 
 XRIN in_n rn vss rppd w=1u l=36u b=0 m=1
 
 * window gate
-* the kit draws a length error of 2 nm per device whatever its width, so the channel charge a
-* switch leaves unmatched grows with its width; the width is the least that stays under 1% of r_in
-XMGP sum_p wint rp vss sg13_lv_nmos w=20u l=0.13u ng=4 m=1 ; 81 ohm at ss 1.08 v
-XMGN sum_n wint rn vss sg13_lv_nmos w=20u l=0.13u ng=4 m=1
-XMHP vcmi winb rp vss sg13_lv_nmos w=20u l=0.13u ng=4 m=1 ; holds rp at vcmi outside the window
-XMHN vcmi winb rn vss sg13_lv_nmos w=20u l=0.13u ng=4 m=1
+XMGP sum_p wint rp vss sg13_lv_nmos w=36u l=0.13u ng=6 m=1 ; 80 ohm at slow_cold, under 1% of r_in
+XMGN sum_n wint rn vss sg13_lv_nmos w=36u l=0.13u ng=6 m=1
+XMHP vcmi winb rp vss sg13_lv_nmos w=36u l=0.13u ng=6 m=1
+XMHN vcmi winb rn vss sg13_lv_nmos w=36u l=0.13u ng=6 m=1
 
 * half-size dummies on the opposite phase
 * they take back the channel charge that the gate switches put on the summing nodes and on vcmi at
 * each window edge, which otherwise lifts the summing-node common mode by about 0.1 v for 20 ns
-XMDP sum_p winb sum_p vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1
-XMDN sum_n winb sum_n vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1
-XMDC vcmi wint vcmi vss sg13_lv_nmos w=20u l=0.13u ng=4 m=1 ; both sides' half
+XMDP sum_p winb sum_p vss sg13_lv_nmos w=18u l=0.13u ng=3 m=1
+XMDN sum_n winb sum_n vss sg13_lv_nmos w=18u l=0.13u ng=3 m=1
+XMDC vcmi wint vcmi vss sg13_lv_nmos w=36u l=0.13u ng=6 m=1 ; both sides' half
 
 * integrating capacitors
 XCFP sum_p out_n cap_cmim w=22.4u l=22.4u ; 0.75 pf, r_in c_f of 7.2 ns

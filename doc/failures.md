@@ -180,3 +180,40 @@ The drift was split by source:
 | charge reaching the summing nodes other than through R_in (window gate) | held output less the parts above | -27.2 to +19.2 mV |
 
 At the multiplier outputs, the multiplier's own offset moves by -1.4 to +1.4 mV between 27 C and either end (DC operating points of the macro, 16 samples). In most samples its magnitude grows with temperature, which is the opposite of the expected fall with the loads' transconductance. The window gate's share is the largest part in samples 14 and 15. In sample 15 it stays the same with the replica off, and with the kit's mismatch turned off on the gate's seven switches and dummies (mm_ok=0) the output moves by 9.1 mV from 27 to 85 C instead of 24.4 mV. Note that mm_ok=0 also skips those devices' draws, so the OTA behind them in the netlist becomes another die, whose share moves by a few millivolts at most. No part follows the offset that the code cancels, and sample 1, for example, starts at 15 mV and moves by 17 mV. A temperature slope of the DAC unit moves every die by the same fraction of its cancelled offset, so it cannot remove such a drift. Over the held runs the best slope (a unit 3% lower at -20 C and 1% higher at 85 C) leaves 19.8 and 23.1 mV, a unit that follows the loads' transconductance (+12% at -20 C, -11% at 85 C) 30.9 mV, and one that rises like the core's rsil resistor (-15%, +17%) 30.1 mV. The DAC was left flat. The drift must be removed where it arises, in the multiplier's offset and in the window gate's charge.
+
+**Held output on the circuits of fefab5a, still over 10 mV in three of ten samples.** The bias, the multiplier's bias, vcmi (now 0.22 vdd) and the OTA common-mode loop have changed since a7cf8b7, and with them the mismatch draws, so sample k is no longer the old die k. The held bursts were repeated in the same scratch deck, schematic with the extracted multiplier at typ, on the samples numbered as the four worst on a7cf8b7 and on six more. The code nearest to zero at 27 C was found with one to three bursts at 27 C.
+
+| sample | code | 27 C (mV) | -20 C (mV) | 85 C (mV) | held (mV) |
+|---|---|---|---|---|---|
+| 15 | 30 | -1.49 | +1.95 | -3.58 | 3.58 |
+| 1 | 33 | +1.19 | -0.97 | +7.92 | 7.92 |
+| 10 | 19 | +1.43 | -1.06 | +4.00 | 4.00 |
+| 7 | 14 | -0.60 | -5.27 | -1.26 | 5.27 |
+| 5 | 61 | -0.79 | -2.61 | +8.68 | 8.68 |
+| 16 | 4 | -1.65 | -12.48 | +4.05 | 12.48 |
+| 6 | 19 | -1.48 | -14.75 | +10.13 | 14.75 |
+| 3 | 24 | -1.03 | -3.09 | -3.31 | 3.31 |
+| 14 | 18 | -0.99 | -7.55 | +3.70 | 7.55 |
+| 13 | 56 | +0.72 | +11.52 | -7.55 | 11.52 |
+
+The three failing samples move by 10.8 to 13.3 mV between 27 and -20 C, two of them down and one up. The whole 16-sample trim bench has not been run on fefab5a.
+
+The window gate's share was taken in samples 15 and 16 with the kit's variation of the gate's seven devices cut to almost nothing in a copy of the model that still takes each device's draws. Every other device then keeps its own draw, which mm_ok=0 does not do. The gate's share is small in both:
+
+| sample | drift at -20 C / 85 C | the same without variation in the gate | gate's share |
+|---|---|---|---|
+| 15 | +3.44 / -2.09 mV | +4.92 / -3.55 mV | -1.48 / +1.46 mV |
+| 16 | -10.82 / +5.70 mV | -12.31 / +7.72 mV | +1.49 / -2.02 mV |
+
+**Narrower window gate, attempt 1 of held_offset, not kept.** The kit draws a length error of 2 nm sigma for each device whatever its width, 1.5% of the 0.13 um length, so the channel charge a switch leaves unmatched grows with its width. The window and hold switches were narrowed from 36 um (6 fingers) to 20 um (4 fingers), the summing-node dummies from 18 to 10 um and the vcmi dummy from 36 to 20 um (commit 7dcc85b). In a DC operating point, one switch at 0.22 vdd reads 52.2 ohm at tt 1.2 V 27 C, 80.7 ohm at ss 1.08 V -20 C and 82.0 ohm at ss 1.08 V 85 C, against 28.5, 43.6 and 44.5 ohm before, so it stays under 1% of R_in. The same held bursts gave:
+
+| sample | code | 27 C (mV) | -20 C (mV) | 85 C (mV) | held (mV) | held on fefab5a (mV) |
+|---|---|---|---|---|---|---|
+| 15 | 31 | -1.33 | +8.87 | -9.26 | 9.26 | 3.58 |
+| 1 | 37 | +1.01 | +5.37 | +2.32 | 5.37 | 7.92 |
+| 10 | 24 | -1.96 | -3.61 | +0.72 | 3.61 | 4.00 |
+| 7 | 27 | +0.82 | +3.06 | -0.07 | 3.06 | 5.27 |
+| 16 | 20 | +0.23 | -12.13 | +10.69 | 12.13 | 12.48 |
+| 6 | 30 | +2.64 | +0.36 | +10.67 | 10.67 | 14.75 |
+
+Over these six samples the worst held output fell from 14.75 to 12.13 mV, but samples 6 and 16 stay over 10 mV, and sample 15 rose from 3.58 to 9.26 mV. The narrower gate moved the untrimmed offset at 27 C by up to 77 mV (23 codes in sample 7), and the held output changed with it sample by sample in either direction. The DAC cancels that offset through R_in, whose gain changed by +7% at -20 C and -15% at 85 C on a7cf8b7, while the gate's charge reaches the summing nodes without it, so by estimate 77 mV cancelled at 27 C leaves about 11 mV at 85 C. The window bench's kicks fell at typ (summing-node common mode 75.6 to 53.5 mV, vcmi 13.6 to 7.8 mV, output common mode 69.6 to 44.5 mV, `signoff sim signoff/correlator.toml window --corner typ`). The 36 um gate was restored (commit 23a63fa). The drift of the failing samples comes from the rest of the chain (the multiplier's offset, the OTA and the gain through R_in, not split further on fefab5a), and must be removed there.

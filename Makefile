@@ -8,7 +8,7 @@ WAKE := --enable-ns 20 --wake-ns 280
 CROSSING_BENCHES := s11 headroom quad_headroom intg_gain mult_cmfb ota_loops dump comp offsets dac_steps startup wake power
 CROSSINGS := signoff sim crossings/crossings.toml $(CROSSING_BENCHES) -j 2 --out build/crossings
 
-STIMULI := build/stim/system.inc build/stim/trim.inc build/stim/power.inc build/stim/wake.inc
+STIMULI := build/stim/system.inc build/stim/trim.inc build/stim/power.inc build/stim/wake.inc build/stim/settings.inc
 BUILT := build/rtl/corr_trim.vvp build/rtl/sar_vector.so $(STIMULI)
 
 .PHONY: all system test pytest signoff crossings venv clean model-records model-accuracy
@@ -38,6 +38,9 @@ build/stim/trim.inc: measure/pulses.py Makefile | venv
 
 build/stim/power.inc: measure/pulses.py | venv
 	$(PYTHON) -m measure.pulses $@ aligned aligned --disable-ns 760
+
+build/stim/settings.inc: measure/pulses.py Makefile | venv
+	$(PYTHON) -m measure.pulses $@ aligned delayed $(WAKE)
 
 build/stim/wake.inc: measure/pulses.py | venv
 	$(PYTHON) -m measure.pulses $@ quiet --wake-ns 1000
@@ -119,3 +122,9 @@ noise: extract | venv
 	$(NOISE)
 	$(PYTHON) -m measure.noise_record build/signoff/noise/spec/noise doc/noise.md --command "make noise ($(NOISE))" \
 		--revision "$$(git describe --always --dirty)" --system $(SIGNOFF_RUN)
+
+# outside ci as well: the system and trim benches' settings against tight ones at slow_cold and typ
+SETTINGS := signoff sim signoff/correlator.toml settings --corner slow_cold,typ -j 2 --out build/signoff/settings
+.PHONY: settings-check
+settings-check: $(BUILT) extract
+	$(SETTINGS)

@@ -74,7 +74,7 @@ CPU is counted in bursts: one burst is a ninth of the analysis time of commit 30
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
 | en | input | high for active, low for power-down; gates win, dump and strobe inside the macro |
-| echo_p, echo_n | analog input | echo, 100 ohm differential, DC level set by the macro (about vdd - 0.3 V), AC-couple the driver |
+| echo_p, echo_n | analog input | echo, 100 ohm differential, DC level set by the macro (about vdd - 0.25 V), AC-couple the driver |
 | rep_p, rep_n | analog input | replica, AC-coupled on chip |
 | win | input | high for 2 ns centred on each replica pulse |
 | dump | input | integrator reset, high for 20 ns before each burst; held inside while en is low |
@@ -102,9 +102,9 @@ The logic (rtl/corr_trim.sv) is the search (rtl/corr_trim_sar.sv) with a fuse mu
 | rtl/corr_trim.sv, rtl/corr_trim_sar.sv | the logic: the fuse mux around the trim search |
 | model/ | real-number SystemVerilog model of the multiplier, window gate, integrator and DAC (corr_model.sv), its block decks, parameter fits, bench and record generators |
 | flow/ | OpenROAD flow of the logic on the kit's stock scripts (run.sh, config.mk, corr_trim.sdc) |
-| benches/ | ngspice decks, one a bench; harness.inc holds the macro with its drivers and ports |
-| measure/ | stimulus generator, S11 with a Touchstone file, phase margin from loop gain, the sar bench and the flow's report reader |
-| layout/corr_mult.py | KLayout script that draws the two multiplier cells from the kit's PCells |
+| benches/ | ngspice decks, one a bench; harness.inc holds the macro with its drivers and ports, headroom.inc the multiplier's margin searches that headroom.sp and quad_headroom.sp select |
+| measure/ | stimulus generator, S11 with a Touchstone file, phase margin from loop gain, the extracted capacitance of the differential net pairs, the sar bench and the flow's report reader |
+| layout/corr_mult.py | KLayout script that draws the two multiplier cells from the kit's PCells, with every matched pair about a common centroid and the sizes read from the netlists |
 | layout/corr_mult_extract.py | Magic extraction of the drawn cells with parallel fingers merged, for the benches |
 | crossings/ | configuration and record generator for the runs at the crossings of the ranges |
 | doc/crossings.md | generated record of those runs (`make crossings`) |

@@ -24,11 +24,11 @@ rep_p/n  --->| CG pair, quad,|       +---------------+               | fuse mux 
 
 | block | function |
 |---|---|
-| corr_mult | pMOS common-gate pair, which terminates the echo in 100 ohm differential, feeding a pMOS Gilbert quad switched by the AC-coupled replica, with nMOS active loads and a common-mode loop to vcmi |
+| corr_mult | pMOS common-gate pair, which terminates the echo in 100 ohm differential, feeding a pMOS Gilbert quad switched by the AC-coupled replica, with nMOS active loads and a common-mode loop to vcmi; two pMOS followers set the echo pins and the quad sources an overdrive below the devices above them at every corner |
 | corr_intg | gated Miller integrate-and-dump: R_in of 9.6 kohm, a window gate that passes the multiplier current only while win is high, 0.75 pF cap_cmim feedback, dump switches, and a folded-cascode OTA with its own common-mode loop to vcmo |
 | corr_comp | static pMOS preamplifier (gain about 12) ahead of a StrongARM latch with an SR latch |
 | corr_dac | 6-bit binary current-steering DAC with a half-LSB cell, steering into the multiplier outputs |
-| corr_bias | constant-gm core on an rsil resistor with start-up and power-down, bias lines for each block, and the vcmi and vcmo ladder |
+| corr_bias | constant-gm core on an rsil resistor with start-up and power-down, a cascode on the core's degenerated device and on the multiplier's bias line, bias lines for each block, and the vcmi and vcmo ladder |
 | corr_trim | the search and the fuse mux, synthesised from rtl/corr_trim.sv |
 
 ## Pins
@@ -37,7 +37,7 @@ rep_p/n  --->| CG pair, quad,|       +---------------+               | fuse mux 
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
 | en | input | high for active, low for power-down; gates win, dump and strobe inside the macro |
-| echo_p, echo_n | analog input | echo, 100 ohm differential; the macro sets the DC level (about vdd - 0.3 V), so the driver must be AC-coupled |
+| echo_p, echo_n | analog input | echo, 100 ohm differential; the macro sets the DC level (about vdd - 0.25 V), so the driver must be AC-coupled |
 | rep_p, rep_n | analog input | replica, 650 mVpp differential from 50 ohm a side, AC-coupled on chip |
 | win | input | high for 2 ns centred on each replica pulse |
 | dump | input | integrator reset, high for 20 ns before each burst; held asserted inside while en is low |

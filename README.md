@@ -29,44 +29,51 @@ doc/datasheet.md holds the full electrical table over corners and mismatch, the 
 | figure | limit | typ | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
 | wrong decisions (wake, 6 search bursts, aligned, inverted) | 0 | 0 | 0 | 0 | system |
-| aligned integrated output, trimmed at that corner (mV) | at least 100 | 200.8 | 192.7 | 132.5 | system |
-| inverted-echo output (mV) | | -201.7 | -194.2 | -133.1 | system |
-| aligned over delayed (replica 1.5 ns late) | at least 8 | 720 | 388 | 293 | system |
-| differential S11, 3.1 to 5 GHz, extracted (dB) | at most -8 | -14.36 | -11.65 | -14.75 | s11 |
-| capacitance on each echo pin, extracted (fF) | | 240.8 | 241.5 | 239.6 | s11 |
-| wake-up to ready (ns) | at most 300 | 96.5 | 176.8 | 78.6 | wake |
-| active power (mW) | at most 10, stretch 5 | 4.41 | | | power |
-| power-down current (uA) | at most 2 at fast_hot | | | 1.02 | power |
-| integrating loop phase margin (deg) | at least 45 | 105.8 | 103.6 | 107.9 | ota_loops |
-| OTA common-mode loop phase margin, worst of integrate and dump (deg) | at least 45 | 54.8 | 61.7 | 46.8 | ota_loops |
-| multiplier common-mode loop phase margin (deg) | at least 45 | 79.5 | 80.0 | 79.3 | mult_cmfb |
-| bias current error after ramps, toggles and the zero state (%) | at most 1 | 2e-7 | 4e-7 | 5e-8 | startup |
-| output left after a 20 ns dump from full scale (mV) | at most 1 | 0.015 | 0.017 | 0.012 | dump |
-| model aligned output against an untrimmed transistor burst (%) | at most 10 | 1.07 | 1.70 | 5.52 | model |
-| supply drop at which the conversion falls by 1% (mV) | at least 20 (own row) | 56.8 | 10.1 | 200 (bound) | headroom |
-| search against an exhaustive sweep on the model (LSB) | at most 1 | 1 | | | sar |
-| failed checks of the logic bench, unknown outputs after reset | 0, 0 | 0, 0 | | | sar |
+| aligned integrated output, trimmed at that corner (mV) | at least 100 | 198.1 | 203.8 | 160.2 | system |
+| inverted-echo output (mV) | | -199.1 | -205.4 | -161.3 | system |
+| aligned over delayed (replica 1.5 ns late) | at least 8 | 872 | 267 | 312 | system |
+| differential S11, 3.1 to 5 GHz, extracted (dB) | at most -8 | -12.90 | -12.16 | -13.84 | s11 |
+| capacitance on each echo pin, extracted (fF) | | 258.6 | 258.7 | 257.9 | s11 |
+| wake-up to ready (ns) | at most 300 | 165.2 | 231.2 | 138.7 | wake |
+| active power (mW) | at most 10, stretch 5 | 4.02 | | 5.74 | power |
+| power-down current (uA) | at most 2 at fast_hot | 0.04 | | 1.21 | power |
+| integrating loop phase margin (deg) | at least 45 | 105.5 | 103.3 | 108.0 | ota_loops |
+| OTA common-mode loop phase margin, worst of integrate, hold and dump (deg) | at least 45 | 62.6 | 66.8 | 59.4 | ota_loops |
+| multiplier common-mode loop phase margin (deg) | at least 45 | 79.0 | 79.1 | 78.8 | mult_cmfb |
+| bias current error after ramps, toggles and the zero state (%) | at most 1 | 3e-7 | 4e-7 | 1e-7 | startup |
+| output left after a 20 ns dump from full scale (mV) | at most 1 | 0.031 | 0.023 | 0.004 | dump |
+| model aligned output against an untrimmed transistor burst (%) | at most 10 | 2.10 | 1.43 | 8.90 | model |
+| integrator pulse gain that the model takes (1/ns) | 0.06 to 0.15 (own row) | 0.098 | 0.085 | 0.100 | intg_gain |
+| supply drop at which the conversion falls by 1% (mV) | at least 40 (own row, pending) | 34.5 | 28.2 | 42.3 | headroom |
+| output common-mode rise at which the conversion falls by 1%, replica 10% high (mV) | at least 40 (own row, pending) | 43.1 | 34.5 | 46.4 | quad_headroom |
+| search against an exhaustive sweep on the model (LSB) | at most 1 | see below | | | sar |
+| failed checks of the logic bench, unknown outputs after reset | 0, 0 | see below | | | sar |
 | routing and DRC violations (DRC without the global density rules, which judge die-level fill), worst setup and hold slack (ns) | 0, at least 0 | 0, 13.74, 0.097 | | | flow |
+
+The drawn multiplier's own configuration (signoff/corr_mult.toml) ends SIGNOFF PASS in the same run: DRC zero, LVS match, both layout faults caught, S11 -12.90 / -12.16 / -13.84 dB, and its differential net pairs within 1.12% of each other in extracted capacitance (echo pins 54.28 and 54.90 fF, quad gates 65.78 and 65.66 fF, outputs 149.6 and 149.7 fF, quad sources 132.8 and 133.5 fF; own row at most 2%).
 
 Mismatch runs use 16 fixed-seed samples.
 
 | figure | limit | corner | range | bench |
 |---|---|---|---|---|
-| residual output offset after trim (mV) | at most 10 | typ | 0.17 to 2.52 | trim |
-| untrimmed output offset (mV) | printed | typ | 4.2 to 107.6 | trim |
-| drift of the trimmed output, -20 and 85 C (mV) | printed | typ | 1.5 to 24.4 | trim |
-| DAC step found by the search (mV) | | typ | 4.45 to 6.41 | trim |
-| comparator threshold in place, 5 ns after a window (mV) | sigma at most 1.5 (own row) | fast_hot | -1.87 to 1.02, sigma 0.76 | comp_inplace |
-| comparator input offset (mV) | sigma at most 1.5 | slow_cold | -0.82 to 1.05, sigma 0.50 | offsets |
-| OTA input offset (mV) | sigma at most 1.4 | slow_cold | -1.53 to 1.64, sigma 0.91 | offsets |
-| DAC worst step error over 64 codes (LSB) | at most 0.25 | typ and slow_cold | 0.031 to 0.151 | dac_steps |
-| supply drop at which the conversion falls by 1% (mV) | at least 40 (own row) | slow_cold | 7.3 to 19.2 | headroom |
+| residual output offset after trim (mV) | at most 10 | typ | 0.06 to 3.00 | trim |
+| untrimmed output offset (mV) | printed | typ | 5.5 to 103.5 | trim |
+| drift of the trimmed output, -20 and 85 C (mV) | printed | typ | 0.95 to 27.7 | trim |
+| trimmed output at -20 and 85 C with the 27 C code (mV) | at most 10 (own row, pending) | typ | 0.26 to 30.6 | trim |
+| DAC step found by the search (mV) | | typ | 4.73 to 6.69 | trim |
+| comparator threshold in place, 5 ns after a window (mV) | sigma at most 1.5 (own row) | fast_hot | sigma 0.72 | comp_inplace |
+| comparator input offset, in place (mV) | sigma at most 1.5 | slow_cold | sigma 0.57 | offsets |
+| OTA input offset, in place (mV) | sigma at most 1.4 | slow_cold | sigma 1.06 | offsets |
+| DAC worst step error over 64 codes (LSB) | at most 0.25 | typ and slow_cold | 0.015 to 0.115 | dac_steps |
+| supply drop at which the conversion falls by 1% (mV) | at least 40 (own row, pending) | slow_cold | 24.6 to 31.8 | headroom |
 
-The residual offset is met at the third attempt. The second attempt's residuals of up to 13 mV came from the trim bench's loose simulator settings deciding a bare StrongARM latch; the comparator now has a static preamplifier, and its threshold reads the same at both settings (doc/failures.md). The headroom rows at slow_cold are not met and stay in signoff/pending with the companion macros.
+The figures above come from the clean-clone run of `.ci/run` on commit a2d3363, in which the sar bench failed before its figures because its list of cells lacked the standard cells that the model bench's block runs need through corr_top; that list was fixed after the run, and the sar bench was run again alone (`signoff sim signoff/correlator.toml sar --corner typ` on the fixed commit). The multiplier's bias now tracks each corner: two pMOS followers set the echo pins and the quad sources an overdrive below the devices above them, the bias core's degenerated device and the multiplier's bias line are cascoded, and the mirror diode sits at the current sources' Vsd. No device of the multiplier's stack is out of saturation before a pulse at any corner, where the quad sat in triode at fast_hot before, so the aligned output at fast_hot rose from 132.5 to 160.2 mV. The supply margin rose at slow_cold (10.1 to 28.2 mV) and fell at typ and fast_hot, where the quad now takes part of a supply drop; it stays pending at its third attempt with the quad's own margin and the trimmed output over temperature (signoff/pending, doc/failures.md).
 
 ## CPU
 
-CPU is counted in bursts: one burst is a ninth of the analysis time of commit 30ceca5's system bench at typ, 702.6 s on this machine, so 78.1 s. The clean-clone run of `.ci/run` on commit f8b1cab took 28.1 minutes on 8 cores, with 156.1 minutes of user and 1.2 minutes of system CPU, 157.3 CPU minutes or about 121 bursts, with the model, sar and flow benches and five planted faults in. The same run's system bench at typ took 419.5 s, 46.6 s a burst, sharing the machine with the other runs. A second clean-clone run, on commit 7b493e7 with the noise bench and the waveform files for the plots added (neither costs measurable CPU in CI), gave the same figures (the wake-up at slow_cold read 175.6 ns) and took 25.1 minutes, with 180.9 minutes of user and 1.2 minutes of system CPU, 182.1 CPU minutes or about 140 bursts; its system bench at typ took 349.4 s, 38.8 s a burst. A third, on commit 18b10d9 after the model and noise benches were given one shared deck runner, took 25.2 minutes and 178.5 CPU minutes (about 137 bursts), with the same figures within run-to-run scatter (the worst model agreement read 5.56% against 5.52%). The runs differ by 16% in CPU for nearly the same work, so the cost is about 121 to 140 bursts, inside the aim of 140 only at its upper end. On two cores of this machine the run would take 80 to 95 minutes.
+CPU is counted in bursts: one burst is a ninth of the analysis time of commit 30ceca5's system bench at typ, 702.6 s on this machine, so 78.1 s. The clean-clone run of `.ci/run` on commit a2d3363 took 61.1 minutes on 8 cores, with 312.3 minutes of user and 2.0 minutes of system CPU, 314.3 CPU minutes or 241 bursts as measured. That run shared the machine with the crossings, the settings check, the model records and the noise runs (load average near 10 on 8 logical cores), and its system bench at typ took 923.5 s of analysis time against 434.6 s in the clean-clone run of 18b10d9, so the sharing inflates its CPU by up to about two times, and part of the rise is the larger bias. Counted against its own system bench at typ (102.6 s a burst), the run is 184 of those bursts, against 222 for the run of 18b10d9 counted the same way. The trim bench took 15,062 s, 80% of the run (16 samples, each a wake, six search bursts, the residual burst and the two held bursts); the sar bench's block runs add about 200 s, and the integrator gain bench 70 to 105 s a corner. The aim of 115 bursts was not shown on a quiet machine in this work, and the trim bench, which the locked rows hold at 16 samples with the held runs for the drift, is the only part large enough to reach it. On two cores the run would take well over an hour, close to CI's 120 minutes.
+
+The system and trim benches use trapezoidal steps at reltol 1e-3 and xtrtol 7. The settings check (`make settings-check`, benches/settings.sp, on commit 672ca2c, extracted multiplier) runs one aligned and one delayed burst at code 32 under those settings and under gear steps at reltol 1e-4 and trtol 1: the aligned output reads 4.3% low at slow_cold (208.7 against 218.1 mV) and 2.1% low at typ (204.0 against 208.4 mV), and the delayed output moves by 0.02% and 0.16% of the aligned output. The aligned outputs and ratios in the tables above carry that error.
 
 ## Interface
 
@@ -132,12 +139,13 @@ On a fresh machine with the PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under `
 | `make noise` | runs the noise bench at the three corners and writes doc/noise.md, an estimate from .noise, with the aligned outputs of the system bench from the run that `make signoff` leaves, outside CI |
 | `make datasheet-plots` | draws the datasheet's plots and doc/datasheet_plots.md from the runs that `make signoff` leaves in build/signoff/correlator, outside CI |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.md, outside CI |
+| `make settings-check` | runs one aligned and one delayed burst under the long benches' settings and under tight ones at slow_cold and typ, outside CI |
 
 `.ci/run` installs what it uses and runs `make test`. One bench runs at one corner with `signoff sim signoff/correlator.toml BENCH --corner typ`.
 
 The benches drive the macro as the radar does. Pulses are 4 GHz cosines under a Gaussian envelope of sigma 0.24 ns from 50 ohm a side, 170 mVpp differential at a matched echo port and 650 mVpp on the replica, repeated every 25 ns. A burst is a 20 ns dump, 64 windows and a strobe. Timing inputs come through sg13g2 standard cells on their own supply, and the search runs in Icarus inside the transient through d_cosim. The trim bench runs a verilated build of the same search, because Icarus cannot be restarted for the bench's temperature runs, and drives the static trim pins through 2 kohm and 5 fF instead of standard cells. Each block bench biases its block through corr_bias and loads it with its next stage, as corr_top connects them.
 
-The system and trim benches use trapezoidal steps with reltol 1e-3, xtrtol 7 and a 5 ns step limit. Against gear steps at reltol 1e-4 and trtol 1, one quiet burst reads its offset about 8% low (60.2 against 65.6 mV, sample 1 at typ) and one aligned burst reads its output about 12% low (227.3 against 257.9 mV at typ), with the pulse sources that the benches use, measured on the circuits before this work's resizing, in exchange for about a sixth of the CPU. At these settings a bare StrongARM latch misjudged inputs of up to 14 mV, because a relative error of 1e-3 on its swinging drain nodes decides a latch that resolves a few millivolts. Behind the preamplifier the comparator's threshold in place reads the same at both settings to within 0.3 mV (comp_inplace, 16 samples at typ), so the trim bench's decisions are the circuit's. The model bench, whose figure is compared with the model at 10%, runs gear steps at reltol 1e-4 and trtol 2, checked against trtol 1 in doc/model_accuracy.md. Each pulse is rebuilt by a behavioural source from a gate and a centre track, which gives the simulator six breakpoints a pulse. A grid-based source with four breakpoints a burst was tried and dropped (doc/failures.md).
+The system and trim benches use trapezoidal steps with reltol 1e-3, xtrtol 7 and a 5 ns step limit, whose error on the aligned and delayed bursts the settings check above gives. An earlier comparison, on the circuits before the corner work's resizing, read one quiet burst's offset about 8% low (60.2 against 65.6 mV, sample 1 at typ), in exchange for about a sixth of the CPU. At these settings a bare StrongARM latch misjudged inputs of up to 14 mV, because a relative error of 1e-3 on its swinging drain nodes decides a latch that resolves a few millivolts. Behind the preamplifier the comparator's threshold in place reads the same at both settings to within 0.3 mV (comp_inplace, 16 samples at typ), so the trim bench's decisions are the circuit's. The model bench, whose figure is compared with the model at 10%, runs gear steps at reltol 1e-4 and trtol 2, checked against trtol 1 in doc/model_accuracy.md. Each pulse is rebuilt by a behavioural source from a gate and a centre track, which gives the simulator six breakpoints a pulse. A grid-based source with four breakpoints a burst was tried and dropped (doc/failures.md).
 
 ## Noise
 

@@ -114,59 +114,64 @@ A reset in the middle of a search returns the code to 32. An offset beyond the D
 
 ## Electrical characteristics
 
-Figures come from the clean-clone run of `.ci/run` on commit f8b1cab (`signoff run signoff/correlator.toml` and `signoff run signoff/corr_mult.toml`) unless the source column names another run. In every transistor figure the multiplier is its extracted layout (capacitance only, parallel fingers merged) and the other blocks are schematics with estimated wire loads. Min and max are over the three corners, or over the 16 fixed-seed mismatch samples where the conditions say so; typ is the typ corner, or the middle of the samples.
+Figures come from the clean-clone run of `.ci/run` on commit a2d3363 (`signoff run signoff/correlator.toml` and `signoff run signoff/corr_mult.toml`) unless the source column names another run. In every transistor figure the multiplier is its extracted layout (capacitance only, parallel fingers merged) and the other blocks are schematics with estimated wire loads. Min and max are over the three corners, or over the 16 fixed-seed mismatch samples where the conditions say so; typ is the typ corner, or the middle of the samples. The system and trim benches run trapezoidal steps that read the aligned output 2.1% low at typ and 4.3% low at slow_cold against tight settings (`make settings-check`, README).
 
 ### Signal path
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| differential S11 at the echo pins, worst from 3.1 to 5 GHz | corners | -14.75 | -14.36 | -11.65 | dB | s11, extracted |
-| capacitance on each echo pin | corners | 239.6 | 240.8 | 241.5 | fF | s11, extracted |
-| aligned integrated output, trimmed at the corner | 170 mVpp echo, 64 pulses | 132.5 | 200.8 | 200.8 | mV | system |
-| inverted-echo output | same | -201.7 | -201.7 | -133.1 | mV | system |
-| output with the replica 1.5 ns late | same | 0.28 | 0.28 | 0.50 | mV | system |
-| aligned over delayed | same | 292.7 | 720.3 | 720.3 | | system |
-| conversion of one aligned pulse at the multiplier output | 170 mVpp echo | 21.6 | 31.8 | 33.6 | mV ns | headroom |
-| supply drop at which that conversion falls 1% | corners | 10.1 | 56.8 | 200 (bound) | mV | headroom |
-| same, over the mismatch run at slow_cold | 16 samples | 7.3 | | 19.2 | mV | headroom |
-| model aligned output against an untrimmed transistor burst | corners | 1.07 | | 5.52 | % | model, extracted multiplier with the other blocks as schematics |
+| differential S11 at the echo pins, worst from 3.1 to 5 GHz | corners | -13.84 | -12.90 | -12.16 | dB | s11, extracted |
+| capacitance on each echo pin | corners | 257.9 | 258.6 | 258.7 | fF | s11, extracted |
+| aligned integrated output, trimmed at the corner | 170 mVpp echo, 64 pulses | 160.2 | 198.1 | 203.8 | mV | system |
+| inverted-echo output | same | -205.4 | -199.1 | -161.3 | mV | system |
+| output with the replica 1.5 ns late | same | 0.23 | 0.23 | 0.76 | mV | system |
+| aligned over delayed | same | 267 | 872 | 872 | | system |
+| conversion of one aligned pulse at the multiplier output | 170 mVpp echo | 29.0 | 32.0 | 35.0 | mV ns | headroom |
+| supply drop at which that conversion falls 1% | corners | 28.2 | 34.5 | 42.3 | mV | headroom |
+| same, over the mismatch run at slow_cold | 16 samples | 24.6 | | 31.8 | mV | headroom |
+| output common-mode rise at which that conversion falls 1% | corners, replica 10% above 650 mVpp | 34.5 | 43.1 | 46.4 | mV | quad_headroom |
+| capacitance mismatch of the differential net pairs of the drawn core | echo pins, quad gates and sources, outputs | | | 1.12 | % | pair_caps, extracted |
+| integrator output step per multiplier output area of one pulse | corners | 0.085 | 0.098 | 0.100 | 1/ns | intg_gain |
+| model aligned output against an untrimmed transistor burst | corners | 1.43 | 2.10 | 8.90 | % | model, extracted multiplier with the other blocks as schematics |
 
 ### Offset and trim
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| output offset before trim | replica on, echo quiet, 16 samples at typ | 4.2 | 14.6 (sample 1) | 107.6 | mV | trim |
-| output offset after trim | same | 0.17 | | 2.52 | mV | trim |
-| drift of the trimmed output at -20 and 85 C, code trimmed at 27 C | same | 1.5 | | 24.4 | mV | trim |
-| DAC step at the output, found by the search | same | 4.45 | | 6.41 | mV | trim |
-| DAC LSB current | 16 samples, typ and slow_cold | 2.47 | | 4.97 | uA | dac_steps |
-| DAC worst code step error | 16 samples, typ and slow_cold | 0.03 | | 0.151 | LSB | dac_steps |
-| half-LSB cell step | 16 samples, typ and slow_cold | -0.512 | -0.50 | -0.499 | LSB | dac_steps |
-| comparator threshold in place, sigma | 16 samples at fast_hot | | 0.76 | | mV | comp_inplace |
-| comparator threshold in place, range | same | -1.87 | | 1.02 | mV | comp_inplace |
-| comparator input offset, sigma | 16 samples at slow_cold | | 0.50 | | mV | offsets |
-| OTA input offset, sigma | 16 samples at slow_cold | | 0.91 | | mV | offsets |
+| output offset before trim | replica on, echo quiet, 16 samples at typ | 5.5 | 7.9 (sample 1) | 103.5 | mV | trim |
+| output offset after trim | same | 0.06 | | 3.00 | mV | trim |
+| drift of the trimmed output at -20 and 85 C, code trimmed at 27 C | same | 0.95 | | 27.7 | mV | trim |
+| trimmed output at -20 and 85 C with the 27 C code | same | 0.26 | | 30.6 | mV | trim |
+| DAC step at the output, found by the search | same | 4.73 | | 6.69 | mV | trim |
+| DAC LSB current | 16 samples, typ and slow_cold | 2.53 | | 5.04 | uA | dac_steps |
+| DAC worst code step error | 16 samples, typ and slow_cold | 0.015 | | 0.115 | LSB | dac_steps |
+| half-LSB cell step | 16 samples, typ and slow_cold | -0.511 | -0.50 | -0.500 | LSB | dac_steps |
+| comparator threshold in place, sigma | 16 samples at fast_hot | | 0.72 | | mV | comp_inplace |
+| comparator threshold in place, range | same | -1.09 | | 1.39 | mV | comp_inplace |
+| comparator input offset in place, sigma | 16 samples at slow_cold | | 0.57 | | mV | offsets |
+| OTA input offset in place, sigma | 16 samples at slow_cold | | 1.06 | | mV | offsets |
+| OTA input offset in place, range | same | -2.26 | | 1.08 | mV | offsets |
 | comparator decision time | 2 mV input | 1.13 | 1.36 | 1.71 | ns | comp, `signoff sim` at the three corners on commit 9412f07 |
 | comparator kick on the integrator outputs | 2 mV and 190 mV inputs | 1.0 | | 10.9 | mV | same comp run |
-| trim search against an exhaustive sweep on the model | 13 cases at typ | | | 1 | LSB | sar, model with the transistor DAC |
+| trim search against an exhaustive sweep on the model | 13 cases at typ | | | see README | LSB | sar, model with the transistor DAC |
 
 ### Timing, supply and loops
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| wake-up, en to bias and both common-mode loops within 1% | corners | 78.6 | 96.5 | 176.8 | ns | wake |
-| active power while integrating | typ | | 4.41 | | mW | power |
-| active power while integrating | fast_hot | | | 7.29 | mW | power |
-| power-down current | fast_hot | | | 1.02 | uA | power |
-| power-down current | typ | | 0.036 | | uA | power |
-| multiplier bias current from corr_bias | corners | 16.5 | 23.9 | 33.0 | uA | s11 |
-| vcmi | corners | 311.5 | 347.5 | 383.6 | mV | s11 |
-| output left after a 20 ns dump from full scale | corners | 0.012 | 0.015 | 0.017 | mV | dump |
-| integrating loop phase margin | corners | 103.6 | 105.8 | 107.9 | deg | ota_loops |
-| OTA common-mode loop phase margin, worst of integrate and dump | corners | 46.8 | 54.8 | 61.7 | deg | ota_loops |
-| OTA DC gain | corners | 42.2 | 42.9 | 43.6 | dB | ota_loops |
-| multiplier common-mode loop phase margin | corners | 79.3 | 79.5 | 80.0 | deg | mult_cmfb |
-| bias current error after supply ramps, enable toggles and the zero state | corners | | | 3.6e-7 | % | startup |
+| wake-up, en to bias and both common-mode loops within 1% | corners | 138.7 | 165.2 | 231.2 | ns | wake |
+| active power while integrating | typ | | 4.02 | | mW | power |
+| active power while integrating | fast_hot | | | 5.74 | mW | power |
+| power-down current | fast_hot | | | 1.21 | uA | power |
+| power-down current | typ | | 0.040 | | uA | power |
+| multiplier bias current from corr_bias | corners | 19.8 | 24.8 | 32.1 | uA | s11 |
+| vcmi | corners | 311.6 | 345.7 | 380.1 | mV | s11 |
+| output left after a 20 ns dump from full scale | corners | 0.004 | 0.031 | 0.031 | mV | dump |
+| integrating loop phase margin | corners | 103.3 | 105.5 | 108.0 | deg | ota_loops |
+| OTA common-mode loop phase margin, worst of integrate, hold and dump | corners | 59.4 | 62.6 | 66.8 | deg | ota_loops |
+| OTA DC gain | corners | 42.1 | 43.4 | 44.2 | dB | ota_loops |
+| multiplier common-mode loop phase margin | corners | 78.8 | 79.0 | 79.1 | deg | mult_cmfb |
+| bias current error after supply ramps, enable toggles and the zero state | corners | | | 4e-7 | % | startup |
 
 ### Logic
 
@@ -180,7 +185,7 @@ Figures come from the clean-clone run of `.ci/run` on commit f8b1cab (`signoff r
 
 ## Plots
 
-doc/datasheet_plots.md lists the runs and the commit behind each plot below (the clean-clone run of commit 7b493e7, whose figures equal those of the table's run) (`make datasheet-plots`, measure/datasheet_plots.py). The correlation and compression curves come from the model (`make model-records`), and the layout plot from the drawn cells (`make layout-png`).
+doc/datasheet_plots.md lists the runs and the commit behind each plot below (the clean-clone run of commit a2d3363, the table's run) (`make datasheet-plots`, measure/datasheet_plots.py). The correlation and compression curves come from the model (`make model-records`), and the layout plot from the drawn cells (`make layout-png`).
 
 ![Differential S11 at the echo pins at the three corners, extracted multiplier](datasheet_s11.png)
 

@@ -46,8 +46,8 @@ doc/datasheet.md holds the full electrical table over corners and mismatch, the 
 | integrator pulse gain that the model takes (1/ns) | 0.06 to 0.15 (own row) | 0.098 | 0.085 | 0.100 | intg_gain |
 | supply drop at which the conversion falls by 1% (mV) | at least 40 (own row, pending) | 34.5 | 28.2 | 42.3 | headroom |
 | output common-mode rise at which the conversion falls by 1%, replica 10% high (mV) | at least 40 (own row, pending) | 43.1 | 34.5 | 46.4 | quad_headroom |
-| search against an exhaustive sweep on the model (LSB) | at most 1 | see below | | | sar |
-| failed checks of the logic bench, unknown outputs after reset | 0, 0 | see below | | | sar |
+| search against an exhaustive sweep on the model (LSB) | at most 1 | 1 | | | sar (run alone, see below) |
+| failed checks of the logic bench, unknown outputs after reset | 0, 0 | 0, 0 | | | sar (run alone, see below) |
 | routing and DRC violations (DRC without the global density rules, which judge die-level fill), worst setup and hold slack (ns) | 0, at least 0 | 0, 13.74, 0.097 | | | flow |
 
 The drawn multiplier's own configuration (signoff/corr_mult.toml) ends SIGNOFF PASS in the same run: DRC zero, LVS match, both layout faults caught, S11 -12.90 / -12.16 / -13.84 dB, and its differential net pairs within 1.12% of each other in extracted capacitance (echo pins 54.28 and 54.90 fF, quad gates 65.78 and 65.66 fF, outputs 149.6 and 149.7 fF, quad sources 132.8 and 133.5 fF; own row at most 2%).
@@ -67,7 +67,7 @@ Mismatch runs use 16 fixed-seed samples.
 | DAC worst step error over 64 codes (LSB) | at most 0.25 | typ and slow_cold | 0.015 to 0.115 | dac_steps |
 | supply drop at which the conversion falls by 1% (mV) | at least 40 (own row, pending) | slow_cold | 24.6 to 31.8 | headroom |
 
-The figures above come from the clean-clone run of `.ci/run` on commit a2d3363, in which the sar bench failed before its figures because its list of cells lacked the standard cells that the model bench's block runs need through corr_top; that list was fixed after the run, and the sar bench was run again alone (`signoff sim signoff/correlator.toml sar --corner typ` on the fixed commit). The multiplier's bias now tracks each corner: two pMOS followers set the echo pins and the quad sources an overdrive below the devices above them, the bias core's degenerated device and the multiplier's bias line are cascoded, and the mirror diode sits at the current sources' Vsd. No device of the multiplier's stack is out of saturation before a pulse at any corner, where the quad sat in triode at fast_hot before, so the aligned output at fast_hot rose from 132.5 to 160.2 mV. The supply margin rose at slow_cold (10.1 to 28.2 mV) and fell at typ and fast_hot, where the quad now takes part of a supply drop; it stays pending at its third attempt with the quad's own margin and the trimmed output over temperature (signoff/pending, doc/failures.md).
+The figures above come from the clean-clone run of `.ci/run` on commit a2d3363, in which the sar bench failed before its figures because its list of cells lacked the standard cells that the model bench's block runs need through corr_top; that list was fixed after the run, and the sar bench was run again alone (`signoff sim signoff/correlator.toml sar --corner typ` on the fixed netlists, 410 s of CPU on the shared machine), with the figures in the table. The multiplier's bias now tracks each corner: two pMOS followers set the echo pins and the quad sources an overdrive below the devices above them, the bias core's degenerated device and the multiplier's bias line are cascoded, and the mirror diode sits at the current sources' Vsd. No device of the multiplier's stack is out of saturation before a pulse at any corner, where the quad sat in triode at fast_hot before, so the aligned output at fast_hot rose from 132.5 to 160.2 mV. The supply margin rose at slow_cold (10.1 to 28.2 mV) and fell at typ and fast_hot, where the quad now takes part of a supply drop; it stays pending at its third attempt with the quad's own margin and the trimmed output over temperature (signoff/pending, doc/failures.md).
 
 ## CPU
 

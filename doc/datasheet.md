@@ -153,7 +153,7 @@ Figures come from the clean-clone run of `.ci/run` on commit a2d3363 (`signoff r
 | OTA input offset in place, range | same | -2.26 | | 1.08 | mV | offsets |
 | comparator decision time | 2 mV input | 1.13 | 1.36 | 1.71 | ns | comp, `signoff sim` at the three corners on commit 9412f07 |
 | comparator kick on the integrator outputs | 2 mV and 190 mV inputs | 1.0 | | 10.9 | mV | same comp run |
-| trim search against an exhaustive sweep on the model | 13 cases at typ | | | see README | LSB | sar, model with the transistor DAC |
+| trim search against an exhaustive sweep on the model | 13 cases at typ | | | 1 | LSB | sar, model with the transistor DAC, run alone on commit e81a17c |
 
 ### Timing, supply and loops
 
@@ -180,8 +180,8 @@ Figures come from the clean-clone run of `.ci/run` on commit a2d3363 (`signoff r
 | routing, antenna and DRC violations | routed, slow and fast corners, DRC without the global density rules, which judge die-level fill | 0 | | flow |
 | worst setup slack, 25 ns clock, 5% derate | slow corner | 13.74 | ns | flow |
 | worst hold slack, 5% derate | fast corner | 0.097 | ns | flow |
-| outputs unknown after reset, from every reachable input state | Icarus | 0 | | sar |
-| failed checks of the self-checking bench | 13 cases | 0 | | sar |
+| outputs unknown after reset, from every reachable input state | Icarus | 0 | | sar, run alone on commit e81a17c |
+| failed checks of the self-checking bench | 13 cases | 0 | | sar, run alone on commit e81a17c |
 
 ## Plots
 

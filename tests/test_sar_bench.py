@@ -259,3 +259,34 @@ def test_bench_fails_when_the_model_stops(signoff_run, tmp_path, capsys):
     parameters.write_text(PARAMETERS.read_text() + "unknown_parameter_mv 1\n")
     assert sar.main(["--cases", str(cases), "--parameters", str(parameters)]) == 1
     assert "failures =" not in capsys.readouterr().out
+
+
+def test_bench_takes_the_model_parameters_from_its_block_runs(signoff_run, monkeypatch, capsys):
+    tools, run, cases = signoff_run
+    table = tools / "table.txt"
+    table.write_text(table_text(linear_table(4.0)))
+    fake_ngspice(tools, f"cat {table}\n")
+    calls = []
+
+    def block_runs(directory, header, netlist):
+        calls.append(directory)
+        return PARAMETERS.read_text()
+
+    monkeypatch.setattr(sar, "model_parameters", block_runs)
+    assert sar.main(["--cases", str(cases)]) == 0
+    assert calls == [run]
+    assert "failures = 0" in capsys.readouterr().out
+
+
+def test_bench_fails_when_the_block_runs_fail(signoff_run, monkeypatch, capsys):
+    tools, run, cases = signoff_run
+    table = tools / "table.txt"
+    table.write_text(table_text(linear_table(4.0)))
+    fake_ngspice(tools, f"cat {table}\n")
+
+    def broken(directory, header, netlist):
+        raise sar.model_bench.BenchError("ngspice failed on pulse.sp")
+
+    monkeypatch.setattr(sar, "model_parameters", broken)
+    assert sar.main(["--cases", str(cases)]) == 1
+    assert "failures =" not in capsys.readouterr().out

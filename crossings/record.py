@@ -32,9 +32,12 @@ def read_config(path):
 
 
 def read_figures(folder):
-    """Figures that a run and its post printed as `name = number`, the last of each name."""
-    log = folder / "run.log"
-    if not log.is_file():
+    """Figures that a run and its post printed as `name = number`, the last of each name.
+
+    A deck bench writes run.log and a command bench command.log.
+    """
+    log = next((folder / name for name in ("run.log", "command.log") if (folder / name).is_file()), None)
+    if log is None:
         raise RecordError("no log, the run did not start")
     figures = {}
     for path in (log, folder / "post.log"):

@@ -142,3 +142,13 @@ def test_an_error_in_a_run_or_its_post_fails_it(tmp_path, config):
     assert "The ota_loops bench failed to run at cold: post.log says 'Traceback (most recent call last):'." in text
     assert "| ota_loops.integrate_pm_deg | at least 45 | 87.4 | did not run |" in text
     assert text.count("failed to run") == 2
+
+
+def test_a_command_bench_is_read_from_its_command_log(tmp_path):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "command.log").write_text("integrator_gain_per_ns = 0.098\nintegrator_cpu_s = 70\n")
+    assert record.read_figures(folder) == {"integrator_gain_per_ns": 0.098, "integrator_cpu_s": 70.0}
+    (folder / "command.log").write_text("Error: ngspice failed\n")
+    with pytest.raises(record.RecordError):
+        record.read_figures(folder)

@@ -271,6 +271,11 @@ def transistor_burst(runner, kind, vdd):
     return runner.ngspice(deck, ["burst_mv"])["burst_mv"]
 
 
+def window_step(integrator, k):
+    """Integrator output change across slot k."""
+    return integrator[f"after_{k}"] - integrator[f"before_{k}"]
+
+
 def pulse_gain(integrator, slots=SLOTS):
     """Integrator step per multiplier output area of a pulse, at zero output, and its drop per volt.
 
@@ -278,12 +283,8 @@ def pulse_gain(integrator, slots=SLOTS):
     without a pulse drops out.
     """
     pairs = [(k - 1, k) for k, (kind, _, _) in enumerate(slot_windows(slots)) if kind == "P"]
-
-    def step(k):
-        return integrator[f"after_{k}"] - integrator[f"before_{k}"]
-
     levels = [integrator[f"before_{p}"] for _, p in pairs]
-    gains = [(step(p) - step(q)) / (integrator[f"area_{p}"] - integrator[f"area_{q}"]) for q, p in pairs]
+    gains = [(window_step(integrator, p) - window_step(integrator, q)) / (integrator[f"area_{p}"] - integrator[f"area_{q}"]) for q, p in pairs]
     return extract.gain_against_level(levels, gains)
 
 
@@ -325,7 +326,7 @@ def parameters(pulse, integrator, dac):
     values["ota_offset_mv"], values["dc_gain_v_per_v"], values["dc_gain_drop_per_v2"] = extract.summing_fit(held, summing)
 
     def step(k):
-        return integrator[f"after_{k}"] - integrator[f"before_{k}"]
+        return window_step(integrator, k)
 
     # the ramp and quiet windows differ in length, which parts the per-ns loss behind the summing
     # nodes from the loss at the window's edges

@@ -40,7 +40,7 @@ build/stim/power.inc: measure/pulses.py | venv
 	$(PYTHON) -m measure.pulses $@ aligned aligned --disable-ns 760
 
 build/stim/settings.inc: measure/pulses.py Makefile | venv
-	$(PYTHON) -m measure.pulses $@ aligned delayed $(WAKE)
+	$(PYTHON) -m measure.pulses $@ aligned delayed quiet $(WAKE)
 
 build/stim/wake.inc: measure/pulses.py | venv
 	$(PYTHON) -m measure.pulses $@ quiet --wake-ns 1000
@@ -123,8 +123,11 @@ noise: extract | venv
 	$(PYTHON) -m measure.noise_record build/signoff/noise/spec/noise doc/noise.md --command "make noise ($(NOISE))" \
 		--revision "$$(git describe --always --dirty)" --system $(SIGNOFF_RUN)
 
-# outside ci as well: the system and trim benches' settings against tight ones at slow_cold and typ
+# outside ci as well: the system and trim benches' settings against tight ones at slow_cold and typ,
+# with two mismatch samples at typ for the quiet burst's offset
 SETTINGS := signoff sim signoff/correlator.toml settings --corner slow_cold,typ -j 2 --out build/signoff/settings
+SETTINGS_SAMPLES := signoff sim signoff/correlator.toml settings --corner typ --samples 2 -j 2 --out build/signoff/settings_samples
 .PHONY: settings-check
 settings-check: $(BUILT) extract
 	$(SETTINGS)
+	$(SETTINGS_SAMPLES)

@@ -17,7 +17,8 @@ let active_from = first_window - 11.5n
 let active_to = active_from + 200n
 
 * the echo coupling capacitors and the multiplier nodes take about 1 us to relax after en falls,
-* so the off current is read over the last 100 ns of 2.5 us
+* so the off current is read over the last 100 ns of 2.5 us; the echo and replica pulses stop where
+* en falls, as the transmitter and the shaper sleep with the macro, while win, dump and strobe run on
 meas tran en_falls when v(en)=0.6 fall=1
 let off_from = en_falls + 2.4u
 let off_to = en_falls + 2.5u

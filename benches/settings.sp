@@ -1,4 +1,4 @@
-correlator settings check: one aligned and one delayed burst under the long benches' settings and under tight ones
+correlator settings check: an aligned, a delayed and a quiet burst under the system bench's settings, the trim bench's and tight ones
 .include ../circuits/corr_mult.spice
 .include ../circuits/corr_intg.spice
 .include ../circuits/corr_top.spice
@@ -23,25 +23,32 @@ cdrive_t0 t0 0 5f
 cdrive_half half 0 5f
 
 .save v(out_p) v(out_n) v(strobe)
+.csparam t_end_value={t_end}
 
 .control
-let results = vector(4)
+let results = vector(9)
 
-* the system and trim benches' settings, then gear steps at reltol 1e-4 and trtol 1, over the 3.6 us
-* of the stimulus
-foreach setting 0 1
+* the system bench's trapezoidal steps, the trim bench's gear steps at reltol 1e-3, then gear steps
+* at reltol 1e-4 and trtol 1, over the three bursts of the stimulus
+foreach setting 0 1 2
   if $setting eq 0
     option reltol=1e-3 xtrtol=7 method=trap
-  else
+  end
+  if $setting eq 1
+    option reltol=1e-3 xtrtol=7 method=gear
+  end
+  if $setting eq 2
     option reltol=1e-4 trtol=1 method=gear
   end
-  tran 100p 3.6u 0 5n
+  tran 100p $&t_end_value 0 5n
   rusage time
   let out_diff = v(out_p) - v(out_n)
   meas tran out_aligned find out_diff when v(strobe)=0.6 rise=1
   meas tran out_delayed find out_diff when v(strobe)=0.6 rise=2
-  let results[2*$setting] = out_aligned*1e3
-  let results[2*$setting + 1] = out_delayed*1e3
+  meas tran out_quiet find out_diff when v(strobe)=0.6 rise=3
+  let results[3*$setting] = out_aligned*1e3
+  let results[3*$setting + 1] = out_delayed*1e3
+  let results[3*$setting + 2] = out_quiet*1e3
   set tp = $curplot
   setplot const
   destroy $tp
@@ -49,15 +56,26 @@ end
 
 let aligned_long_mv = results[0]
 let delayed_long_mv = results[1]
-let aligned_tight_mv = results[2]
-let delayed_tight_mv = results[3]
+let quiet_long_mv = results[2]
+let quiet_trim_mv = results[5]
+let aligned_tight_mv = results[6]
+let delayed_tight_mv = results[7]
+let quiet_tight_mv = results[8]
 let aligned_error_pct = 100*(aligned_long_mv - aligned_tight_mv)/aligned_tight_mv
 let delayed_error_pct = 100*(delayed_long_mv - delayed_tight_mv)/abs(aligned_tight_mv)
+* the quiet burst's offset is small and its error does not scale with it, so it is given in mV
+let quiet_long_error_mv = quiet_long_mv - quiet_tight_mv
+let quiet_trim_error_mv = quiet_trim_mv - quiet_tight_mv
 echo "aligned_long_mv = $&aligned_long_mv"
 echo "aligned_tight_mv = $&aligned_tight_mv"
 echo "delayed_long_mv = $&delayed_long_mv"
 echo "delayed_tight_mv = $&delayed_tight_mv"
 echo "aligned_error_pct = $&aligned_error_pct"
 echo "delayed_error_pct = $&delayed_error_pct"
+echo "quiet_long_mv = $&quiet_long_mv"
+echo "quiet_trim_mv = $&quiet_trim_mv"
+echo "quiet_tight_mv = $&quiet_tight_mv"
+echo "quiet_long_error_mv = $&quiet_long_error_mv"
+echo "quiet_trim_error_mv = $&quiet_trim_error_mv"
 .endc
 .end

@@ -53,9 +53,11 @@ cdrive_t0 t0 0 5f
 cdrive_half half 0 5f
 
 .save v(out_p) v(out_n) v(strobe) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(half) v(done)
-* trapezoidal steps, and xspice bridges left at the default trtol, read the offset of one quiet
-* burst about 8% low against gear steps at reltol 1e-4 and trtol 1, at a sixth of their cpu
-.option reltol=1e-3 xtrtol=7 method=trap
+* gear steps at reltol 1e-3, with the xspice bridges left at the default trtol: trapezoidal steps
+* read the offset of a quiet burst about 8 mV low whatever its size (make settings-check), as much as
+* the residual limit, while these read it within 3% of gear steps at reltol 1e-4 and trtol 1 for
+* about a third more cpu than trapezoidal ones
+.option reltol=1e-3 xtrtol=7 method=gear
 .tran 100p {t_end} 0 5n
 
 .control

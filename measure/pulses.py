@@ -148,10 +148,15 @@ def plan(kinds, enable_at=100e-9, wake_s=400e-9, disable_at=None):
 
 
 def sources(plan_):
-    """PWL sources: echo and replica open-circuit voltage a side, and the logic waveforms at the driver inputs."""
+    """PWL sources: echo and replica open-circuit voltage a side, and the logic waveforms at the driver inputs.
+
+    Where en falls, the transmitter and the replica shaper sleep with the macro, so the echo and
+    replica pulses stop there while win, dump, strobe and the search clock keep running.
+    """
     bursts = plan_.bursts
-    echoes = [(t, b.echo_sign) for b in bursts for t in b.pulse_times]
-    replicas = [(t, 1.0) for b in bursts for t in b.replica_times]
+    awake = (lambda t: t + SPAN_S < plan_.disable_at) if plan_.disable_at is not None else (lambda t: True)
+    echoes = [(t, b.echo_sign if awake(t) else 0.0) for b in bursts for t in b.pulse_times]
+    replicas = [(t, 1.0 if awake(t) else 0.0) for b in bursts for t in b.replica_times]
     lines = [
         pwl("vecho_gate", "echo_gate", gate(echoes, plan_.end), level=None),
         pwl("vecho_centre", "echo_centre", centre_track(echoes, plan_.end), level=None),

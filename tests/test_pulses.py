@@ -113,3 +113,22 @@ def test_enable_falls_where_asked(tmp_path):
     assert enable[3][0] == pytest.approx(760e-9)
     with pytest.raises(ValueError):
         pulses.write(["aligned"], tmp_path / "bad.inc", disable_at=50e-9)
+
+
+def test_pulses_stop_where_enable_falls_and_windows_run_on(tmp_path):
+    path = tmp_path / "power.inc"
+    pulses.write(["aligned"], path, enable_at=100e-9, wake_s=400e-9, disable_at=760e-9)
+    text = path.read_text()
+    echo_amplitude, replica_amplitude = pulses.side_amplitudes()
+    burst = pulses.schedule(["aligned"], 500e-9)[0]
+    before = [t for t in burst.pulse_times if t < 760e-9]
+    after = [t for t in burst.pulse_times if t > 760e-9]
+    # the last pulse before en falls is whole, the first after it is gone on both ports
+    assert rebuilt(text, "echo", echo_amplitude, before[-1]) == pytest.approx(echo_amplitude, rel=1e-6)
+    assert rebuilt(text, "rep", replica_amplitude, before[-1]) == pytest.approx(replica_amplitude, rel=1e-6)
+    assert rebuilt(text, "echo", echo_amplitude, after[0]) == 0
+    assert rebuilt(text, "rep", replica_amplitude, after[0]) == 0
+    # all 64 windows are still written
+    windows = source_points(text, "vwin_src")
+    rises = [t for (t, a), (_, b) in zip(windows, windows[1:]) if a == "0" and b == "{vdd}"]
+    assert len(rises) == 64

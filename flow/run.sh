@@ -13,7 +13,8 @@ reports="$work/reports/ihp-sg13g2/corr_trim/base"
 rm -rf "$work"
 mkdir -p "$work"
 
-make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES="$(nproc)" finish \
+# a fixed thread count, so the route and its slack are the same on every machine
+make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2 finish \
   > "$work/flow.log" 2>&1 || { tail -n 40 "$work/flow.log" >&2; exit 1; }
 
 # The deck's global density rules are left out because they judge a whole die's fill,

@@ -292,8 +292,8 @@ Findings of the review of the corner, layout and model work
 Cases of the margin review
 --------------------------
 
-Cases 1 to 10 come from a review run of the finished correlator, and W1, W4 and W5 from the
-review of the margin and companion work. Figures are from the extracted multiplier with the other
+Cases 1 to 10 come from a review run of the finished correlator, case 11 from the margin work
+itself, and W1, W4 and W5 from the review of the margin and companion work. Figures are from the extracted multiplier with the other
 blocks as schematics, in the sign-off run that the README names, unless the row says otherwise.
 
 .. list-table::
@@ -382,6 +382,13 @@ blocks as schematics, in the sign-off run that the README names, unless the row 
      - tests hide or repeat checks
      - The skips are gone, so a missing tool fails, and the two tests are removed.
      - ``make pytest``.
+   * - 11
+     - Found in this work: the trim bench's trapezoidal steps read a quiet burst's offset 8.6
+       and 12.3 mV from tight steps on two mismatch samples, as much as the residual limit.
+     - figures wrong
+     - The trim bench runs gear steps at reltol 1e-3, within 0.4 and 4.0 mV of tight steps on
+       the same samples (doc/failures.md).
+     - ``make settings-check`` (quiet burst, samples 1 and 2 at typ), ``trim``.
    * - W1
      - A shaper's drive within 20% and a common-mode dip at the replica pins could put the quad
        in triode at the echo peak, which the supply figure cannot see.

@@ -24,7 +24,7 @@ rep_p/n  --->| CG pair, quad,|       +---------------+               | fuse mux 
 
 ## Results
 
-doc/datasheet.md holds the full electrical table over corners and mismatch, the burst timing and the trim procedure. The figures below come from one clean-clone run of `.ci/run` on commit f8b1cab, at typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). That run ended SIGNOFF PASS for signoff/corr_mult.toml and SIGNOFF OPEN for signoff/correlator.toml, whose only open rows are the two headroom rows in signoff/pending. Every transistor figure simulates the drawn multiplier (corr_mult_core and corr_mult_cmfb) from its extraction, capacitance only, with parallel fingers merged; the other blocks are schematics with estimated wire loads.
+doc/datasheet.md holds the full electrical table over corners and mismatch, the burst timing and the trim procedure. The figures below come from the clean-clone run of `.ci/run` on commit 19d35d7, at typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). That run ended SIGNOFF PASS for signoff/corr_mult.toml and SIGNOFF OPEN for signoff/correlator.toml, whose open rows are the four in signoff/pending: the supply and quad headroom rows and the trimmed output over temperature. Every transistor figure simulates the drawn multiplier (corr_mult_core and corr_mult_cmfb) from its extraction, capacitance only, with parallel fingers merged; the other blocks are schematics with estimated wire loads.
 
 | figure | limit | typ | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
@@ -34,7 +34,7 @@ doc/datasheet.md holds the full electrical table over corners and mismatch, the 
 | aligned over delayed (replica 1.5 ns late) | at least 8 | 872 | 267 | 312 | system |
 | differential S11, 3.1 to 5 GHz, extracted (dB) | at most -8 | -12.90 | -12.16 | -13.84 | s11 |
 | capacitance on each echo pin, extracted (fF) | | 258.6 | 258.7 | 257.9 | s11 |
-| wake-up to ready (ns) | at most 300 | 165.2 | 231.2 | 138.7 | wake |
+| wake-up to ready (ns) | at most 300 | 165.2 | 231.1 | 138.7 | wake |
 | active power (mW) | at most 10, stretch 5 | 4.02 | | 5.74 | power |
 | power-down current (uA) | at most 2 at fast_hot | 0.04 | | 1.21 | power |
 | integrating loop phase margin (deg) | at least 45 | 105.5 | 103.3 | 108.0 | ota_loops |
@@ -46,8 +46,8 @@ doc/datasheet.md holds the full electrical table over corners and mismatch, the 
 | integrator pulse gain that the model takes (1/ns) | 0.06 to 0.15 (own row) | 0.098 | 0.085 | 0.100 | intg_gain |
 | supply drop at which the conversion falls by 1% (mV) | at least 40 (own row, pending) | 34.5 | 28.2 | 42.3 | headroom |
 | output common-mode rise at which the conversion falls by 1%, replica 10% high (mV) | at least 40 (own row, pending) | 43.1 | 34.5 | 46.4 | quad_headroom |
-| search against an exhaustive sweep on the model (LSB) | at most 1 | 1 | | | sar (run alone, see below) |
-| failed checks of the logic bench, unknown outputs after reset | 0, 0 | 0, 0 | | | sar (run alone, see below) |
+| search against an exhaustive sweep on the model (LSB) | at most 1 | 1 | | | sar |
+| failed checks of the logic bench, unknown outputs after reset | 0, 0 | 0, 0 | | | sar |
 | routing and DRC violations (DRC without the global density rules, which judge die-level fill), worst setup and hold slack (ns) | 0, at least 0 | 0, 13.74, 0.097 | | | flow |
 
 The drawn multiplier's own configuration (signoff/corr_mult.toml) ends SIGNOFF PASS in the same run: DRC zero, LVS match, both layout faults caught, S11 -12.90 / -12.16 / -13.84 dB, and its differential net pairs within 1.12% of each other in extracted capacitance (echo pins 54.28 and 54.90 fF, quad gates 65.78 and 65.66 fF, outputs 149.6 and 149.7 fF, quad sources 132.8 and 133.5 fF; own row at most 2%).
@@ -56,24 +56,26 @@ Mismatch runs use 16 fixed-seed samples.
 
 | figure | limit | corner | range | bench |
 |---|---|---|---|---|
-| residual output offset after trim (mV) | at most 10 | typ | 0.06 to 3.00 | trim |
-| untrimmed output offset (mV) | printed | typ | 5.5 to 103.5 | trim |
-| drift of the trimmed output, -20 and 85 C (mV) | printed | typ | 0.95 to 27.7 | trim |
-| trimmed output at -20 and 85 C with the 27 C code (mV) | at most 10 (own row, pending) | typ | 0.26 to 30.6 | trim |
-| DAC step found by the search (mV) | | typ | 4.73 to 6.69 | trim |
+| residual output offset after trim (mV) | at most 10 | typ | 0.45 to 3.17 | trim |
+| untrimmed output offset (mV) | printed | typ | 8.4 to 108.0 | trim |
+| drift of the trimmed output, -20 and 85 C (mV) | printed | typ | 1.3 to 22.4 | trim |
+| trimmed output at -20 and 85 C with the 27 C code (mV) | at most 10 (own row, pending) | typ | 0.63 to 24.8 | trim |
+| DAC step found by the search (mV) | | typ | 5.04 to 7.01 | trim |
 | comparator threshold in place, 5 ns after a window (mV) | sigma at most 1.5 (own row) | fast_hot | sigma 0.72 | comp_inplace |
 | comparator input offset, in place (mV) | sigma at most 1.5 | slow_cold | sigma 0.57 | offsets |
 | OTA input offset, in place (mV) | sigma at most 1.4 | slow_cold | sigma 1.06 | offsets |
 | DAC worst step error over 64 codes (LSB) | at most 0.25 | typ and slow_cold | 0.015 to 0.115 | dac_steps |
 | supply drop at which the conversion falls by 1% (mV) | at least 40 (own row, pending) | slow_cold | 24.6 to 31.8 | headroom |
 
-The figures above come from the clean-clone run of `.ci/run` on commit a2d3363, in which the sar bench failed before its figures because its list of cells lacked the standard cells that the model bench's block runs need through corr_top; that list was fixed after the run, and the sar bench was run again alone (`signoff sim signoff/correlator.toml sar --corner typ` on the fixed netlists, 410 s of CPU on the shared machine), with the figures in the table. The multiplier's bias now tracks each corner: two pMOS followers set the echo pins and the quad sources an overdrive below the devices above them, the bias core's degenerated device and the multiplier's bias line are cascoded, and the mirror diode sits at the current sources' Vsd. No device of the multiplier's stack is out of saturation before a pulse at any corner, where the quad sat in triode at fast_hot before, so the aligned output at fast_hot rose from 132.5 to 160.2 mV. The supply margin rose at slow_cold (10.1 to 28.2 mV) and fell at typ and fast_hot, where the quad now takes part of a supply drop; it stays pending at its third attempt with the quad's own margin and the trimmed output over temperature (signoff/pending, doc/failures.md).
+The trim rows above come from gear steps at reltol 1e-3, which read a quiet burst's offset within 0.4 and 4.0 mV of tight steps on the two mismatch samples of the settings check (below). The trapezoidal steps that the trim bench ran before read it 8.6 and 12.3 mV off, so the trim figures of earlier runs carried that error (doc/failures.md). The multiplier's bias now tracks each corner: two pMOS followers set the echo pins and the quad sources an overdrive below the devices above them, the bias core's degenerated device and the multiplier's bias line are cascoded, and the mirror diode sits at the current sources' Vsd. No device of the multiplier's stack is out of saturation before a pulse at any corner, where the quad sat in triode at fast_hot before, so the aligned output at fast_hot rose from 132.5 to 160.2 mV. The supply margin rose at slow_cold (10.1 to 28.2 mV) and fell at typ and fast_hot, where the quad now takes part of a supply drop; it stays pending at its third attempt with the quad's own margin and the trimmed output over temperature (signoff/pending, doc/failures.md).
 
 ## CPU
 
-CPU is counted in bursts: one burst is a ninth of the analysis time of commit 30ceca5's system bench at typ, 702.6 s on this machine, so 78.1 s. The clean-clone run of `.ci/run` on commit a2d3363 took 61.1 minutes on 8 cores, with 312.3 minutes of user and 2.0 minutes of system CPU, 314.3 CPU minutes or 241 bursts as measured. That run shared the machine with the crossings, the settings check, the model records and the noise runs (load average near 10 on 8 logical cores), and its system bench at typ took 923.5 s of analysis time against 434.6 s in the clean-clone run of 18b10d9, so the sharing inflates its CPU by up to about two times, and part of the rise is the larger bias. Counted against its own system bench at typ (102.6 s a burst), the run is 184 of those bursts, against 222 for the run of 18b10d9 counted the same way. The trim bench took 15,062 s, 80% of the run (16 samples, each a wake, six search bursts, the residual burst and the two held bursts); the sar bench's block runs add about 200 s, and the integrator gain bench 70 to 105 s a corner. The aim of 115 bursts was not shown on a quiet machine in this work, and the trim bench, which the locked rows hold at 16 samples with the held runs for the drift, is the only part large enough to reach it. On two cores the run would take well over an hour, close to CI's 120 minutes.
+CPU is counted in bursts: one burst is a ninth of the analysis time of commit 30ceca5's system bench at typ. The clean-clone run of `.ci/run` on commit 19d35d7 took 61.4 minutes on 8 cores, with 378.3 minutes of user and 2.2 minutes of system CPU, 380.5 CPU minutes. To measure a burst under the same load, 30ceca5's system bench at typ ran twice beside it and took 780.3 and 830.8 s of analysis time with 645.8 and 704.5 s of user CPU, so a burst was 71.8 to 78.3 s of CPU. The run is therefore 292 to 318 bursts, or 292 at the 78.1 s measured earlier, against an aim of 115. The aim is not met.
 
-The system and trim benches use trapezoidal steps at reltol 1e-3 and xtrtol 7. The settings check (`make settings-check`, benches/settings.sp, on commit 672ca2c, extracted multiplier) runs one aligned and one delayed burst at code 32 under those settings and under gear steps at reltol 1e-4 and trtol 1: the aligned output reads 4.3% low at slow_cold (208.7 against 218.1 mV) and 2.1% low at typ (204.0 against 208.4 mV), and the delayed output moves by 0.02% and 0.16% of the aligned output. The aligned outputs and ratios in the tables above carry that error.
+The time goes mostly to the trim bench. Summed over the run's folders (wall clock on the shared machine), the trim bench took 15,592 s, 975 s a sample, then system 2,502 s, model 1,685 s, comp_inplace 1,217 s, dac_steps 911 s, offsets 603 s, headroom 588 s, power 438 s (938 s in the run of 194dcae, before its pulses stopped with en), sar 411 s and the three faults 388 s, with every other bench under 300 s. The trim bench's rows are locked at 16 samples, and each sample needs six search bursts, the residual burst and one burst at each of -20 and 85 C, so the bench alone simulates 144 bursts of 64 pulses. One such burst of this macro costs about one burst of CPU under trapezoidal steps and about 1.3 under the gear steps that the offsets need (below), and the system bench adds 27 more at three corners. The aim of 115 bursts cannot be reached with those rows and offsets read to a few millivolts. On two cores the run would take about three hours, beyond CI's 120 minutes. The last landed CI run finished in 23 minutes, which at the 178.5 CPU minutes of its commit's clean-clone run takes about 8 cores.
+
+The system bench uses trapezoidal steps at reltol 1e-3 and xtrtol 7, and the trim bench gear steps at the same reltol and xtrtol. The settings check (`make settings-check`, benches/settings.sp, on the content of commit 4327d6d, extracted multiplier) runs an aligned, a delayed and a quiet burst at code 32 under both and under gear steps at reltol 1e-4 and trtol 1. On the nominal die the trapezoidal steps read the aligned output 4.3% low at slow_cold (208.7 against 218.1 mV) and 2.1% low at typ (204.0 against 208.4 mV) and move the delayed output by 0.02% and 0.16% of the aligned one, and both settings read the quiet burst within 0.14 mV. On mismatch samples 1 and 2 at typ the trapezoidal steps read the aligned output 6.7% low and 4.4% high and the quiet burst 8.6 mV low and 12.3 mV high, while the gear steps read the quiet burst 0.4 mV low and 4.0 mV high. The system bench's figures carry the nominal die's error, and the trim rows an error of up to about 4 mV.
 
 ## Interface
 
@@ -139,13 +141,13 @@ On a fresh machine with the PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under `
 | `make noise` | runs the noise bench at the three corners and writes doc/noise.md, an estimate from .noise, with the aligned outputs of the system bench from the run that `make signoff` leaves, outside CI |
 | `make datasheet-plots` | draws the datasheet's plots and doc/datasheet_plots.md from the runs that `make signoff` leaves in build/signoff/correlator, outside CI |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.md, outside CI |
-| `make settings-check` | runs one aligned and one delayed burst under the long benches' settings and under tight ones at slow_cold and typ, outside CI |
+| `make settings-check` | runs an aligned, a delayed and a quiet burst under the system bench's settings, the trim bench's and tight ones, at slow_cold and typ and on two mismatch samples at typ, outside CI |
 
 `.ci/run` installs what it uses and runs `make test`. One bench runs at one corner with `signoff sim signoff/correlator.toml BENCH --corner typ`.
 
 The benches drive the macro as the radar does. Pulses are 4 GHz cosines under a Gaussian envelope of sigma 0.24 ns from 50 ohm a side, 170 mVpp differential at a matched echo port and 650 mVpp on the replica, repeated every 25 ns. A burst is a 20 ns dump, 64 windows and a strobe. Timing inputs come through sg13g2 standard cells on their own supply, and the search runs in Icarus inside the transient through d_cosim. The trim bench runs a verilated build of the same search, because Icarus cannot be restarted for the bench's temperature runs, and drives the static trim pins through 2 kohm and 5 fF instead of standard cells. Each block bench biases its block through corr_bias and loads it with its next stage, as corr_top connects them.
 
-The system and trim benches use trapezoidal steps with reltol 1e-3, xtrtol 7 and a 5 ns step limit, whose error on the aligned and delayed bursts the settings check above gives. An earlier comparison, on the circuits before the corner work's resizing, read one quiet burst's offset about 8% low (60.2 against 65.6 mV, sample 1 at typ), in exchange for about a sixth of the CPU. At these settings a bare StrongARM latch misjudged inputs of up to 14 mV, because a relative error of 1e-3 on its swinging drain nodes decides a latch that resolves a few millivolts. Behind the preamplifier the comparator's threshold in place reads the same at both settings to within 0.3 mV (comp_inplace, 16 samples at typ), so the trim bench's decisions are the circuit's. The model bench, whose figure is compared with the model at 10%, runs gear steps at reltol 1e-4 and trtol 2, checked against trtol 1 in doc/model_accuracy.md. Each pulse is rebuilt by a behavioural source from a gate and a centre track, which gives the simulator six breakpoints a pulse. A grid-based source with four breakpoints a burst was tried and dropped (doc/failures.md).
+The system bench uses trapezoidal steps with reltol 1e-3, xtrtol 7 and a 5 ns step limit, and the trim bench gear steps with the same reltol, xtrtol and limit, whose errors the settings check above gives. At the trapezoidal settings a bare StrongARM latch misjudged inputs of up to 14 mV, because a relative error of 1e-3 on its swinging drain nodes decides a latch that resolves a few millivolts. Behind the preamplifier the comparator's threshold in place reads the same at both settings to within 0.3 mV (comp_inplace, 16 samples at typ), so the trim bench's decisions are the circuit's. The model bench, whose figure is compared with the model at 10%, runs gear steps at reltol 1e-4 and trtol 2, checked against trtol 1 in doc/model_accuracy.md. Each pulse is rebuilt by a behavioural source from a gate and a centre track, which gives the simulator six breakpoints a pulse. A grid-based source with four breakpoints a burst was tried and dropped (doc/failures.md).
 
 ## Noise
 

@@ -114,7 +114,7 @@ A reset in the middle of a search returns the code to 32. An offset beyond the D
 
 ## Electrical characteristics
 
-Figures come from the clean-clone run of `.ci/run` on commit a2d3363 (`signoff run signoff/correlator.toml` and `signoff run signoff/corr_mult.toml`) unless the source column names another run. In every transistor figure the multiplier is its extracted layout (capacitance only, parallel fingers merged) and the other blocks are schematics with estimated wire loads. Min and max are over the three corners, or over the 16 fixed-seed mismatch samples where the conditions say so; typ is the typ corner, or the middle of the samples. The system and trim benches run trapezoidal steps that read the aligned output 2.1% low at typ and 4.3% low at slow_cold against tight settings (`make settings-check`, README).
+Figures come from the clean-clone run of `.ci/run` on commit 19d35d7 (`signoff run signoff/correlator.toml` and `signoff run signoff/corr_mult.toml`) unless the source column names another run. In every transistor figure the multiplier is its extracted layout (capacitance only, parallel fingers merged) and the other blocks are schematics with estimated wire loads. Min and max are over the three corners, or over the 16 fixed-seed mismatch samples where the conditions say so; typ is the typ corner, or the middle of the samples. The system bench runs trapezoidal steps that read the aligned output 2.1% low at typ and 4.3% low at slow_cold against tight settings, and the trim bench gear steps that read a quiet burst's offset within 0.4 and 4.0 mV of tight settings on two mismatch samples (`make settings-check`, README).
 
 ### Signal path
 
@@ -138,11 +138,11 @@ Figures come from the clean-clone run of `.ci/run` on commit a2d3363 (`signoff r
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| output offset before trim | replica on, echo quiet, 16 samples at typ | 5.5 | 7.9 (sample 1) | 103.5 | mV | trim |
-| output offset after trim | same | 0.06 | | 3.00 | mV | trim |
-| drift of the trimmed output at -20 and 85 C, code trimmed at 27 C | same | 0.95 | | 27.7 | mV | trim |
-| trimmed output at -20 and 85 C with the 27 C code | same | 0.26 | | 30.6 | mV | trim |
-| DAC step at the output, found by the search | same | 4.73 | | 6.69 | mV | trim |
+| output offset before trim | replica on, echo quiet, 16 samples at typ | 8.4 | 16.1 (sample 1) | 108.0 | mV | trim |
+| output offset after trim | same | 0.45 | | 3.17 | mV | trim |
+| drift of the trimmed output at -20 and 85 C, code trimmed at 27 C | same | 1.3 | | 22.4 | mV | trim |
+| trimmed output at -20 and 85 C with the 27 C code | same | 0.63 | | 24.8 | mV | trim |
+| DAC step at the output, found by the search | same | 5.04 | | 7.01 | mV | trim |
 | DAC LSB current | 16 samples, typ and slow_cold | 2.53 | | 5.04 | uA | dac_steps |
 | DAC worst code step error | 16 samples, typ and slow_cold | 0.015 | | 0.115 | LSB | dac_steps |
 | half-LSB cell step | 16 samples, typ and slow_cold | -0.511 | -0.50 | -0.500 | LSB | dac_steps |
@@ -153,17 +153,17 @@ Figures come from the clean-clone run of `.ci/run` on commit a2d3363 (`signoff r
 | OTA input offset in place, range | same | -2.26 | | 1.08 | mV | offsets |
 | comparator decision time | 2 mV input | 1.13 | 1.36 | 1.71 | ns | comp, `signoff sim` at the three corners on commit 9412f07 |
 | comparator kick on the integrator outputs | 2 mV and 190 mV inputs | 1.0 | | 10.9 | mV | same comp run |
-| trim search against an exhaustive sweep on the model | 13 cases at typ | | | 1 | LSB | sar, model with the transistor DAC, run alone on commit e81a17c |
+| trim search against an exhaustive sweep on the model | 13 cases at typ | | | 1 | LSB | sar, model with the transistor DAC |
 
 ### Timing, supply and loops
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| wake-up, en to bias and both common-mode loops within 1% | corners | 138.7 | 165.2 | 231.2 | ns | wake |
+| wake-up, en to bias and both common-mode loops within 1% | corners | 138.7 | 165.2 | 231.1 | ns | wake |
 | active power while integrating | typ | | 4.02 | | mW | power |
 | active power while integrating | fast_hot | | | 5.74 | mW | power |
-| power-down current | fast_hot | | | 1.21 | uA | power |
-| power-down current | typ | | 0.040 | | uA | power |
+| power-down current | fast_hot, 2.4 us after en falls, win, dump and strobe running, no pulses | | | 1.21 | uA | power |
+| power-down current | typ, same | | 0.040 | | uA | power |
 | multiplier bias current from corr_bias | corners | 19.8 | 24.8 | 32.1 | uA | s11 |
 | vcmi | corners | 311.6 | 345.7 | 380.1 | mV | s11 |
 | output left after a 20 ns dump from full scale | corners | 0.004 | 0.031 | 0.031 | mV | dump |
@@ -180,12 +180,12 @@ Figures come from the clean-clone run of `.ci/run` on commit a2d3363 (`signoff r
 | routing, antenna and DRC violations | routed, slow and fast corners, DRC without the global density rules, which judge die-level fill | 0 | | flow |
 | worst setup slack, 25 ns clock, 5% derate | slow corner | 13.74 | ns | flow |
 | worst hold slack, 5% derate | fast corner | 0.097 | ns | flow |
-| outputs unknown after reset, from every reachable input state | Icarus | 0 | | sar, run alone on commit e81a17c |
-| failed checks of the self-checking bench | 13 cases | 0 | | sar, run alone on commit e81a17c |
+| outputs unknown after reset, from every reachable input state | Icarus | 0 | | sar |
+| failed checks of the self-checking bench | 13 cases | 0 | | sar |
 
 ## Plots
 
-doc/datasheet_plots.md lists the runs and the commit behind each plot below (the clean-clone run of commit a2d3363, the table's run) (`make datasheet-plots`, measure/datasheet_plots.py). The correlation and compression curves come from the model (`make model-records`), and the layout plot from the drawn cells (`make layout-png`).
+doc/datasheet_plots.md lists the runs and the commit behind each plot below (the clean-clone run of commit 19d35d7, the table's run) (`make datasheet-plots`, measure/datasheet_plots.py). The correlation and compression curves come from the model (`make model-records`), and the layout plot from the drawn cells (`make layout-png`).
 
 ![Differential S11 at the echo pins at the three corners, extracted multiplier](datasheet_s11.png)
 
@@ -225,8 +225,9 @@ model/corr_model.sv is a real-number SystemVerilog model of the multiplier, wind
 
 ## Limitations
 
-- The multiplier's supply headroom is short at slow_cold: the conversion falls by 1% for a supply drop of about 10 mV there (the project's own aim is 20 mV, and 40 mV with mismatch). The aligned output, S11 and the function still hold at every corner.
-- The trimmed output drifts by up to 24.4 mV between -20 and 85 C with the code trimmed at 27 C.
+- The multiplier's supply headroom is short at slow_cold: the conversion falls by 1% for a supply drop of 28.2 mV there and 24.6 to 31.8 mV over the mismatch samples, and for an output common-mode rise of 34.5 mV with the replica 10% high, against the project's own aim of 40 mV. The aligned output, S11 and the function still hold at every corner.
+- With the code trimmed at 27 C the output moves by up to 22.4 mV at -20 or 85 C, and reads over 10 mV there in five of 16 samples (up to 24.8 mV).
+- The trim figures carry a simulator error of up to about 4 mV against tight settings (README).
 - The noise figures are estimates from .noise at fixed states, not from a periodic analysis.
 - Only the multiplier (corr_mult_core and corr_mult_cmfb) is drawn. The other blocks are simulated from their schematics with estimated wire loads.
 - The replica pulse shaper and the programmable delay generator are companion macros, not part of this one.

@@ -232,4 +232,4 @@ Over these six samples the worst held output fell from 14.75 to 12.13 mV, but sa
 
 **Trapezoidal steps misread a quiet burst's offset by up to 12 mV on a mismatch die.** The trim bench ran trapezoidal steps at reltol 1e-3 and xtrtol 7, as the system bench does, on a comparison made before the corner work on one sample (60.2 against 65.6 mV). The settings check (`make settings-check`, benches/settings.sp, now with a quiet burst at code 32 and the trim bench's own settings, on the content of commit 4327d6d, extracted multiplier) reads the quiet burst under three settings. On the nominal die at typ and slow_cold every setting agrees with gear steps at reltol 1e-4 and trtol 1 within 0.14 mV. On mismatch samples 1 and 2 at typ the trapezoidal steps read 10.70 and -3.06 mV against 19.35 and -15.37 mV, errors of -8.6 and +12.3 mV, while gear steps at reltol 1e-3 read 18.99 and -11.35 mV, errors of -0.4 and +4.0 mV. The error grows slot by slot over the burst (a hand-edited copy of sample 1's deck put 0.13 mV a slot of it into the hold between windows, and neither a 1 ns step limit nor trapezoidal damping removed it), so it does not scale with the offset, and at about 5 mV a code it moves the search's code by one or two. The trim bench now runs gear steps at reltol 1e-3 (commit 4327d6d). On samples 1 and 2 it found codes 29 and 34 against 30 and 33, untrimmed outputs of 16.1 and 13.9 mV against 7.9 and 5.5 mV, residuals of 0.78 and 1.17 mV, and held outputs of 11.5 and 12.2 mV against 16.5 and 18.7 mV (`signoff sim signoff/correlator.toml trim --corner typ --samples 2`). Its cost is about a third more CPU than the trapezoidal steps'. On sample 2's first burst, in hand-edited copies of its deck, gear steps read -13.9 mV at reltol 1e-3, -12.6 mV at 5e-4, -17.8 mV at 1e-4 and -18.0 mV at 1e-5, so the tight reference has converged to about 0.2 mV, reltol 5e-4 is no closer than 1e-3, and the trim bench's offsets carry an error of a few millivolts at its settings, which the README states beside them.
 
-**A landing's CI failed on the correlator's spec check, item not seen.** The CI of commit 4bb7715 ended SIGNOFF FAIL for signoff/correlator.toml with the spec check failed after 3317 s, while clean-clone runs here of the same benches ended SIGNOFF OPEN on the four pending rows. The part of CI's output that is kept does not name the failing item. A run that passes its time-out fails the check, and the time-outs stood closest to the runs on the model bench (555 to 576 s a corner in the clean-clone run of 19d35d7, against 15 minutes) and the trim bench (about 975 s a sample under gear steps, against 30 minutes). The model bench's time-out is now 40 minutes and the trim bench's 60, and the flow runs with a fixed thread count, so its route does not depend on the machine.
+**A landing's CI failed on the correlator's spec check, item not seen.** The CI of commit 4bb7715 ended SIGNOFF FAIL for signoff/correlator.toml with the spec check failed after 3317 s, while clean-clone runs here of the same benches ended SIGNOFF OPEN on the four pending rows. The part of CI's output that is kept does not name the failing item. A run that passes its time-out fails the check, and the time-outs stood closest to the runs on the model bench (555 to 576 s a corner in the clean-clone run of 19d35d7, against 15 minutes) and the trim bench (up to 880 s of analysis a sample in the clean-clone run of 194dcae, and about 975 s under the gear steps of 19d35d7, against 30 minutes). The model bench's time-out is now 40 minutes and the trim bench's 60, and the flow runs with a fixed thread count, so its route does not depend on the machine.

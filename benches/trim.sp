@@ -53,10 +53,10 @@ cdrive_t0 t0 0 5f
 cdrive_half half 0 5f
 
 .save v(out_p) v(out_n) v(strobe) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(half) v(done)
-* gear steps at reltol 1e-3, with the xspice bridges left at the default trtol: trapezoidal steps
-* read the offset of a quiet burst about 8 mV low whatever its size (make settings-check), as much as
-* the residual limit, while these read it within 3% of gear steps at reltol 1e-4 and trtol 1 for
-* about a third more cpu than trapezoidal ones
+* gear steps at reltol 1e-3, with the xspice bridges left at the default trtol, for about a third
+* more cpu than trapezoidal steps: against gear steps at reltol 1e-4 and trtol 1 on two mismatch
+* samples, trapezoidal steps misread a quiet burst's offset by 8.6 and 12.3 mV, as much as the
+* residual limit, and these by 0.4 and 4.0 mV (make settings-check)
 .option reltol=1e-3 xtrtol=7 method=gear
 .tran 100p {t_end} 0 5n
 

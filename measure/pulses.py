@@ -154,7 +154,10 @@ def sources(plan_):
     replica pulses stop there while win, dump, strobe and the search clock keep running.
     """
     bursts = plan_.bursts
-    awake = (lambda t: t + SPAN_S < plan_.disable_at) if plan_.disable_at is not None else (lambda t: True)
+
+    def awake(t):
+        return plan_.disable_at is None or t + SPAN_S < plan_.disable_at
+
     echoes = [(t, b.echo_sign if awake(t) else 0.0) for b in bursts for t in b.pulse_times]
     replicas = [(t, 1.0 if awake(t) else 0.0) for b in bursts for t in b.replica_times]
     lines = [

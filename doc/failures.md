@@ -233,3 +233,7 @@ Over these six samples the worst held output fell from 14.75 to 12.13 mV, but sa
 **Trapezoidal steps misread a quiet burst's offset by up to 12 mV on a mismatch die.** The trim bench ran trapezoidal steps at reltol 1e-3 and xtrtol 7, as the system bench does, on a comparison made before the corner work on one sample (60.2 against 65.6 mV). The settings check (`make settings-check`, benches/settings.sp, now with a quiet burst at code 32 and the trim bench's own settings, on the content of commit 4327d6d, extracted multiplier) reads the quiet burst under three settings. On the nominal die at typ and slow_cold every setting agrees with gear steps at reltol 1e-4 and trtol 1 within 0.14 mV. On mismatch samples 1 and 2 at typ the trapezoidal steps read 10.70 and -3.06 mV against 19.35 and -15.37 mV, errors of -8.6 and +12.3 mV, while gear steps at reltol 1e-3 read 18.99 and -11.35 mV, errors of -0.4 and +4.0 mV. The error grows slot by slot over the burst (a hand-edited copy of sample 1's deck put 0.13 mV a slot of it into the hold between windows, and neither a 1 ns step limit nor trapezoidal damping removed it), so it does not scale with the offset, and at about 5 mV a code it moves the search's code by one or two. The trim bench now runs gear steps at reltol 1e-3 (commit 4327d6d). On samples 1 and 2 it found codes 29 and 34 against 30 and 33, untrimmed outputs of 16.1 and 13.9 mV against 7.9 and 5.5 mV, residuals of 0.78 and 1.17 mV, and held outputs of 11.5 and 12.2 mV against 16.5 and 18.7 mV (`signoff sim signoff/correlator.toml trim --corner typ --samples 2`). Its cost is about a third more CPU than the trapezoidal steps'. On sample 2's first burst, in hand-edited copies of its deck, gear steps read -13.9 mV at reltol 1e-3, -12.6 mV at 5e-4, -17.8 mV at 1e-4 and -18.0 mV at 1e-5, so the tight reference has converged to about 0.2 mV, reltol 5e-4 is no closer than 1e-3, and the trim bench's offsets carry an error of a few millivolts at its settings, which the README states beside them.
 
 **A landing's CI failed on the correlator's spec check, item not seen.** The CI of commit 4bb7715 ended SIGNOFF FAIL for signoff/correlator.toml with the spec check failed after 3317 s, while clean-clone runs here of the same benches ended SIGNOFF OPEN on the four pending rows. The part of CI's output that is kept does not name the failing item. A run that passes its time-out fails the check, and the time-outs stood closest to the runs on the model bench (555 to 576 s a corner in the clean-clone run of 19d35d7, against 15 minutes) and the trim bench (up to 880 s of analysis a sample in the clean-clone run of 194dcae, and about 975 s under the gear steps of 19d35d7, against 30 minutes). The model bench's time-out is now 40 minutes and the trim bench's 60, and the flow runs with a fixed thread count, so its route does not depend on the machine.
+
+**The hold switches overlap the window gate, which is the gain lost at a low vcmi. Found, not fixed.** The hold switches (XMHP, XMHN) are driven from winb and the window gate (XMGP, XMGN) from wint, one inverter later, so at each window's end both are on for about 180 ps at vcmi of 0.29 vdd and 230 ps at 0.22 vdd, with both gates over 0.35 V above vcmi. In that time the summing nodes are tied to vcmi, and the differential charge still on them goes there instead of onto C_f. Copies of the intg_gain deck at typ with current probes in every branch at the summing and rp nodes (schematic, vcmi moved by the ladder alone in a scratch copy) showed the same charge through the gate inside the window at both levels (12.63 and 12.57 fC on a ramp window), but 0.61 fC flowing back through XMGP at the closing edge at 0.29 vdd and 1.74 fC at 0.22 vdd, and on a pulse window 0.44 against 1.08 fC, which is the whole of the lost step. The OTA's input pair and tail stayed saturated at both levels (gm 590 to 598 uS), and the summing nodes' common-mode error between windows did not follow the gain.
+
+A hold gate of its own, the NOR of win and wint, so that the hold switches close only once wint has fallen and open before it rises, removed the loss: the intg_gain bench read 0.0981 and 0.0765 per ns at vcmi 0.29 and 0.22 vdd before and 0.1156 and 0.1153 after at typ (schematic), and 0.1157, 0.0883 and 0.1390 at typ, slow_cold and fast_hot with the extracted multiplier, against 0.098, 0.085 and 0.100, so the overlap had also flattened the gain over corners. It was not kept. The trim bench on the same change read untrimmed outputs of 53.7 and 56.6 mV on samples 1 and 2 at typ, against 16.1 and 13.9 mV (`signoff sim signoff/correlator.toml trim --corner typ --samples 2`, main run only). By estimate, not probed, the hold switches now turn off while rp floats, before the window gate turns on, so part of their own channel charge stays on rp and the window integrates it, while the dummies, timed on winb and wint, take back only the window gate's charge. A next attempt needs the hold switches' charge taken back on rp at winh's edges, and the integrator_gain row's limits set again from the wider spread.

@@ -71,7 +71,7 @@ The trim rows above come from gear steps at reltol 1e-3, which read a quiet burs
 
 ## CPU
 
-CPU is counted in bursts: one burst is a ninth of the analysis time of commit 30ceca5's system bench at typ. The clean-clone run of `.ci/run` on commit 19d35d7 took 61.4 minutes on 8 cores, with 378.3 minutes of user and 2.2 minutes of system CPU, 380.5 CPU minutes. To measure a burst under the same load, 30ceca5's system bench at typ ran twice beside it and took 780.3 and 830.8 s of analysis time with 645.8 and 704.5 s of user CPU, so a burst was 71.8 to 78.3 s of CPU. The run is therefore 292 to 318 bursts, or 292 at the 78.1 s measured earlier, against an aim of 115. The aim is not met.
+CPU is counted in bursts: one burst is a ninth of the analysis time of commit 30ceca5's system bench at typ. The clean-clone run of `.ci/run` on commit 19d35d7 took 61.4 minutes on 8 cores, with 378.3 minutes of user and 2.2 minutes of system CPU, 380.5 CPU minutes. To measure a burst under the same load, 30ceca5's system bench at typ ran twice beside it and took 780.3 and 830.8 s of analysis time with 645.8 and 704.5 s of user CPU, so a burst was 71.8 to 78.3 s of CPU. The run is therefore 292 to 318 bursts, or 292 at the 78.1 s measured earlier, against an aim of 115. The aim is not met. A second clean-clone run, of commit 034c98b with the bench time-outs raised, ended the same way with the same figures to four digits, in 69.8 minutes and 399.0 CPU minutes while scratch runs shared the machine.
 
 The time goes mostly to the trim bench. Summed over the run's folders (wall clock on the shared machine), the trim bench took 15,592 s, 975 s a sample, then system 2,502 s, model 1,685 s, comp_inplace 1,217 s, dac_steps 911 s, offsets 603 s, headroom 588 s, power 438 s (938 s in the run of 194dcae, before its pulses stopped with en), sar 411 s and the three faults 388 s, with every other bench under 300 s. The trim bench's rows are locked at 16 samples, and each sample needs six search bursts, the residual burst and one burst at each of -20 and 85 C, so the bench alone simulates 144 bursts of 64 pulses. One such burst of this macro costs about one burst of CPU under trapezoidal steps and about 1.3 under the gear steps that the offsets need (below), and the system bench adds 27 more at three corners. The aim of 115 bursts cannot be reached with those rows and offsets read to a few millivolts. On two cores the run would take about three hours, beyond CI's 120 minutes. The last landed CI run finished in 23 minutes, which at the 178.5 CPU minutes of its commit's clean-clone run takes about 8 cores.
 

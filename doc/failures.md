@@ -236,4 +236,13 @@ Over these six samples the worst held output fell from 14.75 to 12.13 mV, but sa
 
 **The hold switches overlap the window gate, which is the gain lost at a low vcmi. Found, not fixed.** The hold switches (XMHP, XMHN) are driven from winb and the window gate (XMGP, XMGN) from wint, one inverter later, so at each window's end both are on for about 180 ps at vcmi of 0.29 vdd and 230 ps at 0.22 vdd, with both gates over 0.35 V above vcmi. In that time the summing nodes are tied to vcmi, and the differential charge still on them goes there instead of onto C_f. Copies of the intg_gain deck at typ with current probes in every branch at the summing and rp nodes (schematic, vcmi moved by the ladder alone in a scratch copy) showed the same charge through the gate inside the window at both levels (12.63 and 12.57 fC on a ramp window), but 0.61 fC flowing back through XMGP at the closing edge at 0.29 vdd and 1.74 fC at 0.22 vdd, and on a pulse window 0.44 against 1.08 fC, which is the whole of the lost step. The OTA's input pair and tail stayed saturated at both levels (gm 590 to 598 uS), and the summing nodes' common-mode error between windows did not follow the gain.
 
-A hold gate of its own, the NOR of win and wint, so that the hold switches close only once wint has fallen and open before it rises, removed the loss: the intg_gain bench read 0.0981 and 0.0765 per ns at vcmi 0.29 and 0.22 vdd before and 0.1156 and 0.1153 after at typ (schematic), and 0.1157, 0.0883 and 0.1390 at typ, slow_cold and fast_hot with the extracted multiplier, against 0.098, 0.085 and 0.100, so the overlap had also flattened the gain over corners. It was not kept. The trim bench on the same change read untrimmed outputs of 53.7 and 56.6 mV on samples 1 and 2 at typ, against 16.1 and 13.9 mV (`signoff sim signoff/correlator.toml trim --corner typ --samples 2`, main run only). By estimate, not probed, the hold switches now turn off while rp floats, before the window gate turns on, so part of their own channel charge stays on rp and the window integrates it, while the dummies, timed on winb and wint, take back only the window gate's charge. A next attempt needs the hold switches' charge taken back on rp at winh's edges, and the integrator_gain row's limits set again from the wider spread.
+A hold gate of its own, the NOR of win and wint, so that the hold switches close only once wint has fallen and open before it rises, removes the loss: the intg_gain bench read 0.0981 and 0.0765 per ns at vcmi 0.29 and 0.22 vdd before and 0.1156 and 0.1153 after at typ (schematic), and 0.1157, 0.0883 and 0.1390 at typ, slow_cold and fast_hot with the extracted multiplier, against 0.098, 0.085 and 0.100, so the overlap had also flattened the gain over corners. A first trim run of it put the four new devices at the top of corr_intg, which moved the mismatch draws of every device after them, so its samples were other dies and are not compared here. With the devices placed last in corr_intg, so that the multiplier, DAC and integrator keep their draws (the comparator's move), the trim bench at typ (`signoff sim signoff/correlator.toml trim --corner typ --samples 4` on a scratch copy) gave:
+
+| sample | untrimmed (mV) | code | drift (mV) | held (mV) | the same on 19d35d7 |
+|---|---|---|---|---|---|
+| 1 | 67.2 | 22 | 7.50 | 8.51 | 16.1, 29, 10.68, 11.46 |
+| 2 | 40.0 | 38 | 8.57 | 9.40 | 13.9, 34, 11.00, 12.18 |
+| 3 | 19.2 | 29 | 1.34 | 3.60 | 9.6, 30, 2.91, 3.48 |
+| 4 | 2.0 | 32 | 4.48 | 5.78 | 8.4, 33, 5.89, 7.32 |
+
+The held output fell in three of the four samples and both samples over 10 mV came under it, but the untrimmed offset moved by up to 51 mV, in either direction, so the hold switches' own charge mismatch now reaches the integrator and widens the spread that the DAC's plus or minus 130 mV must cover. It is not kept in this work: it needs the 16 samples against the DAC's range, the corners and the integrator_gain row's limits set again from the wider spread, and by estimate a dummy on rp for the hold switches' charge. It is the lead for the next attempts at held_offset and, with vcmi lowered, at headroom_quad.

@@ -246,3 +246,5 @@ A hold gate of its own, the NOR of win and wint, so that the hold switches close
 | 4 | 2.0 | 32 | 4.48 | 5.78 | 8.4, 33, 5.89, 7.32 |
 
 The held output fell in three of the four samples and both samples over 10 mV came under it, but the untrimmed offset moved by up to 51 mV, in either direction, so the hold switches' own charge mismatch now reaches the integrator and widens the spread that the DAC's plus or minus 130 mV must cover. It is not kept in this work: it needs the 16 samples against the DAC's range, the corners and the integrator_gain row's limits set again from the wider spread, and by estimate a dummy on rp for the hold switches' charge. It is the lead for the next attempts at held_offset and, with vcmi lowered, at headroom_quad.
+
+The same scratch copy then ran the trim bench over all 16 samples and the system bench at the three corners (`signoff sim signoff/correlator.toml trim --corner typ --samples 16` and `system --corner typ,slow_cold,fast_hot`, extracted multiplier). The held output read 1.5 to 14.0 mV, over 10 mV in four samples (6, 7, 9 and 11), against 0.63 to 24.8 mV and five samples in the run of 19d35d7. The residual read 0.83 to 4.25 mV, the untrimmed offset 0.7 to 112.7 mV with codes 22 to 46, and the drift 1.3 to 13.4 mV. The aligned output read 250.9, 170.6 and 265.2 mV at typ, slow_cold and fast_hot, against 198.1, 203.8 and 160.2 mV, with no wrong decision, and the output with the replica delayed rose, so the aligned-to-delayed ratio fell to 127 to 215 from 267 to 872. The fall at slow_cold, where the integrator gain rose slightly, was not traced.

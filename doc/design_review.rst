@@ -293,7 +293,7 @@ Cases of the margin review
 --------------------------
 
 Cases 1 to 10 come from a review run of the finished correlator, case 11 from the margin work
-itself, and W1, W4 and W5 from the review of the margin and companion work. Figures are from the extracted multiplier with the other
+itself, case 12 from a comparison of the datasheet with the comp bench, and W1, W4 and W5 from the review of the margin and companion work. Figures are from the extracted multiplier with the other
 blocks as schematics, in the sign-off run that the README names, unless the row says otherwise.
 
 .. list-table::
@@ -389,6 +389,12 @@ blocks as schematics, in the sign-off run that the README names, unless the row 
      - The trim bench runs gear steps at reltol 1e-3, within 0.4 and 4.0 mV of tight steps on
        the same samples (doc/failures.md).
      - ``make settings-check`` (quiet burst, samples 1 and 2 at typ), ``trim``.
+   * - 12
+     - Old decision-time figures, and clk allowed 2 ns after the strobe, before small inputs
+       decide at slow corners.
+     - figures wrong
+     - Rows from the comp bench now, and clk rises after the strobe falls.
+     - ``comp``, three corners.
    * - W1
      - A shaper's drive within 20% and a common-mode dip at the replica pins could put the quad
        in triode at the echo peak, which the supply figure cannot see.

@@ -93,7 +93,7 @@ The system bench uses trapezoidal steps at reltol 1e-3 and xtrtol 7, and the tri
 | cmp | output | comparator decision, high when out_p is above out_n |
 | out_p, out_n | analog output | integrator outputs |
 
-The logic (rtl/corr_trim.sv) is the search (rtl/corr_trim_sar.sv) with a fuse mux. The search takes one rising clk edge per burst, after the comparator has resolved. A clk edge with start high loads code 32 with half set. Each following edge keeps the trial bit while cmp is low, clears it while cmp is high, and tries the next bit. After bit 0 it clears half and raises done, so the code left is the nearest one. A reset returns the code to 32 with half and done low, also in the middle of a search, and an offset beyond the DAC's range ends at code 0 or 63. code_out[5:0] always shows the search's code, for programming the fuses. With use_fuse high the DAC takes fuse[5:0] with half low.
+The logic (rtl/corr_trim.sv) is the search (rtl/corr_trim_sar.sv) with a fuse mux. The search takes one rising clk edge per burst, after the strobe falls. A clk edge with start high loads code 32 with half set. Each following edge keeps the trial bit while cmp is low, clears it while cmp is high, and tries the next bit. After bit 0 it clears half and raises done, so the code left is the nearest one. A reset returns the code to 32 with half and done low, also in the middle of a search, and an offset beyond the DAC's range ends at code 0 or 63. code_out[5:0] always shows the search's code, for programming the fuses. With use_fuse high the DAC takes fuse[5:0] with half low.
 
 ## Design files
 

@@ -50,7 +50,7 @@ The logic block corr_trim runs on the digital supply.
 
 | pin | direction | description |
 |---|---|---|
-| clk | input | one rising edge per burst, after the comparator has resolved |
+| clk | input | one rising edge per burst, after the strobe falls |
 | rst_n | input | asynchronous reset, active low; returns the code to 32 with half and done low |
 | start | input | a clk edge with start high begins a search |
 | cmp | input | the macro's comparator output |
@@ -78,12 +78,12 @@ Every figure below was simulated at three corners: typ (tt, 1.2 V, 27 C), slow_c
 
 ```
           |wake |  dump  |<------------ 64 windows, 25 ns apart ----------->|5 ns|
-en     ___/''''''''''''''''''''''''''''''''''''''''''''''''''''''''''''''''''''''''''''''
-dump   ''''''''''''''''''|_____________________________________________________________
-win    ___________________________|'|_____|'|_____ ... _____|'|_______________________
-strobe ____________________________________________________________________|''''''|___
-clk    _____________________________________________________________________|'|______
-                                                                       decision ^
+en     ___/'''''''''''''''''''''''''''''''''''''''''''''''''''''''''''''''''''''''''''''''''
+dump   ''''''''''''''''''|__________________________________________________________________
+win    ___________________________|'|_____|'|_____ ... _____|'|_____________________________
+strobe ____________________________________________________________________|''''''|_________
+clk    ______________________________________________________________________________|'|____
+                                                                    decision ^
 ```
 
 | interval | value |
@@ -94,10 +94,10 @@ clk    _____________________________________________________________________|'|_
 | window spacing | 25 ns |
 | last window to strobe rising | at least 5 ns |
 | strobe high | 10 ns |
-| strobe rising to clk rising | after the decision (see the electrical table) |
+| strobe rising to clk rising | after the strobe falls (14 ns in the benches) |
 | burst length | about 1.65 us |
 
-The comparator decides within 2 ns of the strobe's rising edge and cmp holds its value until the next strobe, so clk may rise any time after that and before the next strobe. With the replica delayed against the echo, the windows move with the replica.
+cmp holds its decision until the next strobe. The decision takes longer as the input falls. The comp bench reads 1.95 ns for 1.65 mV at slow_cold, and 2.05 ns for 1.62 mV at ss, 1.08 V, 85 C (doc/crossings.md), while the last search bits and a near-zero correlation can leave smaller inputs than these. clk therefore rises after the strobe falls and before the next strobe. With the replica delayed against the echo, the windows move with the replica.
 
 ## Trim procedure
 
@@ -151,8 +151,9 @@ Figures come from the clean-clone run of `.ci/run` on commit 19d35d7 (`signoff r
 | comparator input offset in place, sigma | 16 samples at slow_cold | | 0.57 | | mV | offsets |
 | OTA input offset in place, sigma | 16 samples at slow_cold | | 1.06 | | mV | offsets |
 | OTA input offset in place, range | same | -2.26 | | 1.08 | mV | offsets |
-| comparator decision time | 2 mV input | 1.13 | 1.36 | 1.71 | ns | comp, `signoff sim` at the three corners on commit 9412f07 |
-| comparator kick on the integrator outputs | 2 mV and 190 mV inputs | 1.0 | | 10.9 | mV | same comp run |
+| comparator decision time | input held on the integrator outputs, 1.6 mV at slow_cold, 2.4 mV at typ and 3.5 mV at fast_hot, either sign | 1.09 | 1.40 | 1.95 | ns | comp, `signoff sim` at the three corners on commit 098dae0, whose circuits are those of 19d35d7 |
+| comparator kick on the integrator outputs | same small inputs | 0.92 | 0.96 | 1.52 | mV | same comp run |
+| comparator kick on the integrator outputs | input of about 195 mV | 6.53 | 6.53 | 12.08 | mV | same comp run |
 | trim search against an exhaustive sweep on the model | 13 cases at typ | | | 1 | LSB | sar, model with the transistor DAC |
 
 ### Timing, supply and loops

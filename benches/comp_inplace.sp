@@ -55,7 +55,10 @@ cdrive_t0 t0 0 5f
 cdrive_half half 0 5f
 
 .save v(out_p) v(out_n) v(cmp) v(strobe)
-.option reltol=1e-4 method=gear
+
+* at the default 1 uv the time step collapsed on the win gate's inner node in one mismatch sample
+* at fast_hot, and 10 uv is well under reltol on every node a figure reads
+.option reltol=1e-4 method=gear vntol=1e-5
 .control
 set num_threads=1
 let base_len = 128n

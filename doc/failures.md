@@ -234,6 +234,8 @@ Over these six samples the worst held output fell from 14.75 to 12.13 mV, but sa
 
 **A landing's CI failed on the correlator's spec check, item not seen.** The CI of commit 4bb7715 ended SIGNOFF FAIL for signoff/correlator.toml with the spec check failed after 3317 s, while clean-clone runs here of the same benches ended SIGNOFF OPEN on the four pending rows. The part of CI's output that is kept does not name the failing item. A run that passes its time-out fails the check, and the time-outs stood closest to the runs on the model bench (555 to 576 s a corner in the clean-clone run of 19d35d7, against 15 minutes) and the trim bench (up to 880 s of analysis a sample in the clean-clone run of 194dcae, and about 975 s under the gear steps of 19d35d7, against 30 minutes). The model bench's time-out is now 40 minutes and the trim bench's 60, and the flow runs with a fixed thread count, so its route does not depend on the machine.
 
+**The in-place comparator bench stopped on one sample.** The clean-clone run of 3bd3025 here ended SIGNOFF FAIL for signoff/correlator.toml on the spec check, because comp_threshold_sigma had no value at fast_hot sample 15. At DAC level 94 the time step collapsed 0.6 ns after dump fell, on the win gate's inner node (xtop.xwin_gate.net2), in four of the bench's eleven runs, and the same deck run again by hand stopped at the same point. The clean-clone run of 19d35d7 read every sample of that row, and the circuits and the bench have not changed since, so the cause of the difference was not found. The bench now sets vntol to 10 uV, as the other short benches do. Sample 15 then reads -1.09 mV, and the 16 samples at fast_hot give a sigma of 0.72 mV and a range of -1.09 to 1.39 mV, the figures of the run of 19d35d7 (`signoff sim signoff/correlator.toml comp_inplace --corner fast_hot --samples 16`). Whether this was also the item behind the failed landing above is not known.
+
 **The hold switches overlap the window gate, which is the gain lost at a low vcmi. Found, not fixed.** The hold switches (XMHP, XMHN) are driven from winb and the window gate (XMGP, XMGN) from wint, one inverter later, so at each window's end both are on for about 180 ps at vcmi of 0.29 vdd and 230 ps at 0.22 vdd, with both gates over 0.35 V above vcmi. In that time the summing nodes are tied to vcmi, and the differential charge still on them goes there instead of onto C_f. Copies of the intg_gain deck at typ with current probes in every branch at the summing and rp nodes (schematic, vcmi moved by the ladder alone in a scratch copy) showed the same charge through the gate inside the window at both levels (12.63 and 12.57 fC on a ramp window), but 0.61 fC flowing back through XMGP at the closing edge at 0.29 vdd and 1.74 fC at 0.22 vdd, and on a pulse window 0.44 against 1.08 fC, which is the whole of the lost step. The OTA's input pair and tail stayed saturated at both levels (gm 590 to 598 uS), and the summing nodes' common-mode error between windows did not follow the gain.
 
 A hold gate of its own, the NOR of win and wint, so that the hold switches close only once wint has fallen and open before it rises, removes the loss: the intg_gain bench read 0.0981 and 0.0765 per ns at vcmi 0.29 and 0.22 vdd before and 0.1156 and 0.1153 after at typ (schematic), and 0.1157, 0.0883 and 0.1390 at typ, slow_cold and fast_hot with the extracted multiplier, against 0.098, 0.085 and 0.100, so the overlap had also flattened the gain over corners. A first trim run of it put the four new devices at the top of corr_intg, which moved the mismatch draws of every device after them, so its samples were other dies and are not compared here. With the devices placed last in corr_intg, so that the multiplier, DAC and integrator keep their draws (the comparator's move), the trim bench at typ (`signoff sim signoff/correlator.toml trim --corner typ --samples 4` on a scratch copy) gave:

@@ -97,7 +97,7 @@ clk    _________________________________________________________________________
 | strobe rising to clk rising | after the strobe falls (14 ns in the benches) |
 | burst length | about 1.65 us |
 
-cmp holds its decision until the next strobe. The decision takes longer as the input falls. The comp bench reads 1.95 ns for 1.65 mV at slow_cold, and 2.05 ns for 1.62 mV at ss, 1.08 V, 85 C (doc/crossings.md), while the last search bits and a near-zero correlation can leave smaller inputs than these. clk therefore rises after the strobe falls and before the next strobe. With the replica delayed against the echo, the windows move with the replica.
+cmp holds its decision until the next strobe. The decision takes longer as the input falls. The comp bench reads 1.95 ns for 1.65 mV at slow_cold in the run that the electrical table names, and 2.05 ns for 1.62 mV at ss, 1.08 V, 85 C (doc/crossings.md), while the last search bits and a near-zero correlation can leave smaller inputs than these. clk therefore rises after the strobe falls and before the next strobe. With the replica delayed against the echo, the windows move with the replica.
 
 ## Trim procedure
 
